@@ -1,0 +1,33 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GENERATED := cells/ina_resistors.spice cells/ina_trim_dac.spice
+
+.PHONY: setup cells pytest signoff test trim staircase-high-cm plots clean
+
+setup:
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+cells/ina_resistors.spice: cells/gen_ina_resistors.py
+	$(PYTHON) $<
+
+cells/ina_trim_dac.spice: cells/gen_ina_trim_dac.py
+	$(PYTHON) $<
+
+cells: $(GENERATED)
+
+pytest: setup cells
+	$(PYTHON) -m pytest -q tests
+
+# Only the verdict line SIGNOFF PASS signs a configuration off; OPEN means the pending list holds what failed
+signoff: cells
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@echo "signoff/pending:"; cat signoff/pending
+
+test: pytest signoff
+
+# production trim at the typical corner, on the transistors
+trim: setup cells
+	signoff sim signoff/spottrim_ina.toml trim --corner tt
+
+clean:
+	rm -rf build

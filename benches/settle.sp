@@ -1,0 +1,18 @@
+* spottrim_ina settling: 100 mV differential step each way into the ADC's 5 pF
+.include cells/spottrim_ina.spice
+.include benches/fixture.spice
+
+* EDGES
+* Vd from -50 to +50 mV at 1 us and back at 6 us, 10 ns edges through 1 kohm
+VINP inp_src 0 pwl(0 {vdd/2-0.025} 1u {vdd/2-0.025} 1.01u {vdd/2+0.025} 6u {vdd/2+0.025} 6.01u {vdd/2-0.025})
+VINN inn_src 0 pwl(0 {vdd/2+0.025} 1u {vdd/2+0.025} 1.01u {vdd/2-0.025} 6u {vdd/2-0.025} 6.01u {vdd/2+0.025})
+
+.option method=gear reltol=1e-4 klu
+.control
+set num_threads=1
+set wr_vecnames
+set wr_singlescale
+tran 2n 11u
+wrdata settle.txt v(out)
+.endc
+.end

@@ -1,0 +1,18 @@
+* spottrim_ina idle supply current
+.include cells/spottrim_ina.spice
+.include benches/fixture.spice
+
+VINP inp_src 0 {vdd/2}
+VINN inn_src 0 {vdd/2}
+
+* IDLE CURRENT
+* IBIAS comes from the bench's own source, not from VDD, so i(VDD) is the macro's own draw
+.option method=gear reltol=1e-4 klu
+.control
+set num_threads=1
+tran 10n 10u
+meas tran idd_avg avg i(VDD) from=8u to=10u
+let idd_ua = -idd_avg*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,149 @@
+ina_trim_dac
+============
+
+Design
+------
+
+The trim DAC steers 127 PMOS unit currents into the sources of A1's load
+cascodes. Every unit is four ``sg13_hv_pmos w=0.5u l=10u`` in series from
+VDD with all gates on VBDAC and the n-well on VDD, which is exactly one of the
+16 stacks in the VBDAC reference of ina_bias. Each unit is its own instance,
+so it draws its own mismatch.
+
+The units of bit k (2^k of them) share a common node ``COMk`` and one pair of
+PMOS switches to IOUTP and IOUTN. Bits 0 to 5 go to IOUTP when TRIMk is high.
+Bit 6 goes the other way, to IOUTN when TRIM6 is high. With the code c read as
+the two's complement of TRIM6..TRIM0:
+
+* IOUTP - IOUTN = (2c + 1) Iu, from -127 Iu at c = -64 to +127 Iu at c = +63
+* IOUTP + IOUTN = 127 Iu at every code, so A1's load never sees a
+  common-mode change
+
+Each switch gate is driven by two HV inverters in series on VDDD, so every
+bit has a true and a complementary gate and no gate in the block sees more
+than VDDD. There is no level shifter and no latch. This works because of
+where the common node sits. The on switch has its gate at 0 V, so COMk settles
+one ``|VGS|`` above ground. The switch wells are tied to VDD, and the body effect
+puts that ``|VGS|`` at 1.24 to 1.34 V, well above the 0.3 to 0.7 V of the
+outputs. The on switch is then saturated whatever the output voltage, and the
+off switch has its gate at VDDD within 0.1 V of its source (or above it),
+about 1.2 V short of the on state.
+
+The switches are scaled with their bit, one ``w=1u l=1u`` finger per unit, so
+every common node sits at the same voltage and every unit stack sees the same
+drain voltage. The systematic error at the major carry is then below 0.001
+LSB.
+
+Ports
+-----
+
+=========== ================= ==========================================
+Port        Level             Use
+=========== ================= ==========================================
+VDD         3.0 to 3.6 V      unit sources and switch wells
+VDDD        1.08 to 1.32 V    switch drivers only
+VSS         0 V               drivers
+VBDAC       VDD - 0.94 V to   unit gate line from ina_bias
+            VDD - 0.75 V
+TRIM0..6    0 or VDDD         code bits from core logic, TRIM6 is the sign
+IOUTP       0.3 to 0.7 V      to the source of A1's mirror-side cascode
+IOUTN       0.3 to 0.7 V      to the source of A1's output-side cascode
+=========== ================= ==========================================
+
+IOUTP and IOUTN carry 100 fF wire loads to VSS and VBDAC carries 60 fF to
+VDD, because that line runs over the unit array's n-well.
+
+Verification
+------------
+
+The testbench holds IOUTP and IOUTN with voltage sources, includes ina_bias
+fed with 10 uA into IBIAS, and steps the code from -64 to +63 with ``alter``
+on the TRIM sources, one operating point per code in one ngspice process.
+A last operating point is taken with VDDD and every TRIM pin at 0 V. The deck
+must use ``.option reltol=1e-6`` and the KLU solver (``.option klu``). With
+the default sparse solver each of the 129 operating points takes about 35 s
+instead of 0.6 s, because about 300 gmin-stepping iterations on 540 PSP
+devices are needed at these currents.
+
+Iu below is the least-squares slope of IOUTP - IOUTN against (2c + 1). The
+error is the largest distance of the difference from (2c + 1) Iu over all 128
+codes.
+
+============================ ============== ============== ==============
+Figure (outputs at 0.3 V)    tt             slow_cold      fast_hot
+============================ ============== ============== ==============
+vddd                         1.20 V         1.08 V         1.32 V
+VBDAC                        2.448 V        2.062 V        2.852 V
+Iu                           9.101 nA       8.357 nA       9.822 nA
+monotonic                    yes            yes            yes
+largest error                0.0006 Iu      0.0005 Iu      0.0005 Iu
+largest DNL                  0.0005 LSB     0.0004 LSB     0.0006 LSB
+sum against 127 Iu           +5e-6          +4e-6          +3.3e-4
+COMk (every bit)             1.302 V        1.339 V        1.243 V
+COMk with VDDD at 0 V        1.283 V        1.324 V        1.219 V
+code with VDDD at 0 V        -0.50          -0.50          -0.50
+============================ ============== ============== ==============
+
+The same sweep was run with both outputs at 0.7 V and with the outputs 0.4 V
+apart in both directions (0.3 V and 0.7 V). Every case is monotonic at every
+corner. The figures move as follows:
+
+* The common nodes rise by at most 1 mV between 0.3 V and 0.7 V on the
+  outputs.
+* Full scale (127 Iu on one output) moves by 0.29 pA at tt, 0.22 pA at
+  slow_cold and 18 pA at fast_hot between 0.3 V and 0.7 V. The fast_hot
+  figure is junction leakage, not channel conductance.
+* With the outputs 0.4 V apart the largest error is 0.0006 Iu at tt,
+  0.0005 Iu at slow_cold and 0.0027 Iu at fast_hot.
+* With VDDD at 0 V and the outputs 0.4 V apart, the difference sits at code
+  +0.47 (tt), +0.57 (slow_cold) and +0.40 (fast_hot) instead of -0.5, and
+  mirrored when the outputs are swapped. The two saturated switches of a pair
+  split each unit to within about one code.
+
+Mismatch
+--------
+
+Ten seeds (1 to 10) at tt with the outputs at 0.3 V, all 128 codes each, with
+the mismatch corner of the PDK. The DNL uses the average step of each sample
+as its LSB (2 Iu). Codes -33 to -32 and 31 to 32 are the same transition of
+bits 0 to 5, so they share a column.
+
+======================= ========== ========== ==========
+Figure                  mean       sigma      worst
+======================= ========== ========== ==========
+DNL, -1 to 0            +0.044     0.105      +0.204 LSB
+DNL, 31 to 32           +0.030     0.077      +0.144 LSB
+largest DNL, any code                         0.204 LSB
+largest INL                                   0.115 LSB
+Iu                      9.12 nA    0.20 nA
+code with VDDD at 0 V                         -0.81 to +0.38
+======================= ========== ========== ==========
+
+Every sample is monotonic. The DNL sigma at the major carry is sqrt(127)
+times the unit sigma, which puts the unit at about 0.93 % in current. The
+2.2 % spread of Iu comes mostly from the reference stack in ina_bias and moves
+only the LSB.
+
+Leakage and stress
+------------------
+
+At fast_hot the channel of an off switch carries about 4e-22 A (operating
+point listing of the bit 0 switch). The leakage that shows is the n-well
+junction of the switch drains, about 1.6 pA per finger, so 177 to 201 pA
+flows from VDD into each bus. It is the same at every code and on both buses,
+so it adds 3.3e-4 to the sum and cancels in the difference, except for the
+0.002 Iu that the 0.4 V difference in reverse bias leaves when the outputs
+sit apart.
+
+The largest voltages across any DAC device at fast_hot over all 128 codes and
+the VDDD-absent case are ``|VGS|`` = 1.32 V (driver inputs), ``|VGD|`` = 1.63 V and
+``|VDS|`` = 2.28 V (the bottom device of a unit stack), all inside the 3.3 V
+rating. Note that a switch with its gate low sees up to 3.6 V from gate to
+n-well. Its channel is inverted at the common node (1.2 V or more) whenever
+the gate is low and VDD is up, so the oxide carries the 1.24 V of its VGS.
+
+Supply
+------
+
+The block draws 127 Iu from VDD, 1.16 uA at tt, plus the junction leakage
+above. The drivers draw only leakage from VDDD because the code is static.

@@ -1,0 +1,1 @@
+"""Production trim procedure and measurement code of spottrim_ina."""

@@ -1,0 +1,118 @@
+"""Command benches that drive the amplifier through the tester interface."""
+
+import argparse
+import os
+import pathlib
+import sys
+
+from spottrim import measure
+from spottrim.ngspice import InstrumentError, SimulatedTester
+from spottrim.procedure import CODE_MAX, CODE_MIN, GAIN, TrimError, trim
+
+# correction of about 6 mV each way at the planned 180 uV step
+CORRECTION_CODES = (-33, 33)
+DRIFT_TEMPERATURES = (-40.0, 105.0)
+
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(text, file=sys.stderr, flush=True)
+
+
+def offset_at(tester, code):
+    tester.set_code(code)
+    return tester.read_output() / GAIN
+
+
+def run_trim(tester):
+    result = trim(tester)
+    note(f"trim: code {result.code}, slope sign {result.slope_sign}, "
+         f"{len(result.readings)} readings")
+    figure("code", result.code)
+    figure("offset_untrimmed_uv", result.untrimmed_offset_v * 1e6)
+    figure("offset_trimmed_uv", result.residual_v * 1e6)
+    return result
+
+
+def run_dac(tester):
+    tester.short_inputs()
+    offsets = {code: offset_at(tester, code) for code in range(CODE_MIN, CODE_MAX + 1)}
+    for name, value in measure.dac_figures(offsets).items():
+        figure(name, value)
+
+
+def run_cmrr(tester, vdd):
+    """CMRR at the trimmed code and with about 6 mV of correction each way."""
+    result = trim(tester)
+    levels = (vdd / 2 - 0.25, vdd / 2 + 0.25)
+    worst = None
+    for label, code in [("trimmed", result.code), ("minus6", CORRECTION_CODES[0]),
+                        ("plus6", CORRECTION_CODES[1])]:
+        tester.set_code(code)
+        outputs = []
+        for level in levels:
+            tester.set_inputs(level, level)
+            outputs.append(tester.read_output())
+        value = measure.cmrr_db(levels[0], outputs[0], levels[1], outputs[1])
+        figure(f"cmrr_db_{label}", value)
+        worst = value if worst is None else min(worst, value)
+    figure("code", result.code)
+    figure("cmrr_db", worst)
+
+
+def run_gain(tester, vdd):
+    tester.set_code(0)
+    points = []
+    for differential in (-0.05, 0.05):
+        tester.set_inputs(vdd / 2 + differential / 2, vdd / 2 - differential / 2)
+        points += [differential, tester.read_output()]
+    figure("gain_error_pct", measure.gain_error_pct(*points))
+
+
+def run_drift(tester):
+    result = trim(tester)
+    reference = result.residual_v
+    worst = 0.0
+    for celsius in DRIFT_TEMPERATURES:
+        tester.set_temperature(celsius)
+        shift = offset_at(tester, result.code) - reference
+        note(f"drift: {celsius:+.0f} C, offset moved {shift * 1e6:.2f} uV")
+        worst = max(worst, abs(shift) / abs(celsius - 27.0))
+    figure("code", result.code)
+    figure("drift_uv_per_c", worst * 1e6)
+
+
+BENCHES = {
+    "trim": lambda tester, vdd: run_trim(tester),
+    "dac": lambda tester, vdd: run_dac(tester),
+    "cmrr": run_cmrr,
+    "gain": run_gain,
+    "drift": lambda tester, vdd: run_drift(tester),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args(argv)
+
+    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    tester = None
+    try:
+        tester = SimulatedTester(workdir)
+        BENCHES[arguments.bench](tester, tester.vdd)
+    except (TrimError, InstrumentError, measure.MeasurementError, KeyError) as error:
+        note(f"{arguments.bench}: {error}")
+        return 1
+    finally:
+        if tester is not None:
+            tester.close()
+            (workdir / "ngspice.log").write_text("".join(tester.spice.log))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
