@@ -6,24 +6,16 @@
 * Vd from -100 to +100 mV in 25 mV steps of 3 us, common mode at VDD/2, 10 ns edges
 .param step = 3u
 .param edge = 10n
-VINP inp_src 0 pwl(0 {vdd/2-0.05}
-+ {1*step} {vdd/2-0.05} {1*step+edge} {vdd/2-0.0375}
-+ {2*step} {vdd/2-0.0375} {2*step+edge} {vdd/2-0.025}
-+ {3*step} {vdd/2-0.025} {3*step+edge} {vdd/2-0.0125}
-+ {4*step} {vdd/2-0.0125} {4*step+edge} {vdd/2}
-+ {5*step} {vdd/2} {5*step+edge} {vdd/2+0.0125}
-+ {6*step} {vdd/2+0.0125} {6*step+edge} {vdd/2+0.025}
-+ {7*step} {vdd/2+0.025} {7*step+edge} {vdd/2+0.0375}
-+ {8*step} {vdd/2+0.0375} {8*step+edge} {vdd/2+0.05})
-VINN inn_src 0 pwl(0 {vdd/2+0.05}
-+ {1*step} {vdd/2+0.05} {1*step+edge} {vdd/2+0.0375}
-+ {2*step} {vdd/2+0.0375} {2*step+edge} {vdd/2+0.025}
-+ {3*step} {vdd/2+0.025} {3*step+edge} {vdd/2+0.0125}
-+ {4*step} {vdd/2+0.0125} {4*step+edge} {vdd/2}
-+ {5*step} {vdd/2} {5*step+edge} {vdd/2-0.0125}
-+ {6*step} {vdd/2-0.0125} {6*step+edge} {vdd/2-0.025}
-+ {7*step} {vdd/2-0.025} {7*step+edge} {vdd/2-0.0375}
-+ {8*step} {vdd/2-0.0375} {8*step+edge} {vdd/2-0.05})
+VCM cm 0 {vdd/2}
+VD vd 0 pwl(0 -0.1
++ {1*step} -0.1 {1*step+edge} -0.075
++ {2*step} -0.075 {2*step+edge} -0.05
++ {3*step} -0.05 {3*step+edge} -0.025
++ {4*step} -0.025 {4*step+edge} 0
++ {5*step} 0 {5*step+edge} 0.025
++ {6*step} 0.025 {6*step+edge} 0.05
++ {7*step} 0.05 {7*step+edge} 0.075
++ {8*step} 0.075 {8*step+edge} 0.1)
 
 .option method=gear reltol=1e-4 klu
 .control

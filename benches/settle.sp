@@ -4,8 +4,8 @@
 
 * EDGES
 * Vd from -50 to +50 mV at 1 us and back at 6 us, 10 ns edges through 1 kohm
-VINP inp_src 0 pwl(0 {vdd/2-0.025} 1u {vdd/2-0.025} 1.01u {vdd/2+0.025} 6u {vdd/2+0.025} 6.01u {vdd/2-0.025})
-VINN inn_src 0 pwl(0 {vdd/2+0.025} 1u {vdd/2+0.025} 1.01u {vdd/2-0.025} 6u {vdd/2-0.025} 6.01u {vdd/2+0.025})
+VCM cm 0 {vdd/2}
+VD vd 0 pwl(0 -0.05 1u -0.05 1.01u 0.05 6u 0.05 6.01u -0.05)
 
 .option method=gear reltol=1e-4 klu
 .control

@@ -2,8 +2,8 @@
 .include cells/spottrim_ina.spice
 .include benches/fixture.spice
 
-VINP inp_src 0 {vdd/2}
-VINN inn_src 0 {vdd/2}
+VCM cm 0 {vdd/2}
+VD vd 0 0
 
 * IDLE CURRENT
 * IBIAS comes from the bench's own source, not from VDD, so i(VDD) is the macro's own draw

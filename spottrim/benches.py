@@ -7,7 +7,8 @@ import sys
 
 from spottrim import measure
 from spottrim.ngspice import InstrumentError, SimulatedTester
-from spottrim.procedure import CODE_MAX, CODE_MIN, GAIN, TrimError, trim
+from spottrim.procedure import GAIN, TrimError, trim
+from spottrim.waveforms import DataError
 
 # correction of about 6 mV each way at the planned 180 uV step
 CORRECTION_CODES = (-33, 33)
@@ -27,6 +28,12 @@ def offset_at(tester, code):
     return tester.read_output() / GAIN
 
 
+def trimmed_code(tester):
+    result = trim(tester)
+    note(f"trimmed code {result.code}, residual {result.residual_v * 1e6:.1f} uV")
+    return result
+
+
 def run_trim(tester):
     result = trim(tester)
     note(f"trim: code {result.code}, slope sign {result.slope_sign}, "
@@ -39,14 +46,14 @@ def run_trim(tester):
 
 def run_dac(tester):
     tester.short_inputs()
-    offsets = {code: offset_at(tester, code) for code in range(CODE_MIN, CODE_MAX + 1)}
+    offsets = {code: value / GAIN for code, value in tester.sweep_codes().items()}
     for name, value in measure.dac_figures(offsets).items():
         figure(name, value)
 
 
 def run_cmrr(tester, vdd):
     """CMRR at the trimmed code and with about 6 mV of correction each way."""
-    result = trim(tester)
+    result = trimmed_code(tester)
     levels = (vdd / 2 - 0.25, vdd / 2 + 0.25)
     worst = None
     for label, code in [("trimmed", result.code), ("minus6", CORRECTION_CODES[0]),
@@ -73,7 +80,7 @@ def run_gain(tester, vdd):
 
 
 def run_drift(tester):
-    result = trim(tester)
+    result = trimmed_code(tester)
     reference = result.residual_v
     worst = 0.0
     for celsius in DRIFT_TEMPERATURES:
@@ -85,7 +92,15 @@ def run_drift(tester):
     figure("drift_uv_per_c", worst * 1e6)
 
 
+def run_noise(tester):
+    tester.short_inputs()
+    density = tester.input_noise(1e3)
+    note("the 1 kohm source resistors are in, about 5.7 nV/rtHz of the figure")
+    figure("input_noise_nv", density * 1e9)
+
+
 BENCHES = {
+    "noise": lambda tester, vdd: run_noise(tester),
     "trim": lambda tester, vdd: run_trim(tester),
     "dac": lambda tester, vdd: run_dac(tester),
     "cmrr": run_cmrr,
@@ -104,13 +119,12 @@ def main(argv=None):
     try:
         tester = SimulatedTester(workdir)
         BENCHES[arguments.bench](tester, tester.vdd)
-    except (TrimError, InstrumentError, measure.MeasurementError, KeyError) as error:
+    except (TrimError, InstrumentError, DataError, measure.MeasurementError, KeyError) as error:
         note(f"{arguments.bench}: {error}")
         return 1
     finally:
         if tester is not None:
             tester.close()
-            (workdir / "ngspice.log").write_text("".join(tester.spice.log))
     return 0
 
 

@@ -1,0 +1,94 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work, by working concrete cases through it at the worst corner. The table keeps each finding in our own terms, with the fix that went into the design and the test or run that covers it. A second set of cases, found later by reading the plan, follows the first table.
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - A1's output wired to A3's inverting input gives OUT = REF - 10 Vd, 2 V off at Vd = +100 mV
+     - high
+     - A1OUT reaches A3INP through R3 (R4 to REF), A2OUT reaches A3INN through R1 (R2 to OUT), as written out in the network's port list
+     - function bench at tt (row function_typical); gain bench keeps the sign of the gain; the gain measurement test fed -10 V/V reads -200 % and must fail the row
+   * - 2
+     - The current buffer's pole pair is underdamped (zeta near 0.1), so the loop gain crosses unity three times and the last crossing has 10 to 13 deg
+     - high
+     - each op-amp is sized to gmc >= 2 beta gm1, zeta >= 0.5 (a MIM at the first-stage output) and w0 at least twice the crossover, shown in the op-amps' sizing notes
+     - loop bench at tt, slow_cold and fast_hot, worst margin over every unity crossing to 1 GHz, with gain margin and peak printed; measurement tests with a three-crossing loop gain, worst crossing first, middle and last
+   * - 3
+     - RF with the inverting input's capacitance puts a pole at 7 to 13 MHz, below the follower crossover
+     - high
+     - 1.0 pF MIM across each RF, 0.6 pF across R2 and R4, crossover set with the network in place
+     - loop bench in phase (common mode), in antiphase and for A3 at three corners; settle bench at every corner with the capacitors in
+   * - 4
+     - Near a tie the model and the transistors pick neighbouring codes, one LSB apart in residual
+     - high
+     - the search breaks an exact tie to the lower code, so its pick does not depend on the search path; DC decks run at reltol 1e-6; the emulated offsets of the model bench keep 0.25 LSB from any tie
+     - unit tests of the search at an exact tie and 1 % of an LSB to either side; the model bench itself is not built yet and stands in the pending list
+   * - 5
+     - With IOUTP on the wrong side the offset falls with the code, and a bitwise search from TRIM6 in two's complement starts at an end code
+     - medium
+     - IOUTP on A1's mirror-side cascode source, so the offset rises with the code; the search runs on the signed code in offset-binary order, first deciding code 0
+     - dac bench at every corner (row trim_monotonic, which needs a rising curve); procedure tests at best codes +40 and -40 with both slope signs
+   * - 6
+     - A cross-coupled level shifter puts 3.6 V across HV gate oxide and powers up at random
+     - medium
+     - no level shifter: the switch drivers are HV inverters on VDDD, and the switches' common node sits near 1.3 V, so a gate at VDDD holds a switch off
+     - dac bench at slow_cold (vddd 1.08 V) and fast_hot (vddd 1.32 V); startup bench with VDDD 5 us after VDD; the function and startup benches print the largest HV abs(VGS) and abs(VGD) at every corner
+   * - 7
+     - A3's input reaches its ceiling at slow_cold with VCM = VDD/2 + 0.25 V and Vd = +100 mV
+     - medium
+     - A3's pair is wide (W/L 80) and near weak inversion; the tail keeps 0.31 V at 1.875 V input
+     - function staircase at slow_cold with VCM = VDD/2 + 0.25 V, a run outside CI (make staircase-high-cm), recorded in the datasheet
+   * - 8
+     - An 80 um2 pair alone is 0.71 mV sigma, and a load large enough for the old budget costs 11 to 19 deg
+     - medium
+     - pair 78 um2, load mirror 28 um2 at 0.42 V overdrive, with its pole well above the crossover
+     - loop bench; trim bench over 20 samples with no sample outside the range; offset_untrimmed printed as a sigma
+   * - 9
+     - Iu fixed while gm1 falls with temperature, so the trimmed offset drifts with the correction
+     - low
+     - none yet: the DAC's unit current is a fixed mirror of IBIAS
+     - drift bench over 5 samples (stretch row, printed)
+   * - 10
+     - Input noise about twice the stretch row
+     - low
+     - none: meeting it needs about nine times the pair area
+     - noise bench at every corner (stretch row, printed)
+   * - 11
+     - A warm reset with fuse_valid held high leaves the part untrimmed
+     - low
+     - the register loads while fuse_valid is high and nothing has been loaded since reset
+     - the register is not built yet; its warm-reset case stands in the pending list with it
+   * - 12
+     - A per-code transient in the dac bench and a free-running clock through start-up take hours
+     - low
+     - DC benches are operating points, each reading started from the nearest solved state; the clock will run only around reset and the fuse load
+     - the CI log's time per bench
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 66
+
+   * - #
+     - case
+     - state
+   * - 1
+     - An asynchronous fuse_valid inside a clock edge's setup window loads a mixed code (for example +44 for -20) and blocks a reload until reset
+     - not built yet: the trim register's entry in the pending list carries the rule (two-flop synchronisers on fuse_valid, tst_mode and tst_we, with fuse_word and tst_code stable while their strobes are high)
+   * - 2
+     - CMRR is checked at code 0 only, while a shipped part carries up to about 6 mV of correction, which shifts gm1 with the common mode
+     - fixed: the cmrr bench trims each sample with the production procedure and measures the CMRR at that code and at codes -33 and +33 (about -6 and +6 mV of correction); the locked row takes the worst of the three, and the project's own rows cmrr_correction_up and cmrr_correction_down hold the two corrected codes to 66 dB at every corner over 10 samples
