@@ -31,3 +31,12 @@ trim: setup cells
 
 clean:
 	rm -rf build
+
+# A3's input ceiling: staircase at slow_cold with the common mode at VDD/2 + 0.25 V, outside CI
+staircase-high-cm: cells
+	signoff sim signoff/spottrim_ina.toml function --corner slow_cold --at common_offset=0.25
+
+# datasheet plots from the last whole signoff run
+plots:
+	$(PYTHON) -m pip install --quiet -r requirements-plots.txt
+	$(PYTHON) -m spottrim.plots build/signoff/spottrim_ina/spec doc/plots

@@ -3,10 +3,11 @@
 .include benches/fixture.spice
 
 * STAIRCASE
-* Vd from -100 to +100 mV in 25 mV steps of 3 us, common mode at VDD/2, 10 ns edges
+* Vd from -100 to +100 mV in 25 mV steps of 3 us, 10 ns edges, common mode at VDD/2 + common_offset
 .param step = 3u
 .param edge = 10n
-VCM cm 0 {vdd/2}
+.param common_offset = 0
+VCM cm 0 {vdd/2 + common_offset}
 VD vd 0 pwl(0 -0.1
 + {1*step} -0.1 {1*step+edge} -0.075
 + {2*step} -0.075 {2*step+edge} -0.05

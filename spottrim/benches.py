@@ -44,9 +44,11 @@ def run_trim(tester):
     return result
 
 
-def run_dac(tester):
+def run_dac(tester, workdir):
     tester.short_inputs()
     offsets = {code: value / GAIN for code, value in tester.sweep_codes().items()}
+    (workdir / "dac_offsets.txt").write_text(
+        " code offset\n" + "".join(f" {code} {offsets[code]:.9e}\n" for code in sorted(offsets)))
     for name, value in measure.dac_figures(offsets).items():
         figure(name, value)
 
@@ -102,7 +104,7 @@ def run_noise(tester):
 BENCHES = {
     "noise": lambda tester, vdd: run_noise(tester),
     "trim": lambda tester, vdd: run_trim(tester),
-    "dac": lambda tester, vdd: run_dac(tester),
+    "dac": lambda tester, vdd: run_dac(tester, tester.workdir),
     "cmrr": run_cmrr,
     "gain": run_gain,
     "drift": lambda tester, vdd: run_drift(tester),

@@ -9,9 +9,10 @@ from spottrim.waveforms import DataError, read_ascii_raw
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 # how far a reading may lie from an earlier one and still start from its solution
-NEAR_CODES = 4
-NEAR_COMMON_V = 0.02
-NEAR_DIFFERENCE_V = 0.02
+NEAR_CODES = 128
+NEAR_COMMON_V = 0.25
+NEAR_DIFFERENCE_V = 0.05
+NEAR_TEMPERATURE_C = 70
 # a longer way than this many near steps is taken afresh
 MAX_WALK = 3
 VERIFY_RUNS = 4
@@ -47,12 +48,13 @@ class SimulatedTester:
     tens of iterations under the default solver (KLU ignores nodesets on the resistor strings).
     """
 
-    def __init__(self, workdir, header=None, netlist=None, vdd=None):
+    def __init__(self, workdir, header=None, netlist=None, vdd=None, temperature=None):
         self.workdir = pathlib.Path(workdir)
         self.header = header or os.environ["SIGNOFF_HEADER"]
         self.netlist = netlist or os.environ["SIGNOFF_NETLIST"]
         self.vdd = float(vdd or os.environ["SIGNOFF_VDD"])
-        self.state = {"code": 0, "common": self.vdd / 2, "difference": 0.0, "temperature": None}
+        temperature = float(temperature if temperature is not None else os.environ["SIGNOFF_TEMP"])
+        self.state = {"code": 0, "common": self.vdd / 2, "difference": 0.0, "temperature": temperature}
         self.solutions = []
         self.runs = 0
 
@@ -73,11 +75,10 @@ class SimulatedTester:
         self.state["temperature"] = celsius
 
     def distance(self, state):
-        if state["temperature"] != self.state["temperature"]:
-            return float("inf")
         return (abs(state["code"] - self.state["code"]) / NEAR_CODES
                 + abs(state["common"] - self.state["common"]) / NEAR_COMMON_V
-                + abs(state["difference"] - self.state["difference"]) / NEAR_DIFFERENCE_V)
+                + abs(state["difference"] - self.state["difference"]) / NEAR_DIFFERENCE_V
+                + abs(state["temperature"] - self.state["temperature"]) / NEAR_TEMPERATURE_C)
 
     def nearest(self):
         """The earlier (state, solution) closest to the present state, or None."""
@@ -100,7 +101,7 @@ class SimulatedTester:
             *(nodeset_lines(start) if start else []),
             ".control",
             f"alter VCODE dc = {state['code']}",
-            *([f"option temp = {state['temperature']}"] if state["temperature"] is not None else []),
+            f"option temp = {state['temperature']:.6g}",
             *analysis,
             ".endc",
             ".end",
@@ -167,7 +168,7 @@ class SimulatedTester:
                 "code": round(state["code"] + share * (target["code"] - state["code"])),
                 "common": state["common"] + share * (target["common"] - state["common"]),
                 "difference": state["difference"] + share * (target["difference"] - state["difference"]),
-                "temperature": target["temperature"],
+                "temperature": state["temperature"] + share * (target["temperature"] - state["temperature"]),
             }
             value, solution, stepped = self.solve(solution)
             if stepped:
@@ -184,7 +185,7 @@ class SimulatedTester:
             value, solution, stepped = self.solve(None)
             value, solution = self.settle(value, solution, True)
         except InstrumentError:
-            if origin is None or self.distance(origin[0]) == float("inf"):
+            if origin is None:
                 raise
             return self.walk(origin)
         self.solutions.append((dict(self.state), solution))

@@ -1,0 +1,82 @@
+"""Datasheet plots from the run folders of a signoff run (build/signoff/NAME/spec)."""
+
+import argparse
+import math
+import pathlib
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+from spottrim import measure  # noqa: E402
+from spottrim.waveforms import read_table  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+
+
+def function_plot(spec, target):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for corner in CORNERS:
+        data = read_table(spec / "function" / corner / "function.txt")
+        times = [time * 1e6 for time in data["time"]]
+        upper.plot(times, data["diff"], label=corner)
+        steps = [min(int(time / 3.0), 8) for time in times]
+        error = [(value - 10 * (-0.1 + 0.025 * step)) * 1e3 for value, step in zip(data["diff"], steps)]
+        lower.plot(times, error, label=corner)
+    upper.set_ylabel("OUT - REF (V)")
+    lower.set_ylabel("error (mV)")
+    lower.set_ylim(-10, 10)
+    lower.set_xlabel("time (us)")
+    upper.legend(fontsize=8)
+    upper.set_title("Staircase of Vd from -100 to +100 mV, code 0, 5 pF")
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def dac_plot(spec, target):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        data = read_table(spec / "dac" / corner / "dac_offsets.txt")
+        axis.plot(data["code"], [value * 1e3 for value in data["offset"]], label=corner)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("input offset (mV)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("Input-referred offset against code, inputs shorted at VDD/2")
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def loop_plot(spec, target, corner="tt"):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for name in ("common", "differential", "output"):
+        voltage = read_table(spec / "loop" / corner / f"loop_{name}_tv.txt")
+        current = read_table(spec / "loop" / corner / f"loop_{name}_ti.txt")
+        gain = [measure.middlebrook(tv, ti) for tv, ti in zip(voltage["tv"], current["ti"])]
+        phases = measure.unwrap_degrees([math.degrees(math.atan2(value.imag, value.real)) for value in gain])
+        upper.semilogx(voltage["frequency"], [20 * math.log10(abs(value)) for value in gain], label=name)
+        lower.semilogx(voltage["frequency"], phases, label=name)
+    upper.axhline(0, color="grey", linewidth=0.5)
+    upper.set_ylabel("loop gain (dB)")
+    lower.set_ylabel("phase (deg)")
+    lower.set_xlabel("frequency (Hz)")
+    upper.legend(fontsize=8)
+    upper.set_title(f"Loop gains broken in place, {corner}")
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("spec", type=pathlib.Path)
+    parser.add_argument("folder", type=pathlib.Path)
+    arguments = parser.parse_args()
+    arguments.folder.mkdir(parents=True, exist_ok=True)
+    function_plot(arguments.spec, arguments.folder / "function.png")
+    dac_plot(arguments.spec, arguments.folder / "dac.png")
+    loop_plot(arguments.spec, arguments.folder / "loop_tt.png")
+
+
+if __name__ == "__main__":
+    main()

@@ -54,7 +54,7 @@ The sizing notes are in doc/: ina_opamp_in.rst, ina_opamp_out.rst and ina_trim_d
 
 ## Production trim
 
-The procedure (spottrim/procedure.py) talks to the tester through four calls: short the inputs, set a code, read OUT against REF, and nothing else. It shorts both inputs at VDD/2 through their source resistance, reads the offset (OUT - REF)/10 at code 0 and at both end codes, checks the slope's sign and that zero lies inside the range, then searches the signed code in offset-binary order (the first decision is code 0) on the sign of the offset and keeps the better of the two neighbouring codes, the lower one on an exact tie. It reports the code, the untrimmed offset and the residual. A missing, garbled, non-finite or out-of-range reading stops it with an error, no code and a non-zero exit.
+The procedure (spottrim/procedure.py) talks to the tester through three calls: short the inputs, set a code, and read OUT against REF. It shorts both inputs at VDD/2 through their source resistance, reads the offset (OUT - REF)/10 at code 0 and at both end codes, checks the slope's sign and that zero lies inside the range, then searches the signed code in offset-binary order (the first decision is code 0) on the sign of the offset and keeps the better of the two neighbouring codes, the lower one on an exact tie. It reports the code, the untrimmed offset and the residual. A missing, garbled, non-finite or out-of-range reading stops it with an error, no code and a non-zero exit.
 
 On the transistors the tester is spottrim/ngspice.py: every reading is one ngspice run of the same deck and seed, so the mismatch sample stays the same, and each run starts from the nearest state already solved.
 
