@@ -25,9 +25,9 @@ signoff: cells
 
 test: pytest signoff
 
-# production trim at the typical corner, on the transistors
+# production trim at the typical corner, on the transistors of the nominal part; signoff run trims all 20 samples
 trim: setup cells
-	signoff sim signoff/spottrim_ina.toml trim --corner tt
+	signoff sim signoff/spottrim_ina.toml trim --corner tt --samples 0
 
 clean:
 	rm -rf build

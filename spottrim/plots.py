@@ -37,8 +37,9 @@ def function_plot(spec, target):
 def dac_plot(spec, target):
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
-        data = read_table(spec / "dac" / corner / "dac_offsets.txt")
-        axis.plot(data["code"], [value * 1e3 for value in data["offset"]], label=corner)
+        # the dac rows run over mismatch only, so the first sample of each corner is shown
+        data = read_table(spec / "dac" / f"{corner}_sample_1" / "dac_offsets.txt")
+        axis.plot(data["code"], [value * 1e3 for value in data["offset"]], label=f"{corner}, sample 1")
     axis.set_xlabel("trim code")
     axis.set_ylabel("input offset (mV)")
     axis.grid(True, alpha=0.3)
