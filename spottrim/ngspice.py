@@ -45,7 +45,8 @@ class SimulatedTester:
     Every reading is a fresh ngspice run of the same deck and seed, so the mismatch sample
     never changes. The first run finds the operating point by gmin stepping under KLU. Later
     runs start from the nearest earlier solution as a full nodeset, which converges in a few
-    tens of iterations under the default solver (KLU ignores nodesets on the resistor strings).
+    tens of iterations under the default solver. Under KLU the same nodesets still end in gmin
+    stepping.
     """
 
     def __init__(self, workdir, header=None, netlist=None, vdd=None, temperature=None):
