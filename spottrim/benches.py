@@ -44,19 +44,19 @@ def run_trim(tester):
     return result
 
 
-def run_dac(tester, workdir):
+def run_dac(tester):
     tester.short_inputs()
     offsets = {code: value / GAIN for code, value in tester.sweep_codes().items()}
-    (workdir / "dac_offsets.txt").write_text(
+    (tester.workdir / "dac_offsets.txt").write_text(
         " code offset\n" + "".join(f" {code} {offsets[code]:.9e}\n" for code in sorted(offsets)))
     for name, value in measure.dac_figures(offsets).items():
         figure(name, value)
 
 
-def run_cmrr(tester, vdd):
+def run_cmrr(tester):
     """CMRR at the trimmed code and with about 6 mV of correction each way."""
     result = trimmed_code(tester)
-    levels = (vdd / 2 - 0.25, vdd / 2 + 0.25)
+    levels = (tester.vdd / 2 - 0.25, tester.vdd / 2 + 0.25)
     worst = None
     for label, code in [("trimmed", result.code), ("minus6", CORRECTION_CODES[0]),
                         ("plus6", CORRECTION_CODES[1])]:
@@ -72,11 +72,12 @@ def run_cmrr(tester, vdd):
     figure("cmrr_db", worst)
 
 
-def run_gain(tester, vdd):
+def run_gain(tester):
     tester.set_code(0)
+    middle = tester.vdd / 2
     points = []
     for differential in (-0.05, 0.05):
-        tester.set_inputs(vdd / 2 + differential / 2, vdd / 2 - differential / 2)
+        tester.set_inputs(middle + differential / 2, middle - differential / 2)
         points += [differential, tester.read_output()]
     figure("gain_error_pct", measure.gain_error_pct(*points))
 
@@ -102,12 +103,12 @@ def run_noise(tester):
 
 
 BENCHES = {
-    "noise": lambda tester, vdd: run_noise(tester),
-    "trim": lambda tester, vdd: run_trim(tester),
-    "dac": lambda tester, vdd: run_dac(tester, tester.workdir),
+    "trim": run_trim,
+    "dac": run_dac,
     "cmrr": run_cmrr,
     "gain": run_gain,
-    "drift": lambda tester, vdd: run_drift(tester),
+    "drift": run_drift,
+    "noise": run_noise,
 }
 
 
@@ -117,16 +118,11 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    tester = None
     try:
-        tester = SimulatedTester(workdir)
-        BENCHES[arguments.bench](tester, tester.vdd)
+        BENCHES[arguments.bench](SimulatedTester(workdir))
     except (TrimError, InstrumentError, DataError, measure.MeasurementError, KeyError) as error:
         note(f"{arguments.bench}: {error}")
         return 1
-    finally:
-        if tester is not None:
-            tester.close()
     return 0
 
 

@@ -218,6 +218,3 @@ class SimulatedTester:
             self.set_code(code)
             readings[code] = self.read_output()
         return readings
-
-    def close(self):
-        pass

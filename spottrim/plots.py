@@ -10,6 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from spottrim import measure  # noqa: E402
+from spottrim.post import STAIRCASE_LEVELS_V, STAIRCASE_STEP_S  # noqa: E402
 from spottrim.waveforms import read_table  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -21,8 +22,9 @@ def function_plot(spec, target):
         data = read_table(spec / "function" / corner / "function.txt")
         times = [time * 1e6 for time in data["time"]]
         upper.plot(times, data["diff"], label=corner)
-        steps = [min(int(time / 3.0), 8) for time in times]
-        error = [(value - 10 * (-0.1 + 0.025 * step)) * 1e3 for value, step in zip(data["diff"], steps)]
+        levels = [STAIRCASE_LEVELS_V[min(int(time / STAIRCASE_STEP_S), len(STAIRCASE_LEVELS_V) - 1)]
+                  for time in data["time"]]
+        error = [(value - 10 * level) * 1e3 for value, level in zip(data["diff"], levels)]
         lower.plot(times, error, label=corner)
     upper.set_ylabel("OUT - REF (V)")
     lower.set_ylabel("error (mV)")
