@@ -1,8 +1,11 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/ina_resistors.spice cells/ina_trim_dac.spice
+DRAWN := ina_opamp_in ina_trim_dac
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup cells pytest signoff test trim staircase-high-cm plots clean
+.PHONY: setup cells layout pytest signoff test trim staircase-high-cm plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -15,11 +18,19 @@ cells/ina_trim_dac.spice: cells/gen_ina_trim_dac.py
 
 cells: $(GENERATED)
 
+# Magic runs each layout script inside build/gds, where it writes CELL.gds
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	test -s $@
+
+layout: $(DRAWN:%=build/gds/%.gds)
+
 pytest: setup cells
 	$(PYTHON) -m pytest -q tests
 
 # Only the verdict line SIGNOFF PASS signs a configuration off; OPEN means the pending list holds what failed
-signoff: cells
+signoff: cells layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 

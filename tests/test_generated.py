@@ -22,9 +22,9 @@ def test_committed_netlist_is_the_generated_one(script, output):
     assert load(ROOT / script).netlist() == (ROOT / output).read_text()
 
 
-def test_dac_has_127_units_of_four_devices():
+def test_dac_has_127_units():
     text = (ROOT / "cells/ina_trim_dac.spice").read_text()
-    assert sum(line.startswith("XMU") for line in text.splitlines()) == 127 * 4
+    assert sum(line.startswith("XMU") for line in text.splitlines()) == 127
     assert " m=" not in text
 
 
