@@ -14,23 +14,24 @@ XMPC VCASN VBP VDD VDD sg13_hv_pmos w=4u l=1u         ; one finger, 2.5 uA
 XMNC VCASN VCASN VSS VSS sg13_hv_nmos w=0.6u l=6u
 
 * DAC REFERENCE
-* About 160 nA (1/64 of IBIAS, W/L 0.5/16 against 4/2) into 16 DAC units in parallel,
-* so each unit of the DAC carries about 10 nA
-XMND1 NDS IBIAS VSS VSS sg13_hv_nmos w=0.5u l=8u
-XMND2 VBDAC IBIAS NDS VSS sg13_hv_nmos w=0.5u l=8u
-XMPD VBDAC VBDAC VDD VDD sg13_hv_pmos w=8u l=40u ng=16   ; 16 units side by side
+* 1.25 uA into 128 units in parallel, about 10 nA a unit as in the DAC. The reference diode is as
+* large as the array it drives, so VBDAC settles in a few unit time constants rather than tens.
+XMND VBDAC IBIAS VSS VSS sg13_hv_nmos w=2u l=8u          ; W/L of 1/8 of the input diode
+XMPD VBDAC VBDAC VDD VDD sg13_hv_pmos w=64u l=40u ng=128 ; 128 units side by side
 
 * DAC REFERENCE START-UP
-* VBDAC carries the gates of the whole unit array, about 6 pF, and 160 nA alone takes tens of us
-* to pull it down. The replica leg compares 8 units against 40 nA, so VPULL stays low, and the
-* 5 uA pull-down runs, until the units carry half their final current.
+* The replica leg compares 8 units against about 62 nA, so VPULL stays low, and the 10 uA
+* pull-down runs, until the units carry 80 % of their final current. The PMOS cascode, its gate
+* on IBIAS, holds the switch's drain above 0.9 V when it is off, so the switch's gate-drain
+* voltage stays inside the HV rating at 3.6 V.
 XMKR VPULL VBDAC VDD VDD sg13_hv_pmos w=4u l=40u ng=8    ; 8 units, about 80 nA when settled
-XMKS1 VPULL IBIAS NKS1 VSS sg13_hv_nmos w=0.5u l=16u     ; four of 0.5/16 in series, 40 nA
-XMKS2 NKS1 IBIAS NKS2 VSS sg13_hv_nmos w=0.5u l=16u
-XMKS3 NKS2 IBIAS NKS3 VSS sg13_hv_nmos w=0.5u l=16u
-XMKS4 NKS3 IBIAS VSS VSS sg13_hv_nmos w=0.5u l=16u
-XMKP NKICK VPULL VBDAC VDD sg13_hv_pmos w=1u l=0.5u      ; off once VPULL rises to VDD
-XMKN NKICK IBIAS VSS VSS sg13_hv_nmos w=2u l=2u          ; limits the pull-down to about 5 uA
+XMKS1 VPULL IBIAS NKS1 VSS sg13_hv_nmos w=0.5u l=10u     ; four of 0.5/10 in series, 62 nA
+XMKS2 NKS1 IBIAS NKS2 VSS sg13_hv_nmos w=0.5u l=10u
+XMKS3 NKS2 IBIAS NKS3 VSS sg13_hv_nmos w=0.5u l=10u
+XMKS4 NKS3 IBIAS VSS VSS sg13_hv_nmos w=0.5u l=10u
+XMKP NKP VPULL VBDAC VDD sg13_hv_pmos w=1u l=0.5u        ; off once VPULL rises to VDD
+XMKC NKICK IBIAS NKP VDD sg13_hv_pmos w=4u l=0.5u        ; wide, so it still conducts as VBDAC nears its final value cold
+XMKN NKICK IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=2     ; limits the pull-down to 10 uA
 
 * WIRE LOADS
 XCP1 VBP VSS cparasitic c=60f

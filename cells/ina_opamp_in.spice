@@ -20,10 +20,4 @@ XM6 OUT VBP VDD VDD sg13_hv_pmos w=160u l=1u ng=40       ; 40 x 2.5 uA = 100 uA
 XCC OUT TRIMN cap_cmim w=25.8u l=25.8u                   ; 1.0 pF, crossover near 12 MHz in the follower loop
 * Damps the pole pair of the current buffer, which alone would sit near zeta = 0.3
 XC1 OUT1 VSS cap_cmim w=23u l=23u                        ; 0.8 pF
-
-* WIRE LOADS
-XCP1 TAIL VSS cparasitic c=30f
-XCP2 MIR VSS cparasitic c=20f
-XCP3 OUT1 VSS cparasitic c=30f
-XCP4 OUT VSS cparasitic c=50f
 .ends

@@ -21,8 +21,14 @@ SETTLE_BAND_V = 1e-3
 
 # power-up of benches/startup.sp
 STARTUP_VDD_RISE_S = 10e-6
-STARTUP_END_S = 60e-6  # the last point of the transient
 STARTUP_BAND_V = 1e-3
+# the final value is the last point, once the output has moved less than this over the last 10 us
+STARTUP_STILL_S = 10e-6
+STARTUP_STILL_V = 0.1e-3
+STARTUP_CODES = ("0", "p63", "m64")
+# VBDAC within 1 mV of its final value, about 1 % of the unit current, counted from IBIAS at full
+STARTUP_IBIAS_FULL_S = 10e-6
+STARTUP_VBDAC_BAND_V = 1e-3
 
 
 def figure(name, value):
@@ -76,29 +82,94 @@ def loop(folder):
     figure("pm_deg", worst)
 
 
-def startup(folder):
-    data = read_table(folder / "startup.txt")
-    times, difference = data["time"], data["diff"]
+def opamp_in_loop(folder):
+    worst = None
+    for name in ("differential", "common"):
+        voltage = read_table(folder / f"opamp_in_loop_{name}_tv.txt")
+        current = read_table(folder / f"opamp_in_loop_{name}_ti.txt")
+        if voltage["frequency"] != current["frequency"]:
+            raise DataError(f"the two injections of the {name} loop have different sweeps")
+        gain = [measure.middlebrook(tv, ti) for tv, ti in zip(voltage["tv"], current["ti"])]
+        figures = measure.loop_figures(voltage["frequency"], gain)
+        figure(f"pm_{name}_deg", figures["pm_deg"])
+        figure(f"crossover_{name}_mhz", figures["crossover_hz"] / 1e6)
+        figure(f"crossings_{name}", figures["crossings"])
+        if math.isfinite(figures["gain_margin_db"]):
+            figure(f"gain_margin_{name}_db", figures["gain_margin_db"])
+        else:
+            print(f"gain margin of the {name} loop: the phase never reaches -180 deg")
+        figure(f"peak_{name}_db", figures["peak_db"])
+        worst = figures["pm_deg"] if worst is None else min(worst, figures["pm_deg"])
+    figure("pm_deg", worst)
+
+
+def start_time(times, difference):
+    """Power-up time of one code: from VDD at 90 % until OUT - REF stays within the band."""
+    final = difference[-1]
+    earlier = measure.sample(times, difference, times[-1] - STARTUP_STILL_S)
+    if abs(final - earlier) > STARTUP_STILL_V:
+        raise measure.MeasurementError(
+            f"OUT - REF still moves {abs(final - earlier) * 1e3:.3f} mV over the last "
+            f"{STARTUP_STILL_S * 1e6:g} us")
     start = 0.9 * STARTUP_VDD_RISE_S
-    final = measure.sample(times, difference, STARTUP_END_S)
-    figure("start_us", measure.settle_time(times, difference, final, STARTUP_BAND_V, start) * 1e6)
-    hv_stress(folder)
+    return measure.settle_time(times, difference, final, STARTUP_BAND_V, start)
 
 
-def hv_stress(folder):
-    """Largest |VGS| and |VGD| on any HV device over the deck's node voltages."""
-    raw = folder / "stress.raw"
+def startup(folder):
+    results, references = {}, []
+    for code in STARTUP_CODES:
+        data = read_table(folder / f"startup_{code}.txt")
+        results[code] = start_time(data["time"], data["diff"])
+        figure(f"start_{code}_us", results[code] * 1e6)
+        vbdac = data["v(xdut.vbdac)"]
+        references.append(measure.settle_time(data["time"], vbdac, vbdac[-1], STARTUP_VBDAC_BAND_V,
+                                              STARTUP_IBIAS_FULL_S))
+    figure("start_us", max(results.values()) * 1e6)
+    figure("vbdac_settle_us", max(references) * 1e6)
+    hv_stress(folder, [f"stress_{code}.raw" for code in STARTUP_CODES])
+
+
+def hv_stress(folder, raws=("stress.raw",)):
+    """Largest |VGS| and |VGD| on any HV device over the deck's node voltages, in every raw file."""
     # run.sp is the deck as simulated, with its includes read in
     text = (folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text()
     cells, top = stress.read_netlist(text)
     devices = stress.hv_devices(cells, top)
-    (vgs, vgs_device), (vgd, vgd_device) = stress.worst_stress(devices, read_ascii_raw(raw))
+    worst = [stress.worst_stress(devices, read_ascii_raw(folder / raw)) for raw in raws]
+    (vgs, vgs_device) = max(entry[0] for entry in worst)
+    (vgd, vgd_device) = max(entry[1] for entry in worst)
     print(f"largest |VGS| on {vgs_device}, largest |VGD| on {vgd_device}")
     figure("hv_vgs_max_v", vgs)
     figure("hv_vgd_max_v", vgd)
 
 
-POSTS = {"function": function, "settle": settle, "loop": loop, "startup": startup}
+def dac_cell(folder):
+    """Smallest step of IOUTP - IOUTN between adjacent codes, signed along rising code, in nA."""
+    data = read_table(folder / "dac_cell.txt")
+    codes, difference = data["v-sweep"], data["dac"]
+    pins = [data[f"v(trim{bit})"] for bit in range(7)]
+    if [round(code) for code in codes] != list(range(-64, 64)):
+        raise DataError(f"{folder / 'dac_cell.txt'} does not hold the codes -64 to 63 in order")
+    high = max(max(pin) for pin in pins)
+    if high <= 0:
+        raise measure.MeasurementError("every trim pin stays at 0 V")
+    # the decoder must hold every pin at a clean level, and the pins must spell the swept code
+    for index, code in enumerate(codes):
+        levels = [pin[index] / high for pin in pins]
+        if any(0.01 < level < 0.99 for level in levels):
+            raise measure.MeasurementError(f"a trim pin is between levels at code {code:g}")
+        word = sum(1 << bit for bit, level in enumerate(levels) if level > 0.5)
+        if word != round(code) & 0x7F:
+            raise measure.MeasurementError(f"the trim pins spell {word:#04x} at code {code:g}")
+    steps = [(after - before) * 1e9 for before, after in zip(difference, difference[1:])]
+    smallest = min(range(len(steps)), key=steps.__getitem__)
+    figure("step_mean_na", (difference[-1] - difference[0]) * 1e9 / len(steps))
+    print(f"smallest step from code {round(codes[smallest])} to {round(codes[smallest]) + 1}")
+    figure("step_min_na", steps[smallest])
+
+
+POSTS = {"function": function, "settle": settle, "loop": loop, "opamp_in_loop": opamp_in_loop,
+         "startup": startup, "dac_cell": dac_cell}
 
 
 def main(argv=None):
