@@ -1,11 +1,13 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+# the Python that carries the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GENERATED := cells/ina_resistors.spice cells/ina_trim_dac.spice
 DRAWN := ina_opamp_in ina_trim_dac
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup cells layout pytest signoff test trim staircase-high-cm plots clean
+.PHONY: setup cells layout pytest signoff test trim staircase-high-cm crossings plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -47,7 +49,15 @@ clean:
 staircase-high-cm: cells
 	signoff sim signoff/spottrim_ina.toml function --corner slow_cold --at common_offset=0.25
 
+# each block's shortest bench at the corners where the specification's ranges cross, outside CI
+CROSSINGS := ss_3v0_105c,ff_3v0_105c,ff_3v6_m40c,sf_typical,fs_typical,ss_3v0_m40c_rc_bcs,ff_3v6_105c_rc_wcs
+crossings: cells layout
+	signoff sim signoff/crossings/spottrim_ina.toml function --corner $(CROSSINGS) --out build/crossings/spottrim_ina
+	signoff sim signoff/crossings/ina_opamp_in.toml opamp_in_loop --corner $(CROSSINGS) --out build/crossings/ina_opamp_in
+	signoff sim signoff/crossings/ina_trim_dac.toml dac_cell --corner $(CROSSINGS) --samples 1 --out build/crossings/ina_trim_dac
+
 # datasheet plots from the last whole signoff run
-plots:
+plots: layout
 	$(PYTHON) -m pip install --quiet -r requirements-plots.txt
 	$(PYTHON) -m spottrim.plots build/signoff/spottrim_ina/spec doc/plots
+	$(PYTHON_EXE) layout/plot.py doc/plots $(DRAWN:%=build/gds/%.gds)

@@ -1,8 +1,9 @@
-* spottrim_ina common-mode rejection from AC at 50 Hz and 1 kHz, code 0, inputs at VDD/2
+* spottrim_ina common-mode rejection from AC at 50 Hz and 1 kHz and from a DC sweep, code 0, inputs at VDD/2
 .include cells/spottrim_ina.spice
 .include benches/fixture.spice
 
-VCM cm 0 dc {vdd/2} ac 0
+VMID cmid 0 {vdd/2}
+VCM cm cmid dc 0 ac 0
 VD vd 0 dc 0 ac 0
 
 .option klu
@@ -11,20 +12,28 @@ set num_threads=1
 
 * DIFFERENTIAL GAIN
 alter VD acmag=1
-ac lin 2 50 1k
+ac lin 20 50 1k
 let adm = db(v(out) - v(ref))
+meas ac adm_50hz find adm at=50
+meas ac adm_1khz find adm at=1k
 
 * COMMON-MODE GAIN
 alter VD acmag=0
 alter VCM acmag=1
-ac lin 2 50 1k
+ac lin 20 50 1k
 let acm = db(v(out) - v(ref))
+meas ac acm_50hz find acm at=50
+meas ac acm_1khz find acm at=1k
+
+* DC SLOPE AT THE SAME CODE
+dc VCM -0.25 0.25 0.25
+let output = v(out) - v(ref)
+let acm_dc = abs(output[2] - output[0]) / 0.5
 
 * input-referred: differential gain over common-mode gain
-let cmrr_db = ac1.adm - acm
-let cmrr_50hz_db = cmrr_db[0]
-let cmrr_1khz_db = cmrr_db[1]
-let acm_50hz_db = acm[0]
-print cmrr_50hz_db cmrr_1khz_db acm_50hz_db
+let cmrr_50hz_db = ac1.adm_50hz - ac2.acm_50hz
+let cmrr_1khz_db = ac1.adm_1khz - ac2.acm_1khz
+let cmrr_dc_db = ac1.adm_50hz - db(acm_dc)
+print cmrr_50hz_db cmrr_1khz_db cmrr_dc_db
 .endc
 .end

@@ -31,14 +31,7 @@ XMSP{k} IOUTP GATEP{k} COM{k} VDD sg13_hv_pmos w={w}u l=1u ng={ng}  ; one 1u/1u 
 XMSN{k} IOUTN GATEN{k} COM{k} VDD sg13_hv_pmos w={w}u l=1u ng={ng}  ; matches XMSP{k}
 """
 
-TAIL = """\
-* WIRE LOADS
-* VBDAC runs over the unit array's n-well, so its load goes to VDD as in the bias block
-XCP1 IOUTP VSS cparasitic c=100f  ; bus along the switch row, estimate
-XCP2 IOUTN VSS cparasitic c=100f  ; as IOUTP
-XCP3 VBDAC VDD cparasitic c=60f  ; gate line across 127 units, estimate
-.ends
-"""
+TAIL = ".ends\n"
 
 
 def drivers():

@@ -5,10 +5,10 @@ Design
 ------
 
 The trim DAC steers 127 PMOS unit currents into the sources of A1's load
-cascodes. Every unit is four ``sg13_hv_pmos w=0.5u l=10u`` in series from
-VDD with all gates on VBDAC and the n-well on VDD, which is exactly one of the
-16 stacks in the VBDAC reference of ina_bias. Each unit is its own instance,
-so it draws its own mismatch.
+cascodes. Every unit is one ``sg13_hv_pmos w=0.5u l=40u`` from VDD with its
+gate on VBDAC and its n-well on VDD, the same device as each of the 128 units
+of the VBDAC reference in ina_bias. Each unit is its own instance, so it draws
+its own mismatch.
 
 The units of bit k (2^k of them) share a common node ``COMk`` and one pair of
 PMOS switches to IOUTP and IOUTN. Bits 0 to 5 go to IOUTP when TRIMk is high.
@@ -50,8 +50,45 @@ IOUTP       0.3 to 0.7 V      to the source of A1's mirror-side cascode
 IOUTN       0.3 to 0.7 V      to the source of A1's output-side cascode
 =========== ================= ==========================================
 
-IOUTP and IOUTN carry 100 fF wire loads to VSS and VBDAC carries 60 fF to
-VDD, because that line runs over the unit array's n-well.
+Layout
+------
+
+The cell is drawn by ``layout/ina_trim_dac.tcl`` from the kit's Magic device
+generators, and every bench simulates its extracted netlist (capacitance
+only). It measures 228 um by 132 um (30,200 um2).
+
+* The units sit in 5 columns by 45 rows at 45 um by 2.4 um, with a ring of
+  dummy units around the inner 3 by 43. The dummies have gate, drain and
+  source on VDD, so LVS drops them.
+* The inner slots pair up point-symmetrically about the centre slot, which
+  holds the odd unit of bit 0. Every other bit fills whole pairs, spread
+  evenly over the array, so the centroid of every bit is the array's centre.
+* Each unit's drain is jogged on Metal2 to its bit's COM track (Metal3) in
+  the channel to the left of its column. The tracks join seven COM lines
+  under the array.
+* An n+ tie strip runs between every two rows of units, so that the middle of
+  every 40 um gate is within 20 um of a well tie (LU.a) and every unit sees the
+  same neighbours.
+* The switch row and the two inverters of each bit are placed in one slice per
+  bit under the array. The switches share the array's n-well on VDD. The
+  driver PMOS sit in a well of their own on VDDD, and the driver NMOS next to
+  a substrate tie on VSS. A p+ ring on VSS surrounds the cell.
+
+The extracted wiring loads and the whole load on VBDAC (an AC run at tt) are:
+
+=============================== ============
+Node                            Load
+=============================== ============
+VBDAC, wiring                   1.75 pF
+VBDAC, all (AC at code 0)       10.1 pF
+IOUTP, wiring                   54 fF
+IOUTN, wiring                   45 fF
+all wiring                      2.43 pF
+=============================== ============
+
+Nearly all of the VBDAC wiring load (1.74 pF) goes to VDD, and most of it is
+the gate poly beside the channels, which the two gate contacts of each unit
+need. The whole VBDAC load is 9.9 pF at slow_cold and 10.3 pF at fast_hot.
 
 Verification
 ------------
@@ -99,6 +136,31 @@ corner. The figures move as follows:
   +0.47 (tt), +0.57 (slow_cold) and +0.40 (fast_hot) instead of -0.5, and
   mirrored when the outputs are swapped. The two saturated switches of a pair
   split each unit to within about one code.
+
+Drawn cell
+~~~~~~~~~~
+
+The drawn cell has a configuration of its own (``signoff/ina_trim_dac.toml``)
+with one row, the smallest step of IOUTP - IOUTN between adjacent codes
+(``dac_cell.step_min_na``, at least 0 nA, 10 mismatch samples). Its testbench
+(``benches/dac_cell.sp``) holds IOUTP and IOUTN at A1's TRIMP and TRIMN
+voltages at tt (0.584 V and 0.586 V), feeds VBDAC from ina_bias with 10 uA
+into IBIAS, and sweeps the code from -64 to 63 in one DC sweep through the
+code decoder. The step is signed along rising code, so a step the wrong way is
+negative. TRIMP and TRIMN sit 0.06 V lower at slow_cold and 0.08 V higher at
+fast_hot, and moving both outputs from 0.53 V to 0.66 V changes IOUTP - IOUTN
+by less than 0.2 pA at any code, so the tt voltages serve every corner.
+
+================================ =============== =============== ===============
+Figure (10 samples)              tt              slow_cold       fast_hot
+================================ =============== =============== ===============
+mean step                        19.1 to 20.3 nA 17.9 to 19.1 nA 20.1 to 21.3 nA
+smallest step                    14.1 to 19.7 nA 13.0 to 18.5 nA 15.1 to 20.5 nA
+================================ =============== =============== ===============
+
+The smallest step falls at the major carry (code -1 to 0) in most samples.
+Note that the locked row lists no corners, so signoff samples it at tt only;
+the other two columns come from ``signoff sim`` with ``--samples 10``.
 
 Mismatch
 --------
