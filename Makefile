@@ -54,7 +54,7 @@ CROSSINGS := ss_3v0_105c,ff_3v0_105c,ff_3v6_m40c,sf_typical,fs_typical,ss_3v0_m4
 crossings: cells layout
 	signoff sim signoff/crossings/spottrim_ina.toml function --corner $(CROSSINGS) --out build/crossings/spottrim_ina
 	signoff sim signoff/crossings/ina_opamp_in.toml opamp_in_loop --corner $(CROSSINGS) --out build/crossings/ina_opamp_in
-	signoff sim signoff/crossings/ina_trim_dac.toml dac_cell --corner $(CROSSINGS) --samples 1 --out build/crossings/ina_trim_dac
+	signoff sim signoff/crossings/ina_trim_dac.toml dac_cell --corner $(CROSSINGS) --samples 2 --out build/crossings/ina_trim_dac
 
 # datasheet plots from the last whole signoff run
 plots: layout

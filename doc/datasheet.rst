@@ -50,6 +50,57 @@ The staircase at slow_cold with the common mode at VDD/2 + 0.25 V, where A3's in
 
 Over every corner of the function and startup benches of the signoff run named in the README, the largest abs(VGS) on an HV device is 1.39 V (the VCASN diode at slow_cold) and the largest abs(VGD) is 2.61 V (startup at fast_hot, on the DAC reference's sink XMND2, whose drain is VBDAC), inside the kit's 3.3 V.
 
+Corners at the crossings
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each block's shortest bench was run once at the corners where the specification's ranges cross, beyond the three locked ones. The configurations are in signoff/crossings and `make crossings` runs them. The figures below are from those three commands on commit 5428ef5 (the op-amp's on ab7ac92, with the same op-amp), all on the extracted op-amp and DAC. The DAC bench ran two mismatch samples at each corner. Every block works and meets its row at every crossing, so no crossing became a row of its own.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - process, VDD, temperature, passives
+     - staircase error (mV, at most 10)
+     - A1's follower margin (deg, at least 55)
+     - DAC's smallest step (nA, at least 0)
+   * - ss_3v0_105c
+     - ss, 3.0 V, 105 C, typical
+     - 1.65
+     - 74.9
+     - 18.9
+   * - ff_3v0_105c
+     - ff, 3.0 V, 105 C, typical
+     - 1.58
+     - 75.1
+     - 19.1
+   * - ff_3v6_m40c
+     - ff, 3.6 V, -40 C, typical
+     - 0.95
+     - 74.1
+     - 17.1
+   * - sf_typical
+     - sf, 3.3 V, 27 C, typical
+     - 1.23
+     - 74.5
+     - 18.0
+   * - fs_typical
+     - fs, 3.3 V, 27 C, typical
+     - 1.24
+     - 75.0
+     - 18.1
+   * - ss_3v0_m40c_rc_bcs
+     - ss, 3.0 V, -40 C, res and cap bcs
+     - 1.06
+     - 72.4
+     - 16.7
+   * - ff_3v6_105c_rc_wcs
+     - ff, 3.6 V, 105 C, res and cap wcs
+     - 1.46
+     - 76.5
+     - 19.2
+
+The largest gate voltages on an HV device over the staircases at the crossings are 1.59 V gate to source and 2.65 V gate to drain (ff_3v6_105c_rc_wcs).
+
 Against the published op-amp
 ----------------------------
 

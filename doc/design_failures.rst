@@ -47,3 +47,28 @@ Benches: KLU drops nodesets on the resistor strings
 ---------------------------------------------------
 
 The r3_cmc resistors stamp nothing on the diagonal of a node between two units, and KLU cannot add the element that a nodeset needs there, so under KLU a full nodeset still ended in about 1,300 iterations of gmin stepping. Readings that start from a solved state run under the default solver, where the same nodeset converges in 15 to 40 iterations.
+
+DAC reference: a 160 nA reference left a trimmed part 60 us late
+----------------------------------------------------------------
+
+With 16 reference units at about 160 nA, VBDAC settled 60 to 80 us after the bias arrived, and a part trimmed to +63 or -64 took 63 to 66 us to start up. The first repair added a start-up path (8 replica units against half their final current, and a 5 uA pull-down) to the same reference. At tt the part then started in 31 us (start-up bench, codes 0, +63 and -64), because the path turned off at half the final current and the last few tens of millivolts still settled through 160 nA. The reference diode was then made as large as the array, 128 units at 1.25 uA, which alone gave 9.3 to 10.3 us with VBDAC settling 7.9 to 8.8 us after IBIAS reached full. With the start-up path turning off at 80 % of the final current, the figures are 7.8 us at slow_cold and 7.3 us at fast_hot, and VBDAC settles in 4.8 and 3.7 us.
+
+DAC reference: the start-up switch over its gate rating
+-------------------------------------------------------
+
+The start-up path's PMOS switch takes VPULL on its gate, which swings to VDD, while its drain sits near VSS when it is off. At fast_hot its gate-drain voltage reached 3.49 V, above the 3.3 V rating. A PMOS cascode with its gate on VCASN held the drain up but also stopped the pull-down at VCASN plus a threshold, about 2.1 V at slow_cold, which lies above VBDAC's final 2.05 V there, so VBDAC settled in 8.6 us. The cascode's gate went to IBIAS, about 0.9 V lower, which keeps the switch's gate-drain voltage at or below 2.7 V and lets the pull-down reach the final value at every corner.
+
+Input op-amp layout: Metal1 pads and a diagonal Metal2 spacing
+--------------------------------------------------------------
+
+The unused lower gate contacts of the 0.5 um cascode fingers are under the 0.09 um2 Metal1 minimum area (M1.d), and were each widened with a Metal1 patch. The OUT1 wire to M5's gate passed 0.17 um diagonally from the end of a VDD bus (M2.b) and was lowered by 0.2 um. With one gate contact row removed, the generator's cell is no longer symmetric, so centring it moved the cascodes into the VCASN bar (M1.b); both gate contact rows were kept and only the pads were patched.
+
+Input op-amp loop bench: the differential loop hid the worse one
+----------------------------------------------------------------
+
+The first opamp_in_loop deck closed the follower loop with RG/2 to an AC ground, the differential mode, and read 131 deg. In the common mode RG carries no current and the feedback factor is near 1, which gives 74 deg at 12 MHz as in the amplifier. The deck now runs both modes and pm_deg is the worse of the two.
+
+Trim DAC layout: a via off Magic's cut grid and the latch-up distance
+---------------------------------------------------------------------
+
+Magic places via cuts on a 0.01 um grid, and a 0.2 um via area centred off that grid was written with no cut, which LVS showed as an open on bit 0's GATEN. Every via area is now 0.21 um. With substrate ties only in the channels between columns, the middle of a 40 um gate lay 20.6 um from the nearest tie (LU.a), so an n+ tie strip now runs between every two rows, which also gives every unit the same neighbours. The isolated tie strips first failed TGO.f at 0.3 um of diffusion and were widened to 0.36 um, and the driver NMOS source stubs on Metal2 were lengthened to 0.84 um for M2.d.
