@@ -6,13 +6,15 @@ VMID cmid 0 {vdd/2}
 VCM cm cmid dc 0 ac 0
 VD vd 0 dc 0 ac 0
 
-.option klu
+* the default solver: under KLU an op steps even from nodesets at its own solution
 .control
 set num_threads=1
 
 * DIFFERENTIAL GAIN
 alter VD acmag=1
 ac lin 20 50 1k
+* Newton iterations of the first operating point
+rusage totiter
 let adm = db(v(out) - v(ref))
 meas ac adm_50hz find adm at=50
 meas ac adm_1khz find adm at=1k
@@ -26,9 +28,14 @@ meas ac acm_50hz find acm at=50
 meas ac acm_1khz find acm at=1k
 
 * DC SLOPE AT THE SAME CODE
-dc VCM -0.25 0.25 0.25
-let output = v(out) - v(ref)
-let acm_dc = abs(output[2] - output[0]) / 0.5
+* two sweeps out from VDD/2 in 50 mV steps, each starting at the nodesets' own point: a sweep
+* that starts 250 mV away begins with an op that needs gmin stepping
+dc VCM 0 0.25 0.05
+let rise = v(out)[5] - v(ref)[5]
+set rise = "$&rise"
+dc VCM 0 -0.25 -0.05
+let fall = v(out)[5] - v(ref)[5]
+let acm_dc = abs($rise - fall) / 0.5
 
 * input-referred: differential gain over common-mode gain
 let cmrr_50hz_db = ac1.adm_50hz - ac2.acm_50hz

@@ -23,6 +23,8 @@ set num_threads=1
 set wr_vecnames
 set wr_singlescale
 dc VCODE -64 63 1
+* Newton iterations of the operating point and the sweep
+rusage totiter
 let dac = i(VIOUTP) - i(VIOUTN)
 wrdata dac_cell.txt dac v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
 .endc

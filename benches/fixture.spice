@@ -18,3 +18,10 @@ RINN inn_src inn 1k
 * AMPLIFIER INTO THE ADC SAMPLING CAPACITOR
 XDUT vdd vddd 0 inp inn ref ibias trim0 trim1 trim2 trim3 trim4 trim5 trim6 out spottrim_ina
 XLOAD out 0 cap_cmim w=57.7u l=57.7u  ; 5 pF
+
+* STARTING POINT
+* PSP takes Newton steps without limiting, so from all nodes at 0 V the operating point takes
+* about 1,300 iterations of gmin stepping, and from one corner's nodesets at another corner about
+* 1,000 (at fast_hot the tails and mirrors sit 0.1 V away from tt). Each corner has its own
+* (benches/nodesets/), which benches/nodesets.spice picks by the supply that the corner sets.
+.include benches/nodesets.spice

@@ -1,6 +1,7 @@
 * spottrim_ina function: staircase of the differential input
 .include cells/spottrim_ina.spice
 .include benches/fixture.spice
+.param start_vd = -0.1  ; the staircase starts at VD = -100 mV, where the operating point is solved
 
 * STAIRCASE
 * Vd from -100 to +100 mV in 25 mV steps of 3 us, 10 ns edges, common mode at VDD/2 + common_offset
@@ -18,12 +19,15 @@ VD vd 0 pwl(0 -0.1
 + {7*step} 0.05 {7*step+edge} 0.075
 + {8*step} 0.075 {8*step+edge} 0.1)
 
-.option method=gear reltol=1e-4 klu
+* the default solver: under KLU an op steps even from nodesets at its own solution
+.option method=gear reltol=1e-4
 .control
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
 tran 5n 27u
+* Newton iterations of the operating point: the total less the transient's own
+rusage totiter traniter
 let diff = v(out) - v(ref)
 wrdata function.txt diff
 linearize

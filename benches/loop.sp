@@ -3,7 +3,7 @@
 * between each inverting input and its network node. Middlebrook's voltage and current
 * injections give the loop gain with both sides' loading in place.
 .include benches/loop_fixture.spice
-.option klu
+* the default solver: under KLU an op steps even from nodesets at its own solution
 
 VINP inp_src 0 {vdd/2}
 VINN inn_src 0 {vdd/2}
@@ -17,6 +17,8 @@ set wr_singlescale
 alter VBREAK1 acmag=1
 alter VBREAK2 acmag=1
 ac dec 40 10 1g
+* Newton iterations of the first operating point
+rusage totiter
 let tv = -v(a1inn)/v(a1inn_amp)
 wrdata loop_common_tv.txt tv
 alter VBREAK1 acmag=0

@@ -22,6 +22,10 @@ XCP3 vbp 0 cparasitic c=80f
 XCP4 vcasn 0 cparasitic c=80f
 XLOAD out 0 cap_cmim w=57.7u l=57.7u  ; 5 pF
 
+* STARTING POINT
+* the fixture's nodesets at each corner, on the blocks' nodes here (see benches/fixture.spice)
+.include benches/loop_nodesets.spice
+
 * BREAKS
 * VBREAKn sets v(amplifier side) - v(network side); IBREAKn injects into the network side
 VBREAK1 a1inn_amp a1inn dc 0 ac 0

@@ -69,6 +69,8 @@ set wr_singlescale
 * DIFFERENTIAL MODE
 alter VBREAK acmag=1
 ac dec 40 10 1g
+* Newton iterations of the first operating point
+rusage totiter
 let tv = -v(inn)/v(inn_amp)
 wrdata opamp_in_loop_differential_tv.txt tv
 alter VBREAK acmag=0

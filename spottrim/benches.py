@@ -118,11 +118,17 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    tester = None
     try:
-        BENCHES[arguments.bench](SimulatedTester(workdir))
+        tester = SimulatedTester(workdir, note=note)
+        BENCHES[arguments.bench](tester)
     except (TrimError, InstrumentError, DataError, measure.MeasurementError, KeyError) as error:
         note(f"{arguments.bench}: {error}")
         return 1
+    finally:
+        if tester is not None:
+            tester.close()
+            note(tester.summary())
     return 0
 
 
