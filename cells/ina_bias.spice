@@ -14,10 +14,11 @@ XMPC VCASN VBP VDD VDD sg13_hv_pmos w=4u l=1u         ; one finger, 2.5 uA
 XMNC VCASN VCASN VSS VSS sg13_hv_nmos w=0.6u l=6u
 
 * DAC REFERENCE
-* 1.25 uA into 128 units in parallel, about 10 nA a unit as in the DAC. The reference diode is as
-* large as the array it drives, so VBDAC settles in a few unit time constants rather than tens.
-XMND VBDAC IBIAS VSS VSS sg13_hv_nmos w=2u l=8u          ; W/L of 1/8 of the input diode
-XMPD VBDAC VBDAC VDD VDD sg13_hv_pmos w=64u l=40u ng=128 ; 128 units side by side
+* 2.5 uA into 256 units in parallel, about 10 nA a unit as in the DAC. The reference diode is
+* twice the array it drives, so VBDAC settles in a few unit time constants rather than tens: with
+* 1.25 uA into 128 units it settled 5.6 us after IBIAS at slow_cold on the extracted array.
+XMND VBDAC IBIAS VSS VSS sg13_hv_nmos w=4u l=8u          ; W/L of 1/4 of the input diode
+XMPD VBDAC VBDAC VDD VDD sg13_hv_pmos w=128u l=40u ng=256 ; 256 units side by side
 
 * DAC REFERENCE START-UP
 * The replica leg compares 8 units against about 62 nA, so VPULL stays low, and the 10 uA

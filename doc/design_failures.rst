@@ -72,3 +72,33 @@ Trim DAC layout: a via off Magic's cut grid and the latch-up distance
 ---------------------------------------------------------------------
 
 Magic places via cuts on a 0.01 um grid, and a 0.2 um via area centred off that grid was written with no cut, which LVS showed as an open on bit 0's GATEN. Every via area is now 0.21 um. With substrate ties only in the channels between columns, the middle of a 40 um gate lay 20.6 um from the nearest tie (LU.a), so an n+ tie strip now runs between every two rows, which also gives every unit the same neighbours. The isolated tie strips first failed TGO.f at 0.3 um of diffusion and were widened to 0.36 um, and the driver NMOS source stubs on Metal2 were lengthened to 0.84 um for M2.d.
+
+Benches: the typical nodesets ended in gmin stepping at fast_hot
+----------------------------------------------------------------
+
+With the tester in one ngspice process a sample, the first reading at fast_hot took 971 Newton iterations with gmin stepping before the tester replaced its nodesets, while tt took 21 and slow_cold 44 to 48. The fixture's nodesets were written at tt; at fast_hot the three op-amps' tails sit about 0.14 V lower and A1's and A2's trim nodes and A3's current-buffer node 0.07 V higher, and PSP takes Newton steps without limiting. Dropping the tail and mirror nodesets made every corner fail (1,100 to 1,300 iterations). Each corner now has its own nodesets (benches/nodesets/, the slow_cold and fast_hot files generated from a solution of the nominal part by benches/gen_nodesets.py), and benches/nodesets.spice picks them by the supply that the corner sets, since a deck cannot read its temperature when it is parsed. The first reading then took 23 iterations at fast_hot and no stepping (`signoff sim signoff/spottrim_ina.toml trim --corner fast_hot --samples 2`, on the tree that became commit 9e291f8).
+
+Benches: the decks' operating points stepped under KLU from good nodesets
+--------------------------------------------------------------------------
+
+After the corner nodesets were in, the supply deck still stepped at slow_cold (1,053 iterations for its operating point), the function deck at tt (1,213) and the loop deck at slow_cold at each of its six AC analyses. The same decks under the default solver took 20 to 40 iterations with no stepping, as the KLU entry above found for the tester. The decks whose operating point counts (function, settle, supply, loop, cmrr_ac) now use the default solver. Their transients cost about the same: the function deck at tt took 50 s of CPU under KLU, with 1,190 iterations of stepping, and 53 s under the default solver. The start-up deck starts from zero with uic and keeps KLU.
+
+Benches: the staircase and the edges started away from the nodesets
+-------------------------------------------------------------------
+
+The function deck's operating point is at VD = -100 mV and the settle deck's at -50 mV, where OUT sits 1.0 and 0.5 V below the nodesets and the first-stage outputs 0.5 and 0.25 V, so both stepped. The fixture's nodesets take a parameter start_vd, and the nodes that follow VD (OUT, A1OUT, A2OUT and the three tails) move with it by the gains that the typical corner's solutions show; the two decks set it after including the fixture.
+
+Benches: the DC sweep of the code stepped at fifteen codes
+----------------------------------------------------------
+
+The dac bench was first one DC sweep of the code in the tester's process. In the whole amplifier its points took about 60 Newton iterations each, and at 15 of the 127 steps Newton failed and ngspice fell back to gmin stepping: 28,533 iterations and 179 s at tt for one sample. A larger itl2 (200 or 500) or half-code steps made it worse (37 to 67 steppings). An operating point at each code from the nodesets takes 21 iterations, so the bench reads each code by its own op in the same process: 2,688 and 2,976 iterations for the two samples at tt (`signoff sim signoff/spottrim_ina.toml dac --corner tt --samples 2`, on the tree that became commit 9e291f8), about 50 s of CPU a sample.
+
+Benches: the DC common-mode sweep started 250 mV away
+-----------------------------------------------------
+
+The cmrr_ac deck's DC slope came from one sweep of the common mode from -0.25 to +0.25 V, whose first point is a fresh operating point 250 mV from the nodesets: each sample stepped once (26 steppings over 10 samples at fast_hot). It is now two sweeps out from VDD/2 in 50 mV steps, and the bench took 11.7 s at fast_hot instead of 23.5 s.
+
+DAC reference: VBDAC 5.6 us late on the extracted array
+-------------------------------------------------------
+
+With 1.25 uA into a diode of 128 units, VBDAC came within 1 mV of its final value 4.8 us after IBIAS arrived at slow_cold on the schematics, and 5.6 us once the extracted DAC's 2.4 pF of wiring was on the line (the whole .ci/run on a clean clone of commit 9e291f8), against 5 us. After the start-up path lets go at 80 % of the final current, the rest settles with the time constant of the line's capacitance over the diode's gm, and both the charge and the gm scale with the reference current. The diode is now 256 units in parallel with 2.5 uA from a 4u/8u sink, the same current a unit, so the step and the matching stay: VBDAC settled in 2.2, 4.2 and 3.1 us at tt, slow_cold and fast_hot (`signoff sim signoff/spottrim_ina.toml startup` at each corner), and the project's own row vbdac_settle holds it to 5 us. It costs 1.25 uA of supply and 2,560 um2 of gate in the bias block.

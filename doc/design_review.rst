@@ -92,3 +92,33 @@ Cases from the second reading
    * - 2
      - CMRR is checked at code 0 only, while a shipped part carries up to about 6 mV of correction, which shifts gm1 with the common mode
      - fixed: the cmrr bench trims each sample with the production procedure and measures the CMRR at that code and at codes -33 and +33 (about -6 and +6 mV of correction); the locked row takes the worst of the three, and the project's own rows cmrr_correction_up and cmrr_correction_down hold the two corrected codes to 66 dB at every corner over 10 samples
+
+Cases from the second review
+----------------------------
+
+The review of the first cut, with the amplifier built and every locked row met on the schematics, found three more cases. They continue the numbering of the findings on the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 13
+     - With the trim pins at +63 or -64, OUT - REF came within 1 mV of its final value 63 to 66 us after VDD reached 90 % at slow_cold and fast_hot, against 20 us: VBDAC, driven by about 160 nA across the unit array's gates, settled 60 to 80 us after the bias arrived, and at code 0 the row passed only because the offset that VBDAC carries lay inside the band
+     - high
+     - the DAC reference carries 2.5 uA into a diode of 256 units in parallel (about 10 nA a unit, as in the array), so the units' matching and the trim step stay while the reference drives the array's gates sixteen times harder; a start-up path, a replica of 8 units against about 62 nA, pulls VBDAC down with 10 uA until the units carry 80 % of their final current; design failures "DAC reference" record the tries on the way
+     - start-up bench at tt, slow_cold and fast_hot, the worst of codes 0, +63 and -64 (row startup), with its final value taken only where OUT - REF moves by less than the band over the last microseconds, and VBDAC's settling from IBIAS printed beside it (own row vbdac_settle, at most 5 us)
+   * - 14
+     - The first operating point took about 1,260 iterations of gmin stepping, and the tester started a new ngspice process for every reading, so CI took about 36 minutes on 8 cores
+     - high
+     - the stepping came from the starting point, not from a node without a DC path: each corner now has its own nodesets, picked by its supply, and the decks whose operating point counts use the default solver (under KLU an op stepped even from good nodesets); the tester keeps one live ngspice a sample in pipe mode and moves conditions by DC sweeps from the solved state; the dac bench reads each code by its own op in that process, since a DC sweep of the code stepped at 15 codes (design failures, "Benches")
+     - the first operating point's Newton iterations in every bench log and in the tester's notes; tests of the tester on a linear stand-in deck; the whole .ci/run timed on a clean clone (closing note of the issue)
+   * - 15
+     - At tt the AC analysis gave a common-mode gain of -70 dB, flat from 10 Hz to 10 kHz, while a DC sweep of the common mode gave -85 dB
+     - medium
+     - no pole below 10 Hz and no node whose DC level differs from its small-signal path: at the same code and the same output, AC and DC agree within about 0.1 dB; the -70 dB was OUT/VCM, output-referred, and the -85 dB the input-referred CMRR's complement (the gain of 10 is 20 dB), read at different codes
+     - cmrr_ac bench at code 0 over 10 samples at the three corners: CMRR from AC at 50 Hz and 1 kHz (own rows cmrr_ac_50hz and cmrr_ac_1khz, at least 66 dB) beside the DC slope of the same deck, stated in the datasheet

@@ -238,10 +238,16 @@ Device stress
 
 At fast_hot (3.6 V), over the differential deck with OUT at 0.5, 1.8 and 3.1 V and the follower deck with the input at 1.1 and 2.05 V, the largest \|VGS\| is 1.09 V (M5, OUT at 0.5 V) and the largest \|VGD\| is 2.39 V (M6, OUT at 0.5 V), both inside the 3.3 V rating. M5 sees 2.16 V from drain to gate with OUT at 3.1 V. These are DC points, and the start-up transient is left to the amplifier's own benches.
 
+Layout
+------
+
+The cell is drawn by layout/ina_opamp_in.tcl, which places the kit's sg13_hv_pmos, sg13_hv_nmos and cap_cmim generators and draws every wire by hand; `make layout` writes build/gds/ina_opamp_in.gds. On the left the input pair sits in its own n-well on TAIL: units of two fingers sharing a drain, M1 (INN, MIR) and M2 (INP, OUT1) in ABBAABBA, with a dummy at each end whose gate, source and drain are tied to TAIL. Above it, M6 and M0 share the VDD well in two rows of 4u/1u fingers with the VBP gate bar between them. On the right the NMOS devices stand in one substrate ring: the cascodes M3C and M4C interdigitated ABBA in 5u/0.5u fingers, the load mirror M3 and M4 cross-coupled in two rows of 2.8u/5u fingers, and M5. C1 lies over the wells and CC over the NMOS devices, both as drawn MIMs. Every port is labelled on metal in the top cell.
+
+The configuration signoff/ina_opamp_in.toml runs DRC and LVS on the drawn cell and its one bench, opamp_in_loop: the extracted op-amp alone in its follower loop, loaded by RF, RG/2 and R3 of the gain network in the kit's rppd with CF as cap_cmim, as in the amplifier, with the worst phase margin over every unity crossing to 1 GHz in the common mode (printed as pm_deg) and the differential mode beside it. In `signoff run signoff/ina_opamp_in.toml` within .ci/run on a clean clone of commit 9e291f8 (SIGNOFF PASS, with DRC, LVS and the planted layout fault caught): area 1,418 um2, 203 fF of extracted wiring capacitance in 59 capacitors, and pm_deg from 73.4 deg (fast_hot) to 75.3 deg (slow_cold) on the extracted cell. The schematic gave 75.3 deg at tt (`signoff sim signoff/ina_opamp_in.toml opamp_in_loop --corner tt --schematic`, on commit 5428ef5). The crossings are in the datasheet. In the amplifier every bench simulates this extracted netlist for A1 and A2.
+
 Open points
 -----------
 
 * The supply current is 121 uA at tt against the planned 115 uA. M6 copies the bias diode at 0.83 V but sits at 1.65 V, so it carries 106 uA rather than 100 uA.
 * The follower crossover is 11 to 12.5 MHz against the planned 8 to 10 MHz. We lowered CC from 1.5 pF to 1.0 pF, which cost 6 deg (85.6 to 79.6 deg at tt with the 14 um2 load) and cut the 0.1 % settling of the differential step from 1.57 us to 1.24 us at tt.
 * The offset sigma (1.12 mV over ten samples) sits at the top of the planned 0.9 to 1.1 mV.
-* Every figure is from the schematic with estimated wire loads. The loop must be run again on the extracted core.

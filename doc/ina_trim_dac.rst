@@ -159,8 +159,13 @@ smallest step                    14.1 to 19.7 nA 13.0 to 18.5 nA 15.1 to 20.5 nA
 ================================ =============== =============== ===============
 
 The smallest step falls at the major carry (code -1 to 0) in most samples.
-Note that the locked row lists no corners, so signoff samples it at tt only;
-the other two columns come from ``signoff sim`` with ``--samples 10``.
+The locked row lists no corners, so signoff samples it at tt only; the
+project's own row dac_cell_monotonic_extremes holds the same figure at slow_cold and
+fast_hot over 10 samples. In ``signoff run signoff/ina_trim_dac.toml`` within
+.ci/run on a clean clone of commit 9e291f8 (SIGNOFF PASS, DRC and LVS passed)
+the smallest step was 14.1 nA at tt (sample 7) and 13.0 nA over the two
+extreme corners (slow_cold, sample 7), and the extracted cell carries 2,429 fF
+of wiring capacitance in 255 capacitors over its 30,200 um2.
 
 Mismatch
 --------
