@@ -70,6 +70,27 @@ def loop_plot(spec, target, corner="tt"):
     figure.savefig(target, dpi=90)
 
 
+def startup_plot(spec, target, corner="slow_cold"):
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6, 4.5), sharex=True)
+    for code, label in (("0", "code 0"), ("p63", "code +63"), ("m64", "code -64")):
+        data = read_table(spec / "startup" / corner / f"startup_{code}.txt")
+        times = [time * 1e6 for time in data["time"]]
+        final = data["diff"][-1]
+        upper.plot(times, [(value - final) * 1e3 for value in data["diff"]], label=label)
+        lower.plot(times, data["v(xdut.vbdac)"], label=label)
+    upper.axhline(1, color="grey", linewidth=0.5)
+    upper.axhline(-1, color="grey", linewidth=0.5)
+    upper.set_ylim(-5, 5)
+    upper.set_xlim(0, 40)
+    upper.set_ylabel("OUT - REF, from final (mV)")
+    lower.set_ylabel("VBDAC (V)")
+    lower.set_xlabel("time (us); VDD and IBIAS ramp from 0 to 10 us, VDDD at 15 us")
+    upper.legend(fontsize=8)
+    upper.set_title(f"Power-up at three trim codes, {corner}")
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=pathlib.Path)
@@ -79,6 +100,7 @@ def main():
     function_plot(arguments.spec, arguments.folder / "function.png")
     dac_plot(arguments.spec, arguments.folder / "dac.png")
     loop_plot(arguments.spec, arguments.folder / "loop_tt.png")
+    startup_plot(arguments.spec, arguments.folder / "startup_slow_cold.png")
 
 
 if __name__ == "__main__":
