@@ -121,4 +121,4 @@ The review of the first cut, with the amplifier built and every locked row met o
      - At tt the AC analysis gave a common-mode gain of -70 dB, flat from 10 Hz to 10 kHz, while a DC sweep of the common mode gave -85 dB
      - medium
      - no pole below 10 Hz and no node whose DC level differs from its small-signal path: at the same code and the same output, AC and DC agree within about 0.1 dB; the -70 dB was OUT/VCM, output-referred, and the -85 dB the input-referred CMRR's complement (the gain of 10 is 20 dB), read at different codes
-     - cmrr_ac bench at code 0 over 10 samples at the three corners: CMRR from AC at 50 Hz and 1 kHz (own rows cmrr_ac_50hz and cmrr_ac_1khz, at least 66 dB) beside the DC slope of the same deck, stated in the datasheet
+     - cmrr_ac bench at code 0 over 10 samples at tt, where the finding was made: CMRR from AC at 50 Hz and 1 kHz (own rows cmrr_ac_50hz and cmrr_ac_1khz, at least 66 dB) beside the DC slope of the same deck, stated in the datasheet

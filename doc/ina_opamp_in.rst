@@ -243,7 +243,7 @@ Layout
 
 The cell is drawn by layout/ina_opamp_in.tcl, which places the kit's sg13_hv_pmos, sg13_hv_nmos and cap_cmim generators and draws every wire by hand; `make layout` writes build/gds/ina_opamp_in.gds. On the left the input pair sits in its own n-well on TAIL: units of two fingers sharing a drain, M1 (INN, MIR) and M2 (INP, OUT1) in ABBAABBA, with a dummy at each end whose gate, source and drain are tied to TAIL. Above it, M6 and M0 share the VDD well in two rows of 4u/1u fingers with the VBP gate bar between them. On the right the NMOS devices stand in one substrate ring: the cascodes M3C and M4C interdigitated ABBA in 5u/0.5u fingers, the load mirror M3 and M4 cross-coupled in two rows of 2.8u/5u fingers, and M5. C1 lies over the wells and CC over the NMOS devices, both as drawn MIMs. Every port is labelled on metal in the top cell.
 
-The configuration signoff/ina_opamp_in.toml runs DRC and LVS on the drawn cell and its one bench, opamp_in_loop: the extracted op-amp alone in its follower loop, loaded by RF, RG/2 and R3 of the gain network in the kit's rppd with CF as cap_cmim, as in the amplifier, with the worst phase margin over every unity crossing to 1 GHz in the common mode (printed as pm_deg) and the differential mode beside it. In `signoff run signoff/ina_opamp_in.toml` within .ci/run on a clean clone of commit 9e291f8 (SIGNOFF PASS, with DRC, LVS and the planted layout fault caught): area 1,418 um2, 203 fF of extracted wiring capacitance in 59 capacitors, and pm_deg from 73.4 deg (fast_hot) to 75.3 deg (slow_cold) on the extracted cell. The schematic gave 75.3 deg at tt (`signoff sim signoff/ina_opamp_in.toml opamp_in_loop --corner tt --schematic`, on commit 5428ef5). The crossings are in the datasheet. In the amplifier every bench simulates this extracted netlist for A1 and A2.
+The configuration signoff/ina_opamp_in.toml runs DRC and LVS on the drawn cell and its one bench, opamp_in_loop: the extracted op-amp alone in its follower loop, loaded by RF, RG/2 and R3 of the gain network in the kit's rppd with CF as cap_cmim, as in the amplifier, with the worst phase margin over every unity crossing to 1 GHz in the common mode (printed as pm_deg) and the differential mode beside it. In `signoff run signoff/ina_opamp_in.toml` within .ci/run on a clean clone of commit d0f32b6 (SIGNOFF PASS, with DRC, LVS and the planted layout fault caught, the same as on commit 9e291f8): area 1,418 um2, 203 fF of extracted wiring capacitance in 63 capacitors, and pm_deg from 73.4 deg (fast_hot) to 75.3 deg (slow_cold) on the extracted cell. The schematic gave 75.3 deg at tt (`signoff sim signoff/ina_opamp_in.toml opamp_in_loop --corner tt --schematic`, on commit 5428ef5). The crossings are in the datasheet. In the amplifier every bench simulates this extracted netlist for A1 and A2.
 
 Open points
 -----------

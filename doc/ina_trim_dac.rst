@@ -154,18 +154,20 @@ by less than 0.2 pA at any code, so the tt voltages serve every corner.
 ================================ =============== =============== ===============
 Figure (10 samples)              tt              slow_cold       fast_hot
 ================================ =============== =============== ===============
-mean step                        19.1 to 20.3 nA 17.9 to 19.1 nA 20.1 to 21.3 nA
-smallest step                    14.1 to 19.7 nA 13.0 to 18.5 nA 15.1 to 20.5 nA
+mean step                        20.0 to 21.0 nA 18.8 to 19.9 nA 21.0 to 21.9 nA
+smallest step                    14.7 to 20.6 nA 13.6 to 19.4 nA 15.7 to 21.3 nA
 ================================ =============== =============== ===============
 
 The smallest step falls at the major carry (code -1 to 0) in most samples.
 The locked row lists no corners, so signoff samples it at tt only; the
 project's own row dac_cell_monotonic_extremes holds the same figure at slow_cold and
 fast_hot over 10 samples. In ``signoff run signoff/ina_trim_dac.toml`` within
-.ci/run on a clean clone of commit 9e291f8 (SIGNOFF PASS, DRC and LVS passed)
-the smallest step was 14.1 nA at tt (sample 7) and 13.0 nA over the two
-extreme corners (slow_cold, sample 7), and the extracted cell carries 2,429 fF
-of wiring capacitance in 255 capacitors over its 30,200 um2.
+.ci/run on a clean clone of commit d0f32b6 (SIGNOFF PASS, DRC and LVS passed),
+the run that made the table above, the smallest step was 14.7 nA at tt
+(sample 7) and 13.6 nA over the two extreme corners (slow_cold, sample 7), and
+the extracted cell carries 2,429 fF of wiring capacitance in 298 capacitors
+over its 30,200 um2. The run on commit 9e291f8, with the first DAC reference
+(1.25 uA into 128 units), gave 14.1 nA and 13.0 nA.
 
 Mismatch
 --------

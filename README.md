@@ -25,38 +25,52 @@ Every op-amp uses current-buffer (Ahuja) compensation: the compensation capacito
 
 ## Results
 
-The table is spec/table.md of the signoff run named below the table, on the schematics with estimated wire loads (no block is drawn yet). Rows that are not met, or not built, stand in `signoff/pending`.
+The tables are spec/table.md of the signoff runs named below them, with a View column that says which netlists each row simulated. In spottrim_ina every bench simulates the extracted netlists of the two drawn cells, the input op-amp (A1 and A2) and the trim DAC, with their wiring capacitance and no wire resistance, and the netlists of the bias block, the output op-amp (A3) and the gain network, which are not drawn yet and carry estimated wire loads; signoff's Status column reads "on the schematic" for these rows, and its log of the same run notes that ina_bias, ina_opamp_out and ina_resistors are simulated from their SPICE netlists with no layout extracted. Rows that are not met, or not built, stand in `signoff/pending`.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| largest output error against 10*Vd + REF over Vd = -100 to +100 mV, typical corner | at most 10 | 1.1746 | mV | tt | 1.1746 | 1.1746 | met on the schematic |
-| largest output error against 10*Vd + REF over Vd = -100 to +100 mV | at most 10 | 1.4828 | mV | fast_hot | 0.94853 | 1.4828 | met on the schematic |
-| input-referred offset after the production trim, 27 C and 3.3 V | at least -250, at most 250 | -95.96 | uV | tt sample 18 | -95.96 | 85.85 | met on the schematic |
-| spread of the input-referred offset before trim, reported beside the trimmed offset | no limit | 1624.6 | uV | tt, sigma of 20 samples | 1624.6 | 1624.6 | measured on the schematic (stretch) |
-| trim step, input-referred: span of the offset over all codes divided by 127 | at least 100, at most 300 | 134.22 | uV | slow_cold sample 10 | 134.22 | 230.54 | met on the schematic |
-| smallest offset change between adjacent codes | at least 0 | 107.05 | uV | slow_cold sample 3 | 107.05 | 214.39 | met on the schematic |
-| largest positive correction from code 0 | at least 6 | 8.4588 | mV | slow_cold sample 1 | 8.4588 | 14.53 | met on the schematic |
-| largest negative correction from code 0, as a magnitude | at least 6 | 8.586 | mV | slow_cold sample 10 | 8.586 | 14.748 | met on the schematic |
-| differential gain against 10 V/V | at least -0.5, at most 0.5 | -0.048624 | % | fast_hot | -0.048624 | -0.031323 | met on the schematic |
-| DC common-mode rejection, input-referred | at least 66 | 75.106 | dB | slow_cold sample 6 | 75.106 | 87.34 | met on the schematic |
-| 100 mV differential input step, output within 1 mV of its 1 V step into the 5 pF ADC load, worse edge | at most 3 | 1.4662 | us | slow_cold | 1.2882 | 1.4662 | met on the schematic |
-| phase margin of each op-amp in its own loop inside the amplifier, worst loop | at least 55 | 74.283 | deg | fast_hot | 74.283 | 76.388 | met on the schematic |
-| power-up: from VDD at 90% to the output within 1 mV of its final value | at most 20 | 6.9271 | us | slow_cold | 6.7724 | 6.9271 | met on the schematic |
-| supply current, idle, from a transient | at most 1000 | 383.8 | uA | tt | 383.8 | 383.8 | met on the schematic |
-| model prediction of the residual offset after trim less the transistor-level result, each emulated offset | at least -50, at most 50 |  | uV |  |  |  | not measured |
-| offset drift after a trim at 27 C, over -40 to 105 C | at most 2 | 6.0798 | uV/C | tt sample 1 | 2.2262 | 6.0798 | missed on the schematic (stretch) |
-| input-referred noise density at 1 kHz, from .noise | at most 50 | 176.92 | nV/rtHz | fast_hot | 135.19 | 176.92 | missed on the schematic (stretch) |
-| self-checking bench of the trim register against its model | at most 0 |  |  |  |  |  | not measured |
-| outputs that are unknown after reset, from random starting states | at most 0 |  |  |  |  |  | not measured |
-| routing and antenna violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured |
-| worst setup slack at the slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured |
-| worst hold slack at the slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured |
-| on-chip variation derate, early and late, under which the slack is timed | at least 5 |  | % |  |  |  | not measured |
-| clock period at which the slack is timed | at most 10 |  | ns |  |  |  | not measured |
-| DC CMRR with about +6 mV of trim correction (code +33) | at least 66 | 75.106 | dB | slow_cold sample 6 | 75.106 | 110.84 | met on the schematic |
-| DC CMRR with about -6 mV of trim correction (code -33) | at least 66 | 81.088 | dB | slow_cold sample 8 | 81.088 | 126.94 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| largest output error against 10*Vd + REF over Vd = -100 to +100 mV, typical corner | at most 10 | 1.2671 | mV | tt | 1.2671 | 1.2671 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| largest output error against 10*Vd + REF over Vd = -100 to +100 mV | at most 10 | 1.566 | mV | fast_hot | 1.041 | 1.566 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| input-referred offset after the production trim, 27 C and 3.3 V | at least -250, at most 250 | 104.44 | uV | tt sample 14 | -73.979 | 104.44 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| spread of the input-referred offset before trim, reported beside the trimmed offset | no limit | 2360.2 | uV | tt, sigma of 20 samples | 2360.2 | 2360.2 | measured on the schematic (stretch) | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| trim step, input-referred: span of the offset over all codes divided by 127 | at least 100, at most 300 | 245.21 | uV | fast_hot sample 4 | 156.19 | 245.21 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| smallest offset change between adjacent codes | at least 0 | 135.64 | uV | slow_cold sample 7 | 135.64 | 233.62 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| largest positive correction from code 0 | at least 6 | 9.8412 | mV | slow_cold sample 1 | 9.8412 | 15.427 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| largest negative correction from code 0, as a magnitude | at least 6 | 9.9922 | mV | slow_cold sample 10 | 9.9922 | 15.715 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| differential gain against 10 V/V | at least -0.5, at most 0.5 | -0.048695 | % | fast_hot | -0.048695 | -0.031338 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| DC common-mode rejection, input-referred | at least 66 | 76.964 | dB | slow_cold sample 8 | 76.964 | 86.249 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| 100 mV differential input step, output within 1 mV of its 1 V step into the 5 pF ADC load, worse edge | at most 3 | 1.4708 | us | slow_cold | 1.2945 | 1.4708 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| phase margin of each op-amp in its own loop inside the amplifier, worst loop | at least 55 | 74.686 | deg | fast_hot | 74.686 | 76.782 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| power-up: from VDD at 90% to the output within 1 mV of its final value | at most 20 | 7.662 | us | slow_cold | 7.3002 | 7.662 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| supply current, idle, from a transient | at most 1000 | 386.45 | uA | tt | 386.45 | 386.45 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| model prediction of the residual offset after trim less the transistor-level result, each emulated offset | at least -50, at most 50 |  | uV |  |  |  | not measured | not built |
+| offset drift after a trim at 27 C, over -40 to 105 C | at most 2 | 17.42 | uV/C | tt sample 1 | 0.37718 | 17.42 | missed on the schematic (stretch) | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| input-referred noise density at 1 kHz, from .noise | at most 50 | 176.65 | nV/rtHz | fast_hot | 135.16 | 176.65 | missed on the schematic (stretch) | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| self-checking bench of the trim register against its model | at most 0 |  |  |  |  |  | not measured | not built |
+| outputs that are unknown after reset, from random starting states | at most 0 |  |  |  |  |  | not measured | not built |
+| routing and antenna violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured | not built |
+| worst setup slack at the slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured | not built |
+| worst hold slack at the slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured | not built |
+| on-chip variation derate, early and late, under which the slack is timed | at least 5 |  | % |  |  |  | not measured | not built |
+| clock period at which the slack is timed | at most 10 |  | ns |  |  |  | not measured | not built |
+| DC CMRR with about +6 mV of trim correction (code +33) | at least 66 | 79.355 | dB | slow_cold sample 7 | 79.355 | 102.76 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| DC CMRR with about -6 mV of trim correction (code -33) | at least 66 | 76.964 | dB | slow_cold sample 8 | 76.964 | 110.39 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| CMRR from AC at 50 Hz, code 0, input-referred | at least 66 | 81.313 | dB | tt sample 8 | 81.313 | 111.65 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| CMRR from AC at 1 kHz, code 0, input-referred | at least 66 | 81.312 | dB | tt sample 8 | 81.312 | 111.11 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| power-up: VBDAC within 1 mV of its final value after IBIAS arrives, worst of codes 0, +63 and -64 | at most 5 | 4.1931 | us | slow_cold | 2.1649 | 4.1931 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 
-Run: `signoff run signoff/spottrim_ina.toml` through `.ci/run` on a clean clone of commit 756f6a9, 2026-12-25 (verdict SIGNOFF OPEN, spec check 1880 s). The figures are from the schematics; the rows not measured (the model, and the trim register's logic and flow) are not built yet and stand in signoff/pending.
+The drawn cells alone, each in its own configuration, on its extracted netlist:
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| phase margin of the input op-amp alone in its follower loop, loaded by the gain network as in the amplifier, worst unity crossing up to 1 GHz | at least 55 | 73.425 | deg | fast_hot | 73.425 | 75.327 | met | extracted |
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
+|---|---|---|---|---|---|---|---|---|
+| smallest change of IOUTP - IOUTN between adjacent codes of the DAC alone, outputs held at the input op-amp's load-branch voltages | at least 0 | 14.732 | nA | tt sample 7 | 14.732 | 20.594 | met | extracted |
+| smallest change of IOUTP - IOUTN between adjacent codes of the DAC alone over 10 samples at the two extreme corners, where the locked row samples at tt | at least 0 | 13.62 | nA | slow_cold sample 7 | 13.62 | 21.311 | met | extracted |
+
+Run: `signoff run` of signoff/ina_opamp_in.toml, signoff/ina_trim_dac.toml and signoff/spottrim_ina.toml through `.ci/run` on a clean clone of commit d0f32b6, 2026-12-25: SIGNOFF PASS for ina_opamp_in and ina_trim_dac (DRC and LVS passed, and the planted layout fault caught by LVS), SIGNOFF OPEN for spottrim_ina (spec check 680 s, the planted circuit fault caught by the phase margin row). The rows not measured (the model, and the trim register's logic and flow) are not built yet, and drift and input noise are stretch rows still missed; all stand in signoff/pending. The whole run took 12 min 29 s on 8 cores and 71.4 min of CPU.
 
 ## Blocks
 
