@@ -1,5 +1,6 @@
 """The amplifier on the tester: one live ngspice per mismatch sample."""
 
+import functools
 import math
 import os
 import pathlib
@@ -350,6 +351,11 @@ class SimulatedTester:
         self.iterations += iterations
         return iterations
 
+    @functools.cached_property
+    def nodeset_nodes(self):
+        """The nodes that the deck's own nodesets name, read from its includes once."""
+        return nodeset_nodes(self.includes)
+
     def reload(self):
         """Loads the deck again with nodesets from the last point solved."""
         raw = self.workdir / "solution.raw"
@@ -360,7 +366,7 @@ class SimulatedTester:
         except DataError as error:
             raise InstrumentError(f"garbled solution at {self.state}: {error}") from None
         self.nodesets = nodeset_lines({name: points[-1] for name, points in solution.items()},
-                                      nodeset_nodes(self.includes) or None)
+                                      self.nodeset_nodes or None)
         self.anchor = {name: self.state[name] for name in self.anchor}
         self.exact = True
         self.reloads += 1

@@ -61,11 +61,12 @@ def settle(folder):
     figure("settle_us", max(results) * 1e6)
 
 
-def loop(folder):
+def loop_margins(folder, prefix, names):
+    """Each loop's figures from its two Middlebrook injections, and pm_deg, the worst margin."""
     worst = None
-    for name in ("common", "differential", "output"):
-        voltage = read_table(folder / f"loop_{name}_tv.txt")
-        current = read_table(folder / f"loop_{name}_ti.txt")
+    for name in names:
+        voltage = read_table(folder / f"{prefix}_{name}_tv.txt")
+        current = read_table(folder / f"{prefix}_{name}_ti.txt")
         if voltage["frequency"] != current["frequency"]:
             raise DataError(f"the two injections of the {name} loop have different sweeps")
         gain = [measure.middlebrook(tv, ti) for tv, ti in zip(voltage["tv"], current["ti"])]
@@ -80,27 +81,14 @@ def loop(folder):
         figure(f"peak_{name}_db", figures["peak_db"])
         worst = figures["pm_deg"] if worst is None else min(worst, figures["pm_deg"])
     figure("pm_deg", worst)
+
+
+def loop(folder):
+    loop_margins(folder, "loop", ("common", "differential", "output"))
 
 
 def opamp_in_loop(folder):
-    worst = None
-    for name in ("differential", "common"):
-        voltage = read_table(folder / f"opamp_in_loop_{name}_tv.txt")
-        current = read_table(folder / f"opamp_in_loop_{name}_ti.txt")
-        if voltage["frequency"] != current["frequency"]:
-            raise DataError(f"the two injections of the {name} loop have different sweeps")
-        gain = [measure.middlebrook(tv, ti) for tv, ti in zip(voltage["tv"], current["ti"])]
-        figures = measure.loop_figures(voltage["frequency"], gain)
-        figure(f"pm_{name}_deg", figures["pm_deg"])
-        figure(f"crossover_{name}_mhz", figures["crossover_hz"] / 1e6)
-        figure(f"crossings_{name}", figures["crossings"])
-        if math.isfinite(figures["gain_margin_db"]):
-            figure(f"gain_margin_{name}_db", figures["gain_margin_db"])
-        else:
-            print(f"gain margin of the {name} loop: the phase never reaches -180 deg")
-        figure(f"peak_{name}_db", figures["peak_db"])
-        worst = figures["pm_deg"] if worst is None else min(worst, figures["pm_deg"])
-    figure("pm_deg", worst)
+    loop_margins(folder, "opamp_in_loop", ("differential", "common"))
 
 
 def start_time(times, difference):

@@ -1,6 +1,8 @@
+import functools
+
 import pytest
 
-from spottrim import post
+import post_output
 
 UNIT_A = 10e-9
 VDDD = 1.2
@@ -22,15 +24,7 @@ def staircase(unit=UNIT_A):
     return [(2 * code + 1) * unit for code in range(-64, 64)]
 
 
-def run_post(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = post.main(["dac_cell"])
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            printed[name] = float(value)
-    return status, printed
+run_post = functools.partial(post_output.run_post, "dac_cell")
 
 
 def test_ideal_staircase_gives_two_units(tmp_path, monkeypatch, capsys):

@@ -1,8 +1,9 @@
+import functools
 import math
 
 import pytest
 
-from spottrim import post
+import post_output
 
 POLES = {"differential": (1e2, 40e6), "common": (1e3, 10e6)}  # first and second pole, Hz
 
@@ -38,15 +39,7 @@ def write_loop(folder, name, gain):
     write_column(folder / f"opamp_in_loop_{name}_ti.txt", "ti", current)
 
 
-def run_post(folder, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
-    status = post.main(["opamp_in_loop"])
-    printed = {}
-    for line in capsys.readouterr().out.splitlines():
-        if " = " in line:
-            name, value = line.split(" = ")
-            printed[name] = float(value)
-    return status, printed
+run_post = functools.partial(post_output.run_post, "opamp_in_loop")
 
 
 @pytest.fixture
