@@ -7,7 +7,7 @@ GENERATED := cells/ina_resistors.spice cells/ina_trim_dac.spice
 DRAWN := ina_opamp_in ina_trim_dac
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup cells layout pytest signoff test trim staircase-high-cm crossings plots clean
+.PHONY: setup cells layout pytest signoff test trim staircase-high-cm crossings trim-yield drift-sweep plots clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -31,8 +31,13 @@ layout: $(DRAWN:%=build/gds/%.gds)
 pytest: setup cells
 	$(PYTHON) -m pytest -q tests
 
+# the trim registers that the start-up bench runs through d_cosim
+build/rtl/trim_reg_cosim.vvp: rtl/trim_reg.sv rtl/trim_reg_cosim.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -s trim_reg_cosim -o $@ $^
+
 # Only the verdict line SIGNOFF PASS signs a configuration off; OPEN means the pending list holds what failed
-signoff: cells layout
+signoff: cells layout build/rtl/trim_reg_cosim.vvp
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "signoff/pending:"; cat signoff/pending
 
@@ -55,6 +60,20 @@ crossings: cells layout
 	signoff sim signoff/crossings/spottrim_ina.toml function --corner $(CROSSINGS) --out build/crossings/spottrim_ina
 	signoff sim signoff/crossings/ina_opamp_in.toml opamp_in_loop --corner $(CROSSINGS) --out build/crossings/ina_opamp_in
 	signoff sim signoff/crossings/ina_trim_dac.toml dac_cell --corner $(CROSSINGS) --samples 2 --out build/crossings/ina_trim_dac
+
+# the model's trim yield over 10,000 parts a corner, drawn from 20 mismatch samples of the blocks, outside CI
+SWEEPS := signoff/sweeps/spottrim_ina.toml
+trim-yield: cells layout
+	$(PYTHON) -m pip install --quiet -r requirements-plots.txt
+	signoff sim $(SWEEPS) offset_blocks --corner tt,slow_cold,fast_hot --samples 20 --out build/sweeps/yield
+	$(PYTHON) -m spottrim.sweeps yield build/sweeps/yield/spec/offset_blocks --plot doc/plots/trim_yield.png
+
+# the model's drift after a trim at 27 C against the correction, nominal and 5 samples at tt, outside CI
+drift-sweep: cells layout
+	$(PYTHON) -m pip install --quiet -r requirements-plots.txt
+	signoff sim $(SWEEPS) drift_blocks --corner tt --out build/sweeps/drift_nominal
+	signoff sim $(SWEEPS) drift_blocks --corner tt --samples 5 --out build/sweeps/drift
+	$(PYTHON) -m spottrim.sweeps drift build/sweeps/drift_nominal/spec/drift_blocks build/sweeps/drift/spec/drift_blocks --plot doc/plots/drift_correction.png
 
 # datasheet plots from the last whole signoff run
 plots: layout

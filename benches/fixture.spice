@@ -8,7 +8,8 @@ IBIAS 0 ibias 10u
 * source impedance.
 VREF ref_src 0 {vdd/2}
 RREF ref_src ref 50
-EINP inp_src cm vd 0 0.5
+EINP inp_ideal cm vd 0 0.5
+VOS inp_src inp_ideal 0  ; the model bench's emulated input offset
 EINN inn_src cm vd 0 -0.5
 RINP inp_src inp 1k
 RINN inn_src inn 1k

@@ -97,6 +97,7 @@ def run_drift(tester):
 
 def run_noise(tester):
     tester.short_inputs()
+    tester.noise_spectrum(10.0, 10e6, 10, tester.workdir / "noise_spectrum.txt")
     density = tester.input_noise(1e3)
     note("the 1 kohm source resistors are in, about 5.7 nV/rtHz of the figure")
     figure("input_noise_nv", density * 1e9)
@@ -112,24 +113,30 @@ BENCHES = {
 }
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("bench", choices=sorted(BENCHES))
-    arguments = parser.parse_args(argv)
-
+def run_bench(name, body, errors=()):
+    """Runs body(tester) on the amplifier in the run folder; a failure prints its reason and
+    returns 1, with no figure after it."""
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     tester = None
     try:
         tester = SimulatedTester(workdir, note=note)
-        BENCHES[arguments.bench](tester)
-    except (TrimError, InstrumentError, DataError, measure.MeasurementError, KeyError) as error:
-        note(f"{arguments.bench}: {error}")
+        body(tester)
+    except (TrimError, InstrumentError, DataError, measure.MeasurementError, KeyError,
+            *errors) as error:
+        note(f"{name}: {error}")
         return 1
     finally:
         if tester is not None:
             tester.close()
             note(tester.summary())
     return 0
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    arguments = parser.parse_args(argv)
+    return run_bench(arguments.bench, BENCHES[arguments.bench])
 
 
 if __name__ == "__main__":

@@ -7,25 +7,25 @@ import pathlib
 import re
 import subprocess
 
-from spottrim.waveforms import DataError, read_ascii_raw
+from spottrim.waveforms import DataError, read_ascii_raw, read_table
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # the signed trim codes, lowest first
 CODES = range(-64, 64)
 # sources behind each condition, as ngspice names them
-SOURCES = {"common": "vcm", "difference": "vd", "temperature": "temp"}
+SOURCES = {"common": "vcm", "difference": "vd", "temperature": "temp", "emulated": "vos"}
 # widest step of a continuation sweep in each condition
-SWEEP_STEPS = {"common": 0.05, "difference": 0.025, "temperature": 35.0}
+SWEEP_STEPS = {"common": 0.05, "difference": 0.025, "temperature": 35.0, "emulated": 0.0025}
 # conditions this close to the nodesets' own count as there
-SAME = {"common": 1e-9, "difference": 1e-9, "temperature": 1e-6}
+SAME = {"common": 1e-9, "difference": 1e-9, "temperature": 1e-6, "emulated": 1e-12}
 # a stepped reading and its Newton confirmation must agree to this (OUT - REF)
 AGREE_V = 1e-7
 # an op from the fixture's nodesets that takes longer than this replaces them with its answer
 RELOAD_ITERATIONS = 30
 
 # nodes that a source drives, which a nodeset must leave alone
-DRIVEN = {"vdd", "vddd", "cm", "vd", "code", "ref_src", "inp_src", "inn_src"}
+DRIVEN = {"vdd", "vddd", "cm", "vd", "code", "ref_src", "inp_ideal", "inp_src", "inn_src"}
 
 # ngspice's words for an answer it could not give, and for one that Newton alone did not find
 FAILED = re.compile(r"(^|->)\s*(error|fatal)|aborted|doanalyses|due to error|command '\w+' failed|"
@@ -174,9 +174,11 @@ class SimulatedTester:
         self.executable = executable
         self.note = note or (lambda text: None)
 
-        self.state = {"code": 0, "common": self.vdd / 2, "difference": 0.0, "temperature": temperature}
+        self.state = {"code": 0, "common": self.vdd / 2, "difference": 0.0, "temperature": temperature,
+                      "emulated": 0.0}
         # conditions at which the present nodesets hold (the fixture's own at first)
-        self.anchor = {"common": self.vdd / 2, "difference": 0.0, "temperature": temperature}
+        self.anchor = {"common": self.vdd / 2, "difference": 0.0, "temperature": temperature,
+                       "emulated": 0.0}
         self.nodesets = []  # the fixture's own at first
         self.exact = False  # nodesets taken from a solution of this sample
         self.session = None
@@ -202,6 +204,10 @@ class SimulatedTester:
 
     def set_temperature(self, celsius):
         self.state["temperature"] = celsius
+
+    def set_emulated_offset(self, volts):
+        """A source in series with INP on the bench side, which the trim must cancel."""
+        self.state["emulated"] = volts
 
     def read_output(self):
         """OUT - REF at the present state, in volts."""
@@ -241,6 +247,36 @@ class SimulatedTester:
         if STEPPED.search(output):
             raise InstrumentError(f"the noise analysis needed stepping at {self.state}")
         return printed(output, "inoise_spectrum")
+
+    def noise_spectrum(self, start, stop, per_decade, path):
+        """Input-referred noise density from start to stop at the present state, written to path
+        as frequency and density; returns the number of points."""
+        self.read_output()
+        if self.away():
+            self.reload()
+            self.confirm(None)
+        path = pathlib.Path(path)
+        path.unlink(missing_ok=True)
+        output = self.session.send(
+            "destroy all",
+            *self.alterations(self.state),
+            "alter vd acmag = 1",
+            f"noise v(out) vd dec {per_decade} {start:g} {stop:g}",
+            "alter vd acmag = 0",
+            # the analysis leaves its integrated plot current, and the spectrum is the one before
+            "setplot previous",
+            "set wr_vecnames", "set wr_singlescale",
+            f"wrdata {path.resolve()} inoise_spectrum")
+        self.check(output, "the noise spectrum")
+        try:
+            data = read_table(path)
+        except DataError as error:
+            raise InstrumentError(f"the noise spectrum: {error}") from None
+        expected = round(per_decade * math.log10(stop / start)) + 1
+        if len(data.get("inoise_spectrum", [])) != expected:
+            raise InstrumentError(f"the noise spectrum holds {len(data.get('inoise_spectrum', []))} "
+                                  f"points, not {expected}")
+        return expected
 
     def sweep_codes(self):
         """OUT - REF at every code, from the lowest to the highest, each code by its own op.
@@ -296,13 +332,14 @@ class SimulatedTester:
 
     def away(self):
         """Conditions in which the present state differs from the nodesets' own."""
-        return [name for name in ("temperature", "common", "difference")
+        return [name for name in ("temperature", "common", "difference", "emulated")
                 if abs(self.state[name] - self.anchor[name]) > SAME[name]]
 
     def alterations(self, conditions):
         return [f"alter vcode dc = {self.state['code']}",
                 f"alter vcm dc = {conditions['common']:.12g}",
                 f"alter vd dc = {conditions['difference']:.12g}",
+                f"alter vos dc = {conditions['emulated']:.12g}",
                 f"option temp = {conditions['temperature']:.12g}"]
 
     def analysis(self):

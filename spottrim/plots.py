@@ -10,7 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from spottrim import measure  # noqa: E402
-from spottrim.post import STAIRCASE_LEVELS_V, STAIRCASE_STEP_S  # noqa: E402
+from spottrim.post import (SETTLE_EDGES_S, STAIRCASE_LEVELS_V, STAIRCASE_STEP_S,  # noqa: E402
+                           SETTLE_END_S)
 from spottrim.waveforms import read_table  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -91,6 +92,63 @@ def startup_plot(spec, target, corner="slow_cold"):
     figure.savefig(target, dpi=90)
 
 
+def model_curve_plot(spec, target):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        data = read_table(spec / "model" / corner / "model_curve.txt")
+        axis.plot(data["code"], [value * 1e3 for value in data["offset"]], label=corner)
+    axis.set_xlabel("trim code")
+    axis.set_ylabel("input offset (mV)")
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("Model: offset against code from the blocks at each corner, nominal part")
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def settle_plot(spec, target):
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.3), sharey=True)
+    ends = SETTLE_EDGES_S[1:] + (SETTLE_END_S,)
+    for corner in CORNERS:
+        data = read_table(spec / "settle" / corner / "settle.txt")
+        for axis, edge, end in zip(axes, SETTLE_EDGES_S, ends):
+            final = measure.sample(data["time"], data["v(out)"], end)
+            points = [(time - edge, value) for time, value in zip(data["time"], data["v(out)"])
+                      if edge <= time <= end]
+            axis.plot([time * 1e6 for time, _ in points],
+                      [(value - final) * 1e3 for _, value in points], label=corner)
+    model = read_table(spec / "model" / "tt" / "model_step.txt")
+    final = model["out"][-1]
+    axes[0].plot([time * 1e6 for time in model["time"]], [(value - final) * 1e3 for value in model["out"]],
+                 color="black", linestyle=":", label="model, tt")
+    for axis, title in zip(axes, ("rising edge", "falling edge")):
+        axis.axhline(1, color="grey", linewidth=0.5)
+        axis.axhline(-1, color="grey", linewidth=0.5)
+        axis.set_ylim(-5, 5)
+        axis.set_xlim(0, 3)
+        axis.set_xlabel("time after the edge (us)")
+        axis.set_title(title, fontsize=9)
+    axes[0].set_ylabel("OUT from its final value (mV)")
+    axes[0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
+def noise_plot(spec, target):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner in CORNERS:
+        data = read_table(spec / "noise" / corner / "noise_spectrum.txt")
+        axis.loglog(data["frequency"], [value * 1e9 for value in data["inoise_spectrum"]], label=corner)
+    axis.axvline(1e3, color="grey", linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/rtHz)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("Input-referred noise, 1 kohm sources included")
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=pathlib.Path)
@@ -101,6 +159,9 @@ def main():
     dac_plot(arguments.spec, arguments.folder / "dac.png")
     loop_plot(arguments.spec, arguments.folder / "loop_tt.png")
     startup_plot(arguments.spec, arguments.folder / "startup_slow_cold.png")
+    model_curve_plot(arguments.spec, arguments.folder / "model_curve.png")
+    settle_plot(arguments.spec, arguments.folder / "settle.png")
+    noise_plot(arguments.spec, arguments.folder / "noise.png")
 
 
 if __name__ == "__main__":

@@ -6,11 +6,12 @@ import pytest
 from spottrim import ngspice
 from spottrim.ngspice import (AGREE_V, InstrumentError, Session, SimulatedTester, nodeset_lines,
                               nodeset_nodes, printed)
+from spottrim.waveforms import read_table
 
 
 # A linear stand-in for the amplifier, with the fixture's node and source names:
-# OUT - REF = 10 VD + 1 mV per code + 2 mV/V of common mode away from 1.65 V + 1 mV/K from 27 C,
-# and OUT behind 1 kohm for a known noise.
+# OUT - REF = 10 (VD + VOS) + 1 mV per code + 2 mV/V of common mode away from 1.65 V + 1 mV/K from
+# 27 C, and OUT behind 1 kohm for a known noise.
 STAND_IN = """\
 VCODE code 0 0
 VREF ref 0 1.65
@@ -22,7 +23,9 @@ ITEMP 0 t 1m
 RTEMP t 0 1k tc1=1m noisy=0
 VTREF tref 0 1
 E4 n4 n3 t tref 1
-ROUT n4 out 1k
+VOS vos 0 0
+E5 n5 n4 vos 0 10
+ROUT n5 out 1k
 .nodeset v(t)=1 v(n4)=1.65
 """
 
@@ -33,8 +36,9 @@ def stand_in(tmp_path):
     return SimulatedTester(tmp_path, vdd=3.3, temperature=27, includes=[deck])
 
 
-def expected(code, common, difference, celsius):
-    return 10 * difference + 1e-3 * code + 2e-3 * (common - 1.65) + 1e-3 * (celsius - 27)
+def expected(code, common, difference, celsius, emulated=0.0):
+    return (10 * (difference + emulated) + 1e-3 * code + 2e-3 * (common - 1.65)
+            + 1e-3 * (celsius - 27))
 
 
 # NGSPICE IN PIPE MODE
@@ -157,6 +161,20 @@ def test_codes_and_noise(tmp_path):
         part.close()
 
 
+def test_emulated_offset_adds_to_the_input(tmp_path):
+    part = stand_in(tmp_path)
+    try:
+        part.short_inputs()
+        part.set_code(-3)
+        part.set_emulated_offset(4.1e-3)
+        assert part.analysis() == ("dc vos 0 0.0041 0.00205", 3)
+        assert part.read_output() == pytest.approx(expected(-3, 1.65, 0, 27, 4.1e-3), abs=1e-9)
+        part.set_emulated_offset(-2e-3)
+        assert part.read_output() == pytest.approx(expected(-3, 1.65, 0, 27, -2e-3), abs=1e-9)
+    finally:
+        part.close()
+
+
 def test_missing_include_fails(tmp_path):
     part = SimulatedTester(tmp_path, vdd=3.3, temperature=27, includes=[tmp_path / "missing.spice"])
     try:
@@ -272,7 +290,7 @@ def test_stepped_sweep_moves_the_nodesets_to_its_end(tmp_path, monkeypatch):
     part.read_output()
     part.set_temperature(105)
     assert part.read_output() == pytest.approx(expected(0, 1.65, 0, 105))
-    assert part.anchor == {"common": 1.65, "difference": 0.0, "temperature": 105}
+    assert part.anchor == {"common": 1.65, "difference": 0.0, "temperature": 105, "emulated": 0.0}
     assert part.analysis() == ("op", 1)
 
 
@@ -318,3 +336,18 @@ def test_nodesets_of_included_files_count(tmp_path, monkeypatch):
         nodeset_nodes([fixture])
     fixture.write_text(".nodeset v(out)=1.65\n.include benches/starts.spice\n")
     assert nodeset_nodes([fixture]) == ["out", "xdut.tail"]
+
+
+def test_noise_spectrum_of_the_stand_in(tmp_path):
+    part = stand_in(tmp_path)
+    try:
+        part.short_inputs()
+        assert part.noise_spectrum(10.0, 1e4, 5, tmp_path / "spectrum.txt") == 16
+        data = read_table(tmp_path / "spectrum.txt")
+        assert data["frequency"][0] == pytest.approx(10.0)
+        assert data["frequency"][-1] == pytest.approx(1e4)
+        # 1 kohm at OUT over a gain of 10 from VD, flat
+        flat = math.sqrt(4 * 1.380649e-23 * 300.15 * 1e3) / 10
+        assert all(value == pytest.approx(flat, rel=1e-3) for value in data["inoise_spectrum"])
+    finally:
+        part.close()
