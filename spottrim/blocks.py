@@ -115,7 +115,9 @@ class BlockRunner:
         output = session.send(*commands)
         for line in output.splitlines():
             lowered = line.lower()
-            if "vmax" in lowered:
+            # rppd warns about vmax during wild iterations, and the sparse solver about a missing
+            # pivot during gmin stepping, and the final point settles both
+            if "vmax" in lowered or "pivot for step" in lowered:
                 continue
             if any(word in lowered for word in ("error", "fatal", "aborted", "no such", "failed",
                                                 "not found", "could not")):

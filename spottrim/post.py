@@ -25,10 +25,15 @@ STARTUP_BAND_V = 1e-3
 # the final value is the last point, once the output has moved less than this over the last 10 us
 STARTUP_STILL_S = 10e-6
 STARTUP_STILL_V = 0.1e-3
-STARTUP_CODES = ("0", "p63", "m64")
+# each table's name and the fuse code that the trim register loads into that amplifier
+STARTUP_CODES = {"0": 0, "p63": 63, "m64": -64}
 # VBDAC within 1 mV of its final value, about 1 % of the unit current, counted from IBIAS at full
 STARTUP_IBIAS_FULL_S = 10e-6
 STARTUP_VBDAC_BAND_V = 1e-3
+# The TRIM pins are read against VDDD/2 at the last point. A pin within a tenth of VDDD of that
+# threshold, or a VDDD below the core supply's range, gives no code.
+STARTUP_PIN_MARGIN = 0.1
+STARTUP_VDDD_MIN_V = 1.0
 
 
 def figure(name, value):
@@ -103,10 +108,40 @@ def start_time(times, difference):
     return measure.settle_time(times, difference, final, STARTUP_BAND_V, start)
 
 
+def trim_code(data):
+    """The signed code that the TRIM pins spell at the last point of a start-up table."""
+    names = ["v(vddd)"] + [f"v(trim{bit})" for bit in range(7)]
+    if missing := [name for name in names if name not in data]:
+        raise DataError(f"the start-up table has no column {', '.join(missing)}")
+    vddd = data["v(vddd)"][-1]
+    if vddd < STARTUP_VDDD_MIN_V:
+        raise measure.MeasurementError(f"VDDD ends at {vddd:.3f} V, too low to read the TRIM pins")
+    word = 0
+    for bit in range(7):
+        level = data[f"v(trim{bit})"][-1] / vddd
+        if abs(level - 0.5) < STARTUP_PIN_MARGIN:
+            raise measure.MeasurementError(f"TRIM{bit} ends between levels, at {level:.2f} VDDD")
+        if level > 0.5:
+            word |= 1 << bit
+    return word - 128 if word & 64 else word
+
+
 def startup(folder):
+    tables = {code: read_table(folder / f"startup_{code}.txt") for code in STARTUP_CODES}
+
+    # FUSE CODES ON THE PINS
+    # Every amplifier is checked before any figure is printed, so a register that loaded the wrong
+    # code leaves no start-up figure behind.
+    for code, expected in STARTUP_CODES.items():
+        loaded = trim_code(tables[code])
+        if loaded != expected:
+            raise measure.MeasurementError(
+                f"the TRIM pins of the amplifier fused at {expected:+d} end at code {loaded:+d}")
+    print("TRIM pins at the end of the run: " + ", ".join(f"{code:+d}" for code in STARTUP_CODES.values()))
+
+    # SETTLING
     results, references = {}, []
-    for code in STARTUP_CODES:
-        data = read_table(folder / f"startup_{code}.txt")
+    for code, data in tables.items():
         results[code] = start_time(data["time"], data["diff"])
         figure(f"start_{code}_us", results[code] * 1e6)
         vbdac = data["v(xdut.vbdac)"]
@@ -114,7 +149,7 @@ def startup(folder):
                                               STARTUP_IBIAS_FULL_S))
     figure("start_us", max(results.values()) * 1e6)
     figure("vbdac_settle_us", max(references) * 1e6)
-    hv_stress(folder, [f"stress_{code}.raw" for code in STARTUP_CODES])
+    hv_stress(folder, ["stress.raw"])
 
 
 def hv_stress(folder, raws=("stress.raw",)):

@@ -6,6 +6,8 @@ from spottrim import post
 from spottrim.measure import MeasurementError
 from spottrim.waveforms import DataError
 
+VDDD_V = 1.2
+
 
 def power_up(final, tau, stop=80e-6, points=8001):
     """OUT - REF that jumps at 9 us and settles with one time constant after VDDD arrives at 16 us."""
@@ -19,14 +21,35 @@ def power_up(final, tau, stop=80e-6, points=8001):
     return times, values
 
 
-def write_run(folder, taus):
-    for code, tau in zip(post.STARTUP_CODES, taus):
+def pin_levels(code):
+    """TRIM0 to TRIM6 at VDDD for a signed code."""
+    return [VDDD_V * (code >> bit & 1) for bit in range(7)]
+
+
+def write_run(folder, taus, pins=None, drop=None):
+    """Three start-up tables as the deck writes them; pins replaces a code's final TRIM levels."""
+    pins = pins or {}
+    for (code, value), tau in zip(post.STARTUP_CODES.items(), taus):
         times, values = power_up(0.1, tau)
-        lines = [" time diff v(xdut.vbdac)"]
-        for time, value in zip(times, values):
+        names = ["time", "diff", "v(xdut.vbdac)", "v(vddd)"] + [f"v(trim{bit})" for bit in range(7)]
+        final = pins.get(code, pin_levels(value))
+        rows = []
+        for time, difference in zip(times, values):
             bias = 2.45 + 0.05 * math.exp(-max(time - 10e-6, 0.0) / 1e-6)
-            lines.append(f" {time:.9e} {value:.9e} {bias:.9e}")
+            vddd = VDDD_V if time > 16e-6 else 0.0
+            trim = final if time > 17.1e-6 else [0.0] * 7
+            rows.append([time, difference, bias, vddd, *trim])
+        if code == drop:
+            index = names.index("v(trim3)")
+            names.pop(index)
+            rows = [row[:index] + row[index + 1:] for row in rows]
+        lines = [" " + " ".join(names)] + [" " + " ".join(f"{field:.9e}" for field in row) for row in rows]
         (folder / f"startup_{code}.txt").write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def no_stress(monkeypatch):
+    monkeypatch.setattr(post, "hv_stress", lambda folder, raws: None)
 
 
 def test_start_time_of_known_settling():
@@ -44,20 +67,78 @@ def test_start_time_refuses_a_waveform_that_still_moves():
 
 
 @pytest.mark.parametrize("taus", [(1e-6, 2e-6, 0.5e-6), (0.5e-6, 1e-6, 2e-6)])
-def test_startup_takes_the_worst_code(tmp_path, taus, capsys, monkeypatch):
+def test_startup_takes_the_worst_code(tmp_path, taus, capsys, no_stress):
     write_run(tmp_path, taus)
-    monkeypatch.setattr(post, "hv_stress", lambda folder, raws: None)
     post.startup(tmp_path)
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     worst = 7e-6 + 2e-6 * math.log(0.4 / 1e-3)
     assert float(printed["start_us"]) == pytest.approx(worst * 1e6, rel=0.01)
     # VBDAC's 50 mV step decays with 1 us into its 1 mV band
     assert float(printed["vbdac_settle_us"]) == pytest.approx(math.log(50), rel=0.02)
 
 
-def test_startup_fails_without_a_code(tmp_path, monkeypatch):
+def test_startup_fails_without_a_code(tmp_path, no_stress):
     write_run(tmp_path, (1e-6, 1e-6, 1e-6))
     (tmp_path / "startup_m64.txt").unlink()
-    monkeypatch.setattr(post, "hv_stress", lambda folder, raws: None)
     with pytest.raises(DataError):
         post.startup(tmp_path)
+
+
+# TRIM PINS
+
+@pytest.mark.parametrize("code", [0, 1, 63, -1, -64, 37, -38])
+def test_trim_code_reads_the_signed_code(code):
+    data = {"v(vddd)": [VDDD_V]} | {f"v(trim{bit})": [level] for bit, level in enumerate(pin_levels(code))}
+    assert post.trim_code(data) == code
+
+
+def test_trim_code_reads_at_half_vddd():
+    levels = [0.35 * VDDD_V] * 7
+    levels[0] = levels[6] = 0.65 * VDDD_V
+    data = {"v(vddd)": [VDDD_V]} | {f"v(trim{bit})": [level] for bit, level in enumerate(levels)}
+    assert post.trim_code(data) == -63
+
+
+@pytest.mark.parametrize("code, bit", [("p63", 0), ("p63", 6), ("m64", 6), ("0", 3)])
+def test_startup_fails_on_a_wrong_bit(tmp_path, capsys, no_stress, code, bit):
+    pins = pin_levels(post.STARTUP_CODES[code])
+    pins[bit] = VDDD_V - pins[bit]
+    write_run(tmp_path, (1e-6, 1e-6, 1e-6), pins={code: pins})
+    with pytest.raises(MeasurementError, match="TRIM pins"):
+        post.startup(tmp_path)
+    assert " = " not in capsys.readouterr().out
+
+
+def test_startup_fails_on_pins_in_reverse_order(tmp_path, no_stress):
+    pins = pin_levels(-64)[::-1]
+    write_run(tmp_path, (1e-6, 1e-6, 1e-6), pins={"m64": pins})
+    with pytest.raises(MeasurementError, match=r"end at code \+1"):
+        post.startup(tmp_path)
+
+
+def test_startup_fails_on_a_pin_between_levels(tmp_path, capsys, no_stress):
+    pins = pin_levels(63)
+    pins[2] = 0.45 * VDDD_V
+    write_run(tmp_path, (1e-6, 1e-6, 1e-6), pins={"p63": pins})
+    with pytest.raises(MeasurementError, match="TRIM2"):
+        post.startup(tmp_path)
+    assert " = " not in capsys.readouterr().out
+
+
+def test_startup_fails_without_a_pin_column(tmp_path, capsys, no_stress):
+    write_run(tmp_path, (1e-6, 1e-6, 1e-6), drop="p63")
+    with pytest.raises(DataError, match="v\\(trim3\\)"):
+        post.startup(tmp_path)
+    assert " = " not in capsys.readouterr().out
+
+
+def test_trim_code_refuses_a_missing_vddd():
+    data = {f"v(trim{bit})": [0.0] for bit in range(7)}
+    with pytest.raises(DataError):
+        post.trim_code(data)
+
+
+def test_trim_code_refuses_a_low_vddd():
+    data = {"v(vddd)": [0.0]} | {f"v(trim{bit})": [0.0] for bit in range(7)}
+    with pytest.raises(MeasurementError, match="VDDD"):
+        post.trim_code(data)
