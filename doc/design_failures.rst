@@ -102,3 +102,43 @@ DAC reference: VBDAC 5.6 us late on the extracted array
 -------------------------------------------------------
 
 With 1.25 uA into a diode of 128 units, VBDAC came within 1 mV of its final value 4.8 us after IBIAS arrived at slow_cold on the schematics, and 5.6 us once the extracted DAC's 2.4 pF of wiring was on the line (the whole .ci/run on a clean clone of commit 9e291f8), against 5 us. After the start-up path lets go at 80 % of the final current, the rest settles with the time constant of the line's capacitance over the diode's gm, and both the charge and the gm scale with the reference current. The diode is now 256 units in parallel with 2.5 uA from a 4u/8u sink, the same current a unit, so the step and the matching stay: VBDAC settled in 2.2, 4.2 and 3.1 us at tt, slow_cold and fast_hot (`signoff sim signoff/spottrim_ina.toml startup` at each corner), and the project's own row vbdac_settle holds it to 5 us. It costs 1.25 uA of supply and 2,560 um2 of gate in the bias block.
+
+Model bench: a DC sweep of the code took 457 s at tt
+----------------------------------------------------
+
+The first block simulation of A1 with its DAC swept the code from -64 to +63 through the code decoder in one DC sweep. Each step moves a switch gate across its whole swing, and 69 of the 128 points fell back to gmin stepping, so the sweep took 457 s at tt. The block now reads code 0 and the seven single-bit codes as operating points, with the TRIM pins as sources, from nodesets taken from the block's own first solution (about 47 Newton iterations an operating point). The model's curve is the sum of the bit weights, as its equation says, and the whole A1 block takes about 30 s.
+
+Model bench: an open-loop slew band that the output starts inside
+-----------------------------------------------------------------
+
+A3's slew was first read between VDD/2 - 0.3 V and VDD/2 + 0.3 V, but the open-loop step starts at VDD/2, so the output never crossed the lower level and the bench stopped. The rate is now read from 0.2 V to 0.8 V away from VDD/2 in the direction of the step, on each edge.
+
+Model: a second pole from a loop margin above 90 deg
+----------------------------------------------------
+
+The first settling model took each loop's second pole from its phase margin, p2 = fc tan(PM). The capacitor across RF adds phase lead to the differential loop, whose margin reads 123 to 134 deg, so tan(PM) was negative and the step response ran away. Each op-amp is now an integrator at its own unity crossover with its own second pole (from its own margin under load, 60 to 65 deg), placed inside the feedback network with its capacitors, and the loops' crossovers follow from that. At tt the model settles in 1.42 us.
+
+Model bench: an emulated offset 0.22 LSB from a tie
+---------------------------------------------------
+
+The first rule put each emulated offset 0.2 LSB from the chosen code's correction. Where the step to the neighbour on that side is short (across the sign bit's carry in a unit test with a 170 uV step against a 200 uV LSB), that left 0.22 LSB to the tie. The shift is now limited so that 0.3 LSB stays to the tie on that side, and the bench stops if any offset comes within 0.25 LSB.
+
+Trim register: a write that followed tst_code after tst_we fell
+---------------------------------------------------------------
+
+The first register loaded tst_code on every edge while the synchronised tst_we was high, which lasts two edges after tst_we itself falls. A tester that moves tst_code as soon as tst_we falls then put its next code on the DAC without a write. The self-checking bench, which changes tst_code 0.1 ns after each strobe falls, counted 634 failures. A write now takes tst_code once, on the synchronised rise of tst_we, at the cost of one flop. tst_we must therefore be high for at least three clock periods and rise after tst_mode.
+
+Start-up bench: Icarus runs once in an ngspice process
+------------------------------------------------------
+
+The start-up bench ran its three codes as three transients in one process. Under d_cosim the second transient printed "This VVP simulation has already run and can not be reused" and the register's outputs stayed at 0. The three codes are now three amplifiers in one transient, each with its own register behind one d_cosim instance (one input and one output vector). KLU then found the matrix singular at the register's first edges, and a 1 Tohm shunt on every node (`rshunt`) fixed it. At tt the shunt moves the final OUT - REF by 13 uV. The stress file keeps only the nodes outside the models (`save all nointernals`), 184 MB where the three runs wrote about 1 GB each.
+
+Model sweeps: the input op-amps' blocks drew the same mismatch
+--------------------------------------------------------------
+
+A1's and A2's block decks hold the same op-amp devices in the same order, so one sample's seed gives both the same draws, and the first yield sweep read an offset sigma before trim of 79 uV from three samples where the amplifier reads about 2.4 mV. The yield sweep now takes each op-amp's own spread over the samples and draws A1, A2 and A3 independently for each part, as they are on the die. In the drift sweep the two cancel within a sample, so it shows the correction's drift and A3's, and the drift bench on the whole amplifier gives the rest.
+
+Model sweeps: a pivot warning stopped three samples
+---------------------------------------------------
+
+In the first yield sweep three of the 60 block runs stopped on the sparse solver's "Pivot for step ... not found", which it prints during gmin stepping before the operating point converges. The block runner now passes that warning, as the tester already passed rppd's vmax warning, and an operating point that does fail still stops the run through ngspice's own abort message.

@@ -34,7 +34,7 @@ Findings on the plan
      - Near a tie the model and the transistors pick neighbouring codes, one LSB apart in residual
      - high
      - the search breaks an exact tie to the lower code, so its pick does not depend on the search path; DC decks run at reltol 1e-6; the emulated offsets of the model bench keep 0.25 LSB from any tie
-     - unit tests of the search at an exact tie and 1 % of an LSB to either side; the model bench itself is not built yet and stands in the pending list
+     - unit tests of the search at an exact tie and 1 % of an LSB to either side; the model bench at the three corners prints both codes and the distance to the tie for each of its six emulated offsets (row model_residual)
    * - 5
      - With IOUTP on the wrong side the offset falls with the code, and a bitwise search from TRIM6 in two's complement starts at an end code
      - medium
@@ -69,11 +69,11 @@ Findings on the plan
      - A warm reset with fuse_valid held high leaves the part untrimmed
      - low
      - the register loads while fuse_valid is high and nothing has been loaded since reset
-     - the register is not built yet; its warm-reset case stands in the pending list with it
+     - the warm-reset cases of the register's self-checking bench (row logic_bench), in and out of test mode
    * - 12
      - A per-code transient in the dac bench and a free-running clock through start-up take hours
      - low
-     - DC benches are operating points, each reading started from the nearest solved state; the clock will run only around reset and the fuse load
+     - DC benches are operating points, each reading started from the nearest solved state; the start-up bench's clock runs for 8 edges around reset release and the fuse load
      - the CI log's time per bench
 
 Cases from the second reading
@@ -88,7 +88,7 @@ Cases from the second reading
      - state
    * - 1
      - An asynchronous fuse_valid inside a clock edge's setup window loads a mixed code (for example +44 for -20) and blocks a reload until reset
-     - not built yet: the trim register's entry in the pending list carries the rule (two-flop synchronisers on fuse_valid, tst_mode and tst_we, with fuse_word and tst_code stable while their strobes are high)
+     - fixed: fuse_valid, tst_mode and tst_we pass two-flop synchronisers and the register loads only on their synchronised forms, with fuse_word and tst_code stable while their strobes are high; the self-checking bench moves fuse_valid and tst_we through every 0.25 ns of the clock period (row logic_bench), and the planted logic fault takes fuse_valid before its synchroniser
    * - 2
      - CMRR is checked at code 0 only, while a shipped part carries up to about 6 mV of correction, which shifts gm1 with the common mode
      - fixed: the cmrr bench trims each sample with the production procedure and measures the CMRR at that code and at codes -33 and +33 (about -6 and +6 mV of correction); the locked row takes the worst of the three, and the project's own rows cmrr_correction_up and cmrr_correction_down hold the two corrected codes to 66 dB at every corner over 10 samples

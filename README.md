@@ -25,7 +25,7 @@ Every op-amp uses current-buffer (Ahuja) compensation: the compensation capacito
 
 ## Results
 
-The tables are spec/table.md of the signoff runs named below them, with a View column that says which netlists each row simulated. In spottrim_ina every bench simulates the extracted netlists of the two drawn cells, the input op-amp (A1 and A2) and the trim DAC, with their wiring capacitance and no wire resistance, and the netlists of the bias block, the output op-amp (A3) and the gain network, which are not drawn yet and carry estimated wire loads; signoff's Status column reads "on the schematic" for these rows, and its log of the same run notes that ina_bias, ina_opamp_out and ina_resistors are simulated from their SPICE netlists with no layout extracted. Rows that are not met, or not built, stand in `signoff/pending`.
+The tables are spec/table.md of the signoff runs named below them, with a View column that says which netlists each row simulated. In spottrim_ina every amplifier bench simulates the extracted netlists of the two drawn cells, the input op-amp (A1 and A2) and the trim DAC, with their wiring capacitance and no wire resistance, and the netlists of the bias block, the output op-amp (A3) and the gain network, which are not drawn yet and carry estimated wire loads; signoff's Status column reads "on the schematic" for these rows, and its log of the same run notes that ina_bias, ina_opamp_out and ina_resistors are simulated from their SPICE netlists with no layout extracted. The model bench's row compares the model, built from block simulations of the same cells at each corner, with the production trim on those netlists. The register's rows come from its RTL in Icarus and from the stock OpenROAD flow. Rows that are not met stand in `signoff/pending`.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
@@ -41,23 +41,23 @@ The tables are spec/table.md of the signoff runs named below them, with a View c
 | DC common-mode rejection, input-referred | at least 66 | 76.964 | dB | slow_cold sample 8 | 76.964 | 86.249 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | 100 mV differential input step, output within 1 mV of its 1 V step into the 5 pF ADC load, worse edge | at most 3 | 1.4708 | us | slow_cold | 1.2945 | 1.4708 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | phase margin of each op-amp in its own loop inside the amplifier, worst loop | at least 55 | 74.686 | deg | fast_hot | 74.686 | 76.782 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
-| power-up: from VDD at 90% to the output within 1 mV of its final value | at most 20 | 7.662 | us | slow_cold | 7.3002 | 7.662 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| power-up: from VDD at 90% to the output within 1 mV of its final value | at most 20 | 9.1088 | us | slow_cold | 9.057 | 9.1088 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | supply current, idle, from a transient | at most 1000 | 386.45 | uA | tt | 386.45 | 386.45 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
-| model prediction of the residual offset after trim less the transistor-level result, each emulated offset | at least -50, at most 50 |  | uV |  |  |  | not measured | not built |
+| model prediction of the residual offset after trim less the transistor-level result, each emulated offset | at least -50, at most 50 | -18.404 | uV | fast_hot | -18.404 | -9.4193 | met on the schematic | model from block simulations of the same cells, against the extracted core |
 | offset drift after a trim at 27 C, over -40 to 105 C | at most 2 | 17.42 | uV/C | tt sample 1 | 0.37718 | 17.42 | missed on the schematic (stretch) | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | input-referred noise density at 1 kHz, from .noise | at most 50 | 176.65 | nV/rtHz | fast_hot | 135.16 | 176.65 | missed on the schematic (stretch) | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
-| self-checking bench of the trim register against its model | at most 0 |  |  |  |  |  | not measured | not built |
-| outputs that are unknown after reset, from random starting states | at most 0 |  |  |  |  |  | not measured | not built |
-| routing and antenna violations after the stock OpenROAD flow | at most 0 |  |  |  |  |  | not measured | not built |
-| worst setup slack at the slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured | not built |
-| worst hold slack at the slow and fast Liberty corners | at least 0 |  | ns |  |  |  | not measured | not built |
-| on-chip variation derate, early and late, under which the slack is timed | at least 5 |  | % |  |  |  | not measured | not built |
-| clock period at which the slack is timed | at most 10 |  | ns |  |  |  | not measured | not built |
+| self-checking bench of the trim register against its model | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| outputs that are unknown after reset, from random starting states | at most 0 | 0 |  | tt | 0 | 0 | met | RTL in Icarus |
+| routing and antenna violations after the stock OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met | routed netlist of the stock OpenROAD flow |
+| worst setup slack at the slow and fast Liberty corners | at least 0 | 6.758 | ns | tt | 6.758 | 6.758 | met | routed netlist of the stock OpenROAD flow |
+| worst hold slack at the slow and fast Liberty corners | at least 0 | 0.131 | ns | tt | 0.131 | 0.131 | met | routed netlist of the stock OpenROAD flow |
+| on-chip variation derate, early and late, under which the slack is timed | at least 5 | 5 | % | tt | 5 | 5 | met | routed netlist of the stock OpenROAD flow |
+| clock period at which the slack is timed | at most 10 | 10 | ns | tt | 10 | 10 | met | routed netlist of the stock OpenROAD flow |
 | DC CMRR with about +6 mV of trim correction (code +33) | at least 66 | 79.355 | dB | slow_cold sample 7 | 79.355 | 102.76 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | DC CMRR with about -6 mV of trim correction (code -33) | at least 66 | 76.964 | dB | slow_cold sample 8 | 76.964 | 110.39 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | CMRR from AC at 50 Hz, code 0, input-referred | at least 66 | 81.313 | dB | tt sample 8 | 81.313 | 111.65 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | CMRR from AC at 1 kHz, code 0, input-referred | at least 66 | 81.312 | dB | tt sample 8 | 81.312 | 111.11 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
-| power-up: VBDAC within 1 mV of its final value after IBIAS arrives, worst of codes 0, +63 and -64 | at most 5 | 4.1931 | us | slow_cold | 2.1649 | 4.1931 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| power-up: VBDAC within 1 mV of its final value after IBIAS arrives, worst of codes 0, +63 and -64 | at most 5 | 4.1933 | us | slow_cold | 2.1561 | 4.1933 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 
 The drawn cells alone, each in its own configuration, on its extracted netlist:
 
@@ -70,7 +70,7 @@ The drawn cells alone, each in its own configuration, on its extracted netlist:
 | smallest change of IOUTP - IOUTN between adjacent codes of the DAC alone, outputs held at the input op-amp's load-branch voltages | at least 0 | 14.732 | nA | tt sample 7 | 14.732 | 20.594 | met | extracted |
 | smallest change of IOUTP - IOUTN between adjacent codes of the DAC alone over 10 samples at the two extreme corners, where the locked row samples at tt | at least 0 | 13.62 | nA | slow_cold sample 7 | 13.62 | 21.311 | met | extracted |
 
-Run: `signoff run` of signoff/ina_opamp_in.toml, signoff/ina_trim_dac.toml and signoff/spottrim_ina.toml through `.ci/run` on a clean clone of commit d0f32b6, 2026-12-25: SIGNOFF PASS for ina_opamp_in and ina_trim_dac (DRC and LVS passed, and the planted layout fault caught by LVS), SIGNOFF OPEN for spottrim_ina (spec check 680 s, the planted circuit fault caught by the phase margin row). The rows not measured (the model, and the trim register's logic and flow) are not built yet, and drift and input noise are stretch rows still missed; all stand in signoff/pending. The whole run took 12 min 29 s on 8 cores and 71.4 min of CPU.
+Run: `signoff run` of signoff/ina_opamp_in.toml, signoff/ina_trim_dac.toml and signoff/spottrim_ina.toml through `.ci/run` on a clean clone of commit f75e1b1, 2026-12-25: SIGNOFF PASS for all three (DRC and LVS passed for the drawn cells; the planted layout fault caught by LVS, the planted circuit faults by the phase margin and gain error rows, and the planted logic fault by the register's bench). Drift and input noise are stretch rows, recorded as missed with their figures, and stand in signoff/pending. The whole run took 10 min 30 s on 8 cores and 65.6 min of CPU.
 
 ## Blocks
 
@@ -82,8 +82,9 @@ Run: `signoff run` of signoff/ina_opamp_in.toml, signoff/ina_trim_dac.toml and s
 | ina_resistors | cells/ina_resistors.spice | rppd strings of one 5 kohm unit and the feedforward MIMs (generated by cells/gen_ina_resistors.py) |
 | ina_trim_dac | cells/ina_trim_dac.spice, layout/ina_trim_dac.tcl | 127 PMOS unit sources steered by bit to IOUTP or IOUTN (the schematic generated by cells/gen_ina_trim_dac.py); drawn |
 | spottrim_ina | cells/spottrim_ina.spice | the top level, included by the benches |
+| trim_reg | rtl/trim_reg.sv, flow/ | the fuse-backed trim register in the 1.2 V core domain at 100 MHz, with tester writes and readback; SystemVerilog, taken through the stock OpenROAD flow by flow/run.sh |
 
-The datasheet (doc/datasheet.rst) holds the main curves, the runs made outside CI and the comparison with the published op-amp. The sizing notes are in doc/: ina_opamp_in.rst, ina_opamp_out.rst and ina_trim_dac.rst. doc/design_review.rst keeps the review of the plan and doc/design_failures.rst the failures met while building. The plots in doc/plots are made by `make plots` from the last whole signoff run.
+The datasheet (doc/datasheet.rst) holds the pins, the results, the main curves, the behavioural model and its sweeps, the trim register's ports and timing, the runs made outside CI and the comparison with the published op-amp. The sizing notes are in doc/: ina_opamp_in.rst, ina_opamp_out.rst and ina_trim_dac.rst. doc/design_review.rst keeps the review of the plan and doc/design_failures.rst the failures met while building. The plots in doc/plots are made by `make plots` from the last whole signoff run.
 
 | pin | level | note |
 |---|---|---|
@@ -103,7 +104,11 @@ On the transistors the tester is spottrim/ngspice.py: one ngspice process in pip
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`), with ngspice 45, Magic, Netgen and KLayout, and the IHP SG13G2 kit under PDK_ROOT. signoff runs the benches in benches/ and spottrim/ at the typical, slow_cold and fast_hot corners and over fixed-seed mismatch, checks the drawn cells' DRC and LVS and extracts them, applies the planted faults in tests/faults/ to a copy and checks that each is caught, and holds each figure to the locked limits in signoff/*.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs `signoff`, the sign-off command installed on the machine (read `signoff help`), with ngspice 45, Magic, Netgen and KLayout, the IHP SG13G2 kit under PDK_ROOT, Icarus Verilog, and OpenROAD with its flow scripts under FLOW_HOME (with Yosys). signoff runs the benches in benches/ and spottrim/ at the typical, slow_cold and fast_hot corners and over fixed-seed mismatch, the register's bench in Icarus and its flow, checks the drawn cells' DRC and LVS and extracts them, applies the planted faults in tests/faults/ to a copy and checks that each is caught, and holds each figure to the locked limits in signoff/*.limits.toml. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+## Model
+
+spottrim/model.py gives the input-referred offset against code as Vos0 plus the weights of the code's bits, the gain error from the network's ratios and the op-amps' loop gains, the DC CMRR, the input noise at 1 kHz, and the settling time from each op-amp's crossover, second pole and slew rate. spottrim/blocks.py makes its parameters by simulating the blocks (benches/model/) through the same netlists as the amplifier's benches. The model bench (spottrim/model_bench.py) emulates six input offsets, runs the production procedure on the model and on the transistors, and prints both codes, the distance to the nearest tie and both residuals.
 
 ## Commands
 
@@ -113,9 +118,11 @@ On a fresh machine each command installs what it needs (pytest and, for the plot
 |---|---|
 | `make layout` | runs layout/ina_opamp_in.tcl and layout/ina_trim_dac.tcl in Magic and writes their GDS into build/gds |
 | `make trim` | the production trim at the typical corner on the transistors, printing the code, the untrimmed offset and the residual |
-| `make test` | the Python tests, then `make layout` and `signoff run` on every configuration in signoff/, then the pending list |
+| `make test` | the Python tests, then `make layout`, the start-up bench's build of the register for d_cosim, and `signoff run` on every configuration in signoff/, then the pending list |
 | `make crossings` | each block's shortest bench at the corners where the specification's ranges cross (signoff/crossings), outside CI |
 | `make staircase-high-cm` | the staircase at slow_cold with the common mode at VDD/2 + 0.25 V, outside CI |
+| `make trim-yield` | block offsets over 20 mismatch samples at each corner (signoff/sweeps), then the model's trim over 10,000 parts a corner, outside CI |
+| `make drift-sweep` | block offsets at -40, 27 and 105 C, then the model's drift after trim against the correction, outside CI |
 | `make plots` | the datasheet's curves from the last whole signoff run, and a picture of each drawn cell from its GDS |
 
 CI runs `.ci/run`, which installs the Debian packages it uses, checks that the tools above are on the machine, and calls `make test`.
