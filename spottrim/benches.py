@@ -44,11 +44,16 @@ def run_trim(tester):
     return result
 
 
+def write_offsets(path, offsets):
+    """An offset against code table, lowest code first, for the datasheet's plots."""
+    path.write_text(" code offset\n"
+                    + "".join(f" {code} {offsets[code]:.9e}\n" for code in sorted(offsets)))
+
+
 def run_dac(tester):
     tester.short_inputs()
     offsets = {code: value / GAIN for code, value in tester.sweep_codes().items()}
-    (tester.workdir / "dac_offsets.txt").write_text(
-        " code offset\n" + "".join(f" {code} {offsets[code]:.9e}\n" for code in sorted(offsets)))
+    write_offsets(tester.workdir / "dac_offsets.txt", offsets)
     for name, value in measure.dac_figures(offsets).items():
         figure(name, value)
 

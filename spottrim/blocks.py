@@ -3,13 +3,12 @@
 import math
 import os
 import pathlib
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 
 from spottrim.ngspice import ROOT, InstrumentError, Session, printed
 from spottrim.waveforms import DataError, read_ascii_raw, read_table
 
 BENCHES = ROOT / "benches" / "model"
-CODES = range(-64, 64)
 # two's complement bits, bit 6 the sign
 BITS = range(7)
 COMMON_STEP_V = 0.25
@@ -30,6 +29,10 @@ def single_bit_code(bit):
 
 def bits_of(code):
     return [(code >> bit) & 1 for bit in BITS]
+
+
+# code 0 and the code of each bit alone, at which A1 with its DAC is simulated
+BIT_CODES = [0, *(single_bit_code(bit) for bit in BITS)]
 
 
 @dataclass
@@ -54,7 +57,6 @@ class Blocks:
     a3: OpampBlock
     resistors: dict                 # ohms, by string name
     capacitors: dict                # farads, across RF1, RF2, R2 and R4
-    notes: list = field(default_factory=list)
 
 
 class BlockRunner:
@@ -137,7 +139,7 @@ class BlockRunner:
 
     # OP-AMPS
 
-    def opamp(self, session, label, out_load=True):
+    def opamp(self, session, label):
         """Offset, common-mode gain, open-loop gain and noise of the op-amp in the session's deck."""
         middle = self.vdd / 2
         offsets = {}
@@ -181,16 +183,21 @@ class BlockRunner:
         """A1's follower offset at code 0 and at each single-bit code, then A1 as an op-amp."""
         session = self.session("a1", ["opamp_in.spice", "dac.spice"])
         try:
-            offsets = {}
-            for code in [0, *(single_bit_code(bit) for bit in BITS)]:
-                self.set_code(session, code)
-                offsets[code] = self.value(session, "v(out)-v(inp)", "op")
-            self.set_code(session, 0)
+            offsets = self.code_offsets(session)
             block = self.opamp(session, "a1")
             block.offset_v = offsets[0]
             return offsets, block
         finally:
             session.stop()
+
+    def code_offsets(self, session):
+        """A1's follower offset at each of BIT_CODES, leaving the code at 0."""
+        offsets = {}
+        for code in BIT_CODES:
+            self.set_code(session, code)
+            offsets[code] = self.value(session, "v(out)-v(inp)", "op")
+        self.set_code(session, 0)
+        return offsets
 
     def set_code(self, session, code):
         for bit, level in enumerate(bits_of(code)):
@@ -248,20 +255,16 @@ class BlockRunner:
     def offsets(self, temperatures):
         """Follower offsets of A1 at code 0 and its single-bit codes, of A2 and of A3, by
         temperature; the sweeps' parameters."""
-        result = {temperature: {"a1": {}} for temperature in temperatures}
+        result = {temperature: {} for temperature in temperatures}
         for name, fixtures in (("a1", ["opamp_in.spice", "dac.spice"]), ("a2", ["opamp_in.spice"]),
                                ("a3", ["opamp_out.spice"])):
             session = self.session(name, fixtures)
             try:
                 for temperature in temperatures:
                     self.send(session, f"option temp = {temperature:.6g}")
-                    if name != "a1":
-                        result[temperature][name] = self.value(session, "v(out)-v(inp)", "op")
-                        continue
-                    for code in [0, *(single_bit_code(bit) for bit in BITS)]:
-                        self.set_code(session, code)
-                        result[temperature]["a1"][code] = self.value(session, "v(out)-v(inp)", "op")
-                    self.set_code(session, 0)
+                    result[temperature][name] = (
+                        self.code_offsets(session) if name == "a1"
+                        else self.value(session, "v(out)-v(inp)", "op"))
             finally:
                 session.stop()
         return result

@@ -5,7 +5,7 @@ import math
 from dataclasses import dataclass
 
 from spottrim import measure
-from spottrim.blocks import BITS, bits_of, single_bit_code
+from spottrim.blocks import BIT_CODES, bits_of
 from spottrim.procedure import CODE_MAX, CODE_MIN, GAIN
 
 BOLTZMANN = 1.380649e-23
@@ -38,6 +38,19 @@ class OffsetCurve:
 
 class ModelError(Exception):
     """A block result that the model cannot use."""
+
+
+def bit_weights(a1_offsets):
+    """w_k: A1's follower offset at bit k's code less its offset at code 0."""
+    missing = [code for code in BIT_CODES if code not in a1_offsets]
+    if missing:
+        raise ModelError(f"A1 with its DAC was not simulated at codes {missing}")
+    return [a1_offsets[code] - a1_offsets[0] for code in BIT_CODES[1:]]
+
+
+def input_offset(a1_v, a2_v, a3_v, a3_share):
+    """Vos0 = Vos1 - Vos2 + (1 + R2/R1) Vos3 / G, with a3_share = (1 + R2/R1) / G."""
+    return a1_v - a2_v + a3_share * a3_v
 
 
 @dataclass
@@ -92,23 +105,20 @@ class Model:
         self.c2 = capacitors["R2"]
         self.k = self.r2 / self.r1
         self.first_stage_ideal = 1 + (resistors["RF1"] + resistors["RF2"]) / self.rg
-        missing = [code for code in [0, *map(single_bit_code, BITS)] if code not in blocks.a1_offsets]
-        if missing:
-            raise ModelError(f"A1 with its DAC was not simulated at codes {missing}")
+        bit_weights(blocks.a1_offsets)
 
     # OFFSET AGAINST CODE
     # Vos(c) = Vos0 + sum over bits of b_k(c) w_k
 
     @property
     def weights_v(self):
-        zero = self.blocks.a1_offsets[0]
-        return [self.blocks.a1_offsets[single_bit_code(bit)] - zero for bit in BITS]
+        return bit_weights(self.blocks.a1_offsets)
 
     @property
     def offset0_v(self):
         """Input-referred offset at code 0: A1 less A2, and A3 over the whole gain."""
-        return (self.blocks.a1_offsets[0] - self.blocks.a2.offset_v
-                + (1 + self.k) * self.blocks.a3.offset_v / self.gain)
+        return input_offset(self.blocks.a1_offsets[0], self.blocks.a2.offset_v,
+                            self.blocks.a3.offset_v, (1 + self.k) / self.gain)
 
     @property
     def offset_curve(self):

@@ -3,7 +3,7 @@
 import math
 import sys
 
-from spottrim.benches import figure, run_bench
+from spottrim.benches import figure, run_bench, write_offsets
 from spottrim.blocks import BITS, BlockRunner
 from spottrim.model import (STEP_FROM_V, STEP_TO_V, Model, ModelError, ModelInstrument,
                             tie_distance_lsb)
@@ -70,9 +70,7 @@ def print_model(model):
 
 def write_curves(model, workdir):
     """The model's offset against code and its step response, for the datasheet's plots."""
-    curve = model.curve()
-    (workdir / "model_curve.txt").write_text(
-        " code offset\n" + "".join(f" {code} {curve[code]:.9e}\n" for code in sorted(curve)))
+    write_offsets(workdir / "model_curve.txt", model.curve())
     times, outputs, _ = model.step_response(STEP_FROM_V, STEP_TO_V)
     (workdir / "model_step.txt").write_text(
         " time out\n" + "".join(f" {time:.6e} {value:.9e}\n"

@@ -232,42 +232,17 @@ class SimulatedTester:
 
     def input_noise(self, frequency):
         """Input-referred noise density in V/rtHz at the present state."""
-        self.read_output()
-        if self.away():
-            self.reload()
-            self.confirm(None)
-        output = self.session.send(
-            "destroy all",
-            *self.alterations(self.state),
-            "alter vd acmag = 1",
-            f"noise v(out) vd lin 1 {frequency:g} {frequency:g}",
-            "alter vd acmag = 0",
-            "print inoise_spectrum")
-        self.check(output, "the noise analysis")
-        if STEPPED.search(output):
-            raise InstrumentError(f"the noise analysis needed stepping at {self.state}")
+        output = self.noise(f"lin 1 {frequency:g} {frequency:g}", "print inoise_spectrum")
         return printed(output, "inoise_spectrum")
 
     def noise_spectrum(self, start, stop, per_decade, path):
         """Input-referred noise density from start to stop at the present state, written to path
         as frequency and density; returns the number of points."""
-        self.read_output()
-        if self.away():
-            self.reload()
-            self.confirm(None)
         path = pathlib.Path(path)
         path.unlink(missing_ok=True)
-        output = self.session.send(
-            "destroy all",
-            *self.alterations(self.state),
-            "alter vd acmag = 1",
-            f"noise v(out) vd dec {per_decade} {start:g} {stop:g}",
-            "alter vd acmag = 0",
-            # the analysis leaves its integrated plot current, and the spectrum is the one before
-            "setplot previous",
-            "set wr_vecnames", "set wr_singlescale",
-            f"wrdata {path.resolve()} inoise_spectrum")
-        self.check(output, "the noise spectrum")
+        # the analysis leaves its integrated plot current, and the spectrum is the one before
+        self.noise(f"dec {per_decade} {start:g} {stop:g}", "setplot previous", "set wr_vecnames",
+                   "set wr_singlescale", f"wrdata {path.resolve()} inoise_spectrum")
         try:
             data = read_table(path)
         except DataError as error:
@@ -277,6 +252,25 @@ class SimulatedTester:
             raise InstrumentError(f"the noise spectrum holds {len(data.get('inoise_spectrum', []))} "
                                   f"points, not {expected}")
         return expected
+
+    def noise(self, sweep, *after):
+        """Runs a noise analysis from VD to OUT over the sweep at the present state, then the
+        commands after it; returns what ngspice printed."""
+        self.read_output()
+        if self.away():
+            self.reload()
+            self.confirm(None)
+        output = self.session.send(
+            "destroy all",
+            *self.alterations(self.state),
+            "alter vd acmag = 1",
+            f"noise v(out) vd {sweep}",
+            "alter vd acmag = 0",
+            *after)
+        self.check(output, "the noise analysis")
+        if STEPPED.search(output):
+            raise InstrumentError(f"the noise analysis needed stepping at {self.state}")
+        return output
 
     def sweep_codes(self):
         """OUT - REF at every code, from the lowest to the highest, each code by its own op.

@@ -8,8 +8,9 @@ import random
 import statistics
 import sys
 
-from spottrim.blocks import BITS, BlockRunner, single_bit_code
-from spottrim.model import ModelError, ModelInstrument, OffsetCurve
+from spottrim.benches import figure
+from spottrim.blocks import BITS, BlockRunner
+from spottrim.model import ModelError, ModelInstrument, OffsetCurve, bit_weights, input_offset
 from spottrim.procedure import GAIN, TrimError, trim
 
 PARTS = 10_000
@@ -18,10 +19,6 @@ DRIFT_TEMPERATURES = (-40.0, 27.0, 105.0)
 TRIM_TEMPERATURE = 27.0
 # one named seed a corner, so a rerun draws the same parts
 SEED_NAME = "spottrim trim yield, {corner}"
-
-
-def figure(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
 
 
 # BLOCK PARAMETERS (a command bench of the sweep configuration)
@@ -42,16 +39,19 @@ def run_blocks(temperatures):
     figure("weight_sum_uv", sum(at_corner.weights_v[:6]) * 1e6)
 
 
+def a3_share(resistors):
+    """(1 + R2/R1) / G, A3's offset referred to the input, from the network's strings."""
+    ratio = resistors["R2"] / resistors["R1"]
+    return (1 + ratio) / ((1 + (resistors["RF1"] + resistors["RF2"]) / resistors["RG"]) * ratio)
+
+
 def offset_curve(record, temperature):
     """The amplifier's offset curve from one record's block offsets at one temperature."""
-    resistors = record["resistors"]
-    ratio = resistors["R2"] / resistors["R1"]
-    gain = (1 + (resistors["RF1"] + resistors["RF2"]) / resistors["RG"]) * ratio
     values = record["offsets"][str(float(temperature))]
     a1 = {int(code): value for code, value in values["a1"].items()}
+    weights = bit_weights(a1)
     try:
-        weights = [a1[single_bit_code(bit)] - a1[0] for bit in BITS]
-        offset0 = a1[0] - values["a2"] + (1 + ratio) * values["a3"] / gain
+        offset0 = input_offset(a1[0], values["a2"], values["a3"], a3_share(record["resistors"]))
     except KeyError as error:
         raise ModelError(f"a block record lacks {error}") from None
     return OffsetCurve(offset0, weights)
@@ -90,16 +90,13 @@ def spread(records, temperature):
     scales = [sum(curve.weights_v[:6]) / sum(mean_weights[:6]) for curve in curves]
     deviations = [statistics.stdev(curve.weights_v[bit] - scale * mean_weights[bit]
                                    for curve, scale in zip(curves, scales)) for bit in BITS]
-    resistors = samples[0]["resistors"]
-    ratio = resistors["R2"] / resistors["R1"]
-    gain = (1 + (resistors["RF1"] + resistors["RF2"]) / resistors["RG"]) * ratio
 
     def moments(name):
         offsets = [value[name]["0"] if name == "a1" else value[name] for value in values]
         return statistics.fmean(offsets), statistics.stdev(offsets)
 
     return {"a1": moments("a1"), "a2": moments("a2"), "a3": moments("a3"),
-            "a3_share": (1 + ratio) / gain, "weights": mean_weights,
+            "a3_share": a3_share(samples[0]["resistors"]), "weights": mean_weights,
             "scale_sigma": statistics.stdev(scales), "deviations": deviations}
 
 
@@ -110,7 +107,7 @@ def draw_parts(parameters, count, seed_name):
         scale = 1 + parameters["scale_sigma"] * generator.gauss(0, 1)
         weights = [scale * mean + deviation * generator.gauss(0, 1)
                    for mean, deviation in zip(parameters["weights"], parameters["deviations"])]
-        yield OffsetCurve(a1 - a2 + parameters["a3_share"] * a3, weights)
+        yield OffsetCurve(input_offset(a1, a2, a3, parameters["a3_share"]), weights)
 
 
 def trim_yield(parameters, count=PARTS, seed_name="yield"):
