@@ -43,9 +43,15 @@ signoff: cells layout build/rtl/trim_reg_cosim.vvp
 
 test: pytest signoff
 
-# production trim at the typical corner, on the transistors of the nominal part; signoff run trims all 20 samples
-trim: setup cells
-	signoff sim signoff/spottrim_ina.toml trim --corner tt --samples 0
+# Production trim at the typical corner on mismatch sample SAMPLE (0 is the nominal part), with each
+# step of the search. signoff sim takes no single sample, so samples 1 to SAMPLE run side by side.
+SAMPLE ?= 1
+TRIM_SAMPLES := $(if $(filter 0,$(SAMPLE)),0,$(if $(filter 1,$(SAMPLE)),2,$(SAMPLE)))
+TRIM_RUN := $(if $(filter 0,$(SAMPLE)),tt,tt_sample_$(SAMPLE))
+trim: setup cells layout
+	signoff sim signoff/spottrim_ina.toml trim --corner tt --samples $(TRIM_SAMPLES) --out build/trim
+	@echo "search of $(TRIM_RUN):"
+	@grep -E '^(trim|code|offset)' build/trim/spec/trim/$(TRIM_RUN)/command.log
 
 clean:
 	rm -rf build

@@ -36,6 +36,8 @@ def trimmed_code(tester):
 
 def run_trim(tester):
     result = trim(tester)
+    for step in result.steps:
+        note(f"trim: {step}")
     note(f"trim: code {result.code}, slope sign {result.slope_sign}, "
          f"{len(result.readings)} readings")
     figure("code", result.code)

@@ -15,12 +15,23 @@ class TrimError(Exception):
 
 
 @dataclass
+class Step:
+    code: int
+    offset_v: float
+    decision: str
+
+    def __str__(self):
+        return f"code {self.code:+4d}  offset {self.offset_v * 1e6:+10.1f} uV  {self.decision}"
+
+
+@dataclass
 class TrimResult:
     code: int
     untrimmed_offset_v: float
     residual_v: float
     slope_sign: int
     readings: dict = field(default_factory=dict)
+    steps: list = field(default_factory=list)
 
 
 class OffsetReader:
@@ -49,19 +60,27 @@ class OffsetReader:
         return self.readings[code]
 
 
-def search(reader, slope_sign):
+def search(reader, slope_sign, steps):
     """Offset-binary search on the sign of the offset, then the better neighbour."""
     offset_binary = 0
     for bit in (64, 32, 16, 8, 4, 2, 1):
         trial = offset_binary | bit
-        if slope_sign * reader.offset(trial + CODE_MIN) <= 0:
+        value = reader.offset(trial + CODE_MIN)
+        if slope_sign * value <= 0:
             offset_binary = trial
+            steps.append(Step(trial + CODE_MIN, value, f"short of zero, bit {bit} kept"))
+        else:
+            steps.append(Step(trial + CODE_MIN, value, f"past zero, bit {bit} cleared"))
 
     # offset_binary is now the highest code at or below zero (for a rising slope)
     low = offset_binary + CODE_MIN
     candidates = [low] if low == CODE_MAX else [low, low + 1]
     # On an exact tie the lower code is kept, so the pick does not hang on the search path
-    return min(candidates, key=lambda code: (abs(reader.offset(code)), code))
+    best = min(candidates, key=lambda code: (abs(reader.offset(code)), code))
+    for code in candidates:
+        steps.append(Step(code, reader.offset(code),
+                          "picked" if code == best else "neighbour, not picked"))
+    return best
 
 
 def trim(instrument):
@@ -71,6 +90,8 @@ def trim(instrument):
     untrimmed = reader.offset(0)
     low_end = reader.offset(CODE_MIN)
     high_end = reader.offset(CODE_MAX)
+    steps = [Step(0, untrimmed, "untrimmed"), Step(CODE_MIN, low_end, "lowest code"),
+             Step(CODE_MAX, high_end, "highest code")]
     if high_end == low_end:
         raise TrimError("the offset does not move with the code")
     slope_sign = 1 if high_end > low_end else -1
@@ -79,5 +100,6 @@ def trim(instrument):
             f"zero lies outside the trim range: {low_end * 1e3:.3f} mV at {CODE_MIN}, "
             f"{high_end * 1e3:.3f} mV at {CODE_MAX}")
 
-    code = search(reader, slope_sign)
-    return TrimResult(code, untrimmed, reader.offset(code), slope_sign, dict(reader.readings))
+    code = search(reader, slope_sign, steps)
+    return TrimResult(code, untrimmed, reader.offset(code), slope_sign, dict(reader.readings),
+                      steps)

@@ -113,3 +113,24 @@ def test_bad_reading_stops_without_code(reading, message):
 def test_bad_reading_at_code_zero():
     with pytest.raises(TrimError):
         trim(LinearPart(untrimmed=1e-3, faults={0: "garbage"}))
+
+
+def test_steps_follow_the_search():
+    part = LinearPart(untrimmed=1.0e-3)
+    steps = trim(part).steps
+    assert [step.code for step in steps[:3]] == [0, -64, 63]
+    # first decision at code 0: 1.09 mV lies past zero on a rising slope
+    assert steps[3].code == 0 and "cleared" in steps[3].decision
+    assert steps[4].code == -32 and "kept" in steps[4].decision
+    assert [step.decision for step in steps if step.decision.startswith(("picked", "neigh"))] \
+        == ["neighbour, not picked", "picked"]
+    assert steps[-1].code == -6
+    assert all(step.offset_v == pytest.approx(part.offset(step.code)) for step in steps)
+
+
+def test_steps_on_a_falling_slope():
+    part = LinearPart(untrimmed=1.0e-3, slope=-1)
+    steps = trim(part).steps
+    # a falling slope reads 0.91 mV at code 0, short of zero, so the search climbs
+    assert steps[3].code == 0 and "kept" in steps[3].decision
+    assert [step.code for step in steps if step.decision == "picked"] == [5]
