@@ -35,6 +35,14 @@ STARTUP_VBDAC_BAND_V = 1e-3
 STARTUP_PIN_MARGIN = 0.1
 STARTUP_VDDD_MIN_V = 1.0
 
+# supply rejection of benches/psrr.sp: codes by the name their figures carry, the AC points
+# reported, the differential gain it is referred through, and the DC check's step either way
+PSRR_CODES = {"0": 0, "p33": 33, "m33": -33, "p63": 63, "m64": -64}
+PSRR_POINTS_HZ = {"10hz": 10.0, "1khz": 1e3, "100khz": 1e5, "1mhz": 1e6}
+PSRR_SUPPLIES = ("vdd", "vddd")
+PSRR_GAIN = 10.0
+PSRR_DC_STEP_V = 0.3
+
 
 def figure(name, value):
     print(f"{name} = {value:.6g}", flush=True)
@@ -191,8 +199,71 @@ def dac_cell(folder):
     figure("step_min_na", steps[smallest])
 
 
+def rejection_db(response):
+    """Input-referred rejection in dB of an output change per volt of supply."""
+    if response == 0:
+        raise measure.MeasurementError("the output does not move with the supply at all")
+    return 20 * math.log10(PSRR_GAIN / abs(response))
+
+
+def at_frequency(frequencies, values, frequency):
+    for at, value in zip(frequencies, values):
+        if math.isclose(at, frequency, rel_tol=1e-6):
+            return value
+    raise DataError(f"the AC sweep has no point at {frequency:g} Hz")
+
+
+def dc_slope(folder, code):
+    """OUT - REF per volt of VDD from the sweeps up and down from the corner's supply."""
+    up = read_table(folder / f"psrr_dc_up_{code}.txt")
+    down = read_table(folder / f"psrr_dc_down_{code}.txt")
+    supplies_up, supplies_down = up["v-sweep"], down["v-sweep"]
+    if supplies_up[0] != supplies_down[0]:
+        raise DataError(f"the DC sweeps of code {code:+d} start at different supplies")
+    for supplies, sign in ((supplies_up, 1), (supplies_down, -1)):
+        if not math.isclose(supplies[-1] - supplies[0], sign * PSRR_DC_STEP_V, abs_tol=1e-6):
+            raise DataError(f"a DC sweep of code {code:+d} does not end {PSRR_DC_STEP_V} V from its start")
+    return (up["response"][-1] - down["response"][-1]) / (supplies_up[-1] - supplies_down[-1])
+
+
+def psrr(folder):
+    """Input-referred PSRR from VDD and VDDD at each code and point, and the worst over codes."""
+    curves = {}
+    for supply in PSRR_SUPPLIES:
+        worst = {}
+        for label, code in PSRR_CODES.items():
+            data = read_table(folder / f"psrr_{supply}_{code}.txt")
+            frequencies, responses = data["frequency"], data["response"]
+            curves[supply, label] = (frequencies, [rejection_db(value) for value in responses])
+            for point, frequency in PSRR_POINTS_HZ.items():
+                value = rejection_db(at_frequency(frequencies, responses, frequency))
+                figure(f"psrr_{supply}_{point}_{label}_db", value)
+                worst[point] = min(worst.get(point, value), value)
+        for point, value in worst.items():
+            figure(f"psrr_{supply}_{point}_db", value)
+
+    # DC CHECK
+    worst = None
+    for label, code in PSRR_CODES.items():
+        value = rejection_db(dc_slope(folder, code))
+        figure(f"psrr_dc_{label}_db", value)
+        worst = value if worst is None else min(worst, value)
+    figure("psrr_dc_db", worst)
+
+    # CURVES
+    for supply in PSRR_SUPPLIES:
+        frequencies = curves[supply, "0"][0]
+        if any(curves[supply, label][0] != frequencies for label in PSRR_CODES):
+            raise DataError(f"the {supply} sweeps differ between codes")
+        lines = [" ".join(["frequency"] + [f"psrr_{label}_db" for label in PSRR_CODES])]
+        for index, frequency in enumerate(frequencies):
+            row = [frequency] + [curves[supply, label][1][index] for label in PSRR_CODES]
+            lines.append(" ".join(f"{number:.6e}" for number in row))
+        (folder / f"psrr_curve_{supply}.txt").write_text("\n".join(lines) + "\n")
+
+
 POSTS = {"function": function, "settle": settle, "loop": loop, "opamp_in_loop": opamp_in_loop,
-         "startup": startup, "dac_cell": dac_cell}
+         "startup": startup, "dac_cell": dac_cell, "psrr": psrr}
 
 
 def main(argv=None):
