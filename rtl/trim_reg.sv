@@ -5,13 +5,14 @@ module trim_reg (
     input  logic       clk,         // 100 MHz core clock
     input  logic       rst_n,       // asynchronous assert, released through two flops
     input  logic       fuse_valid,  // asynchronous, a level held high for at least three periods
-    input  logic [6:0] fuse_word,   // must be stable while fuse_valid is high
+    input  logic [8:0] fuse_word,   // {parity, programmed, code}, stable while fuse_valid is high outside test mode
     input  logic       tst_mode,    // asynchronous
     input  logic       tst_we,      // asynchronous, written on its rise in test mode, high for at least three periods
     input  logic [6:0] tst_code,    // must be stable while tst_we is high
     input  logic       rb_sel,      // static while rb_code is read
     output logic [6:0] trim,        // two's complement code to TRIM6..TRIM0
-    output logic [6:0] rb_code
+    output logic       fuse_error,  // trim holds 0 because the fuse word failed its check
+    output logic [8:0] rb_code      // {0, fuse_error, trim}, or fuse_word as it stands with rb_sel high
 );
 
     // RESET RELEASE
@@ -46,32 +47,45 @@ module trim_reg (
     assign tst_mode_sync   = tst_mode_meta[1];
     assign tst_we_sync     = tst_we_meta[1];
 
-    // FUSE CODE
-    // Loaded while fuse_valid is high and nothing has been loaded since reset, so a warm reset
-    // with fuse_valid held high loads it again.
-    logic [6:0] fuse_code;
-    logic       fuse_loaded;
+    // FUSE CHECK
+    // A blown fuse reads 1, and the nine fuses of a programmed part hold even parity. A virgin
+    // word then fails on its programmed fuse, and a word that reads all blown (an open sense line)
+    // or has a single fuse that did not blow fails on parity.
+    logic fuse_good;
+
+    assign fuse_good = fuse_word[7] && !(^fuse_word);
+
+    // ACTIVE CODE
+    // The fuse word is taken once after reset and again each time test mode ends, so codes blown
+    // under test reach the DAC without a reset. Until fuse_valid is high the code is 0.
+    // Entering test mode keeps the code until the first write. A write takes tst_code once, on the
+    // synchronised rise of tst_we, because the tester may move tst_code as soon as tst_we falls
+    // while the synchroniser still holds it high.
+    logic fuse_loaded;
 
     always_ff @(posedge clk or negedge reset_n)
         if (!reset_n) begin
-            fuse_code   <= 7'd0;
+            trim        <= 7'd0;
+            fuse_error  <= 1'b0;
             fuse_loaded <= 1'b0;
-        end else if (fuse_valid_sync && !fuse_loaded) begin
-            fuse_code   <= fuse_word;
-            fuse_loaded <= 1'b1;
+        end else if (tst_mode_sync) begin
+            fuse_loaded <= 1'b0;
+            if (tst_we_sync && !tst_we_seen) begin
+                trim       <= tst_code;
+                fuse_error <= 1'b0;
+            end
+        end else if (!fuse_loaded) begin
+            if (fuse_valid_sync) begin
+                trim        <= fuse_good ? fuse_word[6:0] : 7'd0;
+                fuse_error  <= !fuse_good;
+                fuse_loaded <= 1'b1;
+            end else begin
+                trim       <= 7'd0;
+                fuse_error <= 1'b0;
+            end
         end
 
-    // ACTIVE CODE
-    // Entering test mode keeps the code until the first write, and leaving it restores the fuse code.
-    // A write takes tst_code once, on the synchronised rise of tst_we, because the tester may move
-    // tst_code as soon as tst_we falls while the synchroniser still holds it high.
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n)          trim <= 7'd0;
-        else if (tst_mode_sync) begin
-            if (tst_we_sync && !tst_we_seen) trim <= tst_code;
-        end else               trim <= fuse_code;
-
     // READBACK
-    assign rb_code = rb_sel ? fuse_code : trim;
+    assign rb_code = rb_sel ? fuse_word : {1'b0, fuse_error, trim};
 
 endmodule

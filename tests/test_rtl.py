@@ -42,7 +42,7 @@ def test_reset_pass():
 
 
 def test_reset_unknown_start():
-    assert rtl.reset_figures(case("rtl_reset_unknown.log")) == (14, 5)
+    assert rtl.reset_figures(case("rtl_reset_unknown.log")) == (14, 30)
 
 
 @pytest.mark.parametrize("name, message", [
@@ -102,13 +102,30 @@ def test_product_rtl_passes(tmp_path):
 
 
 def test_unsynchronised_fuse_valid_fails(tmp_path):
-    source = mutant(tmp_path, "else if (fuse_valid_sync && !fuse_loaded)",
-                    "else if (fuse_valid && !fuse_loaded)")
+    source = mutant(tmp_path, "if (fuse_valid_sync) begin", "if (fuse_valid) begin")
     assert figures(run_bench(tmp_path, source))["failures"] > 0
 
 
-def test_fuse_code_without_reset_is_unknown(tmp_path):
-    source = mutant(tmp_path, "            fuse_code   <= 7'd0;\n", "")
+def test_stale_code_after_test_mode_fails(tmp_path):
+    source = mutant(tmp_path, "            fuse_loaded <= 1'b0;\n            if (tst_we_sync",
+                    "            if (tst_we_sync")
+    assert figures(run_bench(tmp_path, source))["failures"] > 0
+
+
+@pytest.mark.parametrize("check", ["fuse_word[7] && (^fuse_word)", "!(^fuse_word)",
+                                   "fuse_word[7] && !(^fuse_word[7:0])"])
+def test_weakened_fuse_check_fails(tmp_path, check):
+    source = mutant(tmp_path, "fuse_word[7] && !(^fuse_word)", check)
+    assert figures(run_bench(tmp_path, source))["failures"] > 0
+
+
+def test_readback_without_the_fuse_code_fails(tmp_path):
+    source = mutant(tmp_path, "rb_sel ? fuse_word :", "rb_sel ? {fuse_word[8:7], trim} :")
+    assert figures(run_bench(tmp_path, source))["failures"] > 0
+
+
+def test_fuse_error_without_reset_is_unknown(tmp_path):
+    source = mutant(tmp_path, "            fuse_error  <= 1'b0;\n", "")
     assert figures(run_bench(tmp_path, source))["unknown_outputs"] > 0
 
 

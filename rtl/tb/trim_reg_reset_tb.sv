@@ -17,14 +17,17 @@ module trim_reg_reset_tb;
 
     logic       clk = 1'b0;
     logic       rst_n, fuse_valid, tst_mode, tst_we, rb_sel;
-    logic [6:0] fuse_word, tst_code;
-    wire  [6:0] trim, rb_code;
+    logic [8:0] fuse_word;
+    logic [6:0] tst_code;
+    wire  [6:0] trim;
+    wire        fuse_error;
+    wire  [8:0] rb_code;
 
     trim_reg dut (
         .clk(clk), .rst_n(rst_n),
         .fuse_valid(fuse_valid), .fuse_word(fuse_word),
         .tst_mode(tst_mode), .tst_we(tst_we), .tst_code(tst_code),
-        .rb_sel(rb_sel), .trim(trim), .rb_code(rb_code)
+        .rb_sel(rb_sel), .trim(trim), .fuse_error(fuse_error), .rb_code(rb_code)
     );
 
     initial begin
@@ -40,7 +43,7 @@ module trim_reg_reset_tb;
     int failures = 0;
     int samples  = 0;
     int unknown_outputs = 0;
-    logic [6:0] trim_unknown, read_unknown;    // bits seen X or Z in this start
+    logic [8:0] trim_unknown, flag_unknown, read_unknown;    // bits seen X or Z in this start
 
     task automatic fail(input string message);
         failures++;
@@ -48,27 +51,30 @@ module trim_reg_reset_tb;
             $display("FAIL at %.2f ns: %s", $realtime, message);
     endtask
 
+    // Outputs narrower than 9 bits are read with their upper bits 0.
     task automatic sample(input string start, input string when, input string name,
-                          input logic [6:0] seen, inout logic [6:0] unknown);
+                          input logic [8:0] seen, input logic [8:0] expected,
+                          inout logic [8:0] unknown);
         samples++;
-        for (int bit_index = 0; bit_index < 7; bit_index++)
+        for (int bit_index = 0; bit_index < 9; bit_index++)
             if ($isunknown(seen[bit_index])) unknown[bit_index] = 1'b1;
-        if ($isunknown(seen))
-            fail($sformatf("start %s, %s: %s reads %b", start, when, name, seen));
-        else if (seen !== 7'd0)
-            fail($sformatf("start %s, %s: %s reads %0d, expected 0", start, when, name,
-                           $signed(seen)));
+        if (seen !== expected)
+            fail($sformatf("start %s, %s: %s reads %b, expected %b", start, when, name, seen,
+                           expected));
     endtask
 
+    // With rb_sel high rb_code shows the fuse pins, which no reset clears.
     task automatic read_outputs(input string start, input string when);
         rb_sel = 1'b0;
         #(0.5);
-        sample(start, when, "trim", trim, trim_unknown);
-        sample(start, when, "rb_code with rb_sel low", rb_code, read_unknown);
+        sample(start, when, "trim", {2'b00, trim}, 9'd0, trim_unknown);
+        sample(start, when, "fuse_error", {8'd0, fuse_error}, 9'd0, flag_unknown);
+        sample(start, when, "rb_code with rb_sel low", rb_code, 9'd0, read_unknown);
         rb_sel = 1'b1;
         #(0.5);
-        sample(start, when, "trim", trim, trim_unknown);
-        sample(start, when, "rb_code with rb_sel high", rb_code, read_unknown);
+        sample(start, when, "trim", {2'b00, trim}, 9'd0, trim_unknown);
+        sample(start, when, "fuse_error", {8'd0, fuse_error}, 9'd0, flag_unknown);
+        sample(start, when, "rb_code with rb_sel high", rb_code, fuse_word, read_unknown);
         rb_sel = 1'b0;
     endtask
 
@@ -93,9 +99,9 @@ module trim_reg_reset_tb;
         draw(unknown); force dut.tst_mode_meta   = deposit_pair; release dut.tst_mode_meta;
         draw(unknown); force dut.tst_we_meta     = deposit_pair; release dut.tst_we_meta;
         draw(unknown); force dut.tst_we_seen     = deposit_bit;  release dut.tst_we_seen;
-        draw(unknown); force dut.fuse_code       = deposit;      release dut.fuse_code;
-        draw(unknown); force dut.fuse_loaded     = deposit_bit;  release dut.fuse_loaded;
         draw(unknown); force dut.trim            = deposit;      release dut.trim;
+        draw(unknown); force dut.fuse_error      = deposit_bit;  release dut.fuse_error;
+        draw(unknown); force dut.fuse_loaded     = deposit_bit;  release dut.fuse_loaded;
     endtask
 
     function automatic real phase_draw();
@@ -103,24 +109,25 @@ module trim_reg_reset_tb;
     endfunction
 
     // SEQUENCE
-    // fuse_valid, tst_mode and tst_we stay low, so the register must hold code 0 from the
-    // assertion of rst_n on.
+    // fuse_valid, tst_mode and tst_we stay low, so the register must hold code 0 with
+    // fuse_error low from the assertion of rst_n on.
     initial begin
         rst_n      = 1'b1;
         fuse_valid = 1'b0;
         tst_mode   = 1'b0;
         tst_we     = 1'b0;
         rb_sel     = 1'b0;
-        fuse_word  = 7'd0;
+        fuse_word  = 9'd0;
         tst_code   = 7'd0;
 
         for (int start = 0; start < STARTS; start++) begin
             string name;
-            int    held_edges;
+            int    held_edges, unknown_bits;
             name = start_names[start];
             seed = start_seeds[start];
-            trim_unknown = 7'd0;
-            read_unknown = 7'd0;
+            trim_unknown = 9'd0;
+            flag_unknown = 9'd0;
+            read_unknown = 9'd0;
 
             @(posedge clk);
             #(phase_draw());
@@ -145,10 +152,11 @@ module trim_reg_reset_tb;
                 read_outputs(name, $sformatf("edge %0d after the release", edge_index));
             end
 
-            for (int bit_index = 0; bit_index < 7; bit_index++)
-                unknown_outputs += trim_unknown[bit_index] + read_unknown[bit_index];
+            unknown_bits = $countones(trim_unknown) + $countones(flag_unknown) +
+                           $countones(read_unknown);
+            unknown_outputs += unknown_bits;
             $display("start %s (seed %0d): %0d unknown output bits", name, start_seeds[start],
-                     $countones(trim_unknown) + $countones(read_unknown));
+                     unknown_bits);
         end
 
         if (failures > REPORTED)

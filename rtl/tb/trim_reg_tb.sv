@@ -20,28 +20,31 @@ module trim_reg_tb;
     // change being edge 1.
     localparam int SYNC_EDGES    = 2;
     localparam int RELEASE_EDGES = 2;
-    localparam int FUSE_READ     = SYNC_EDGES + 1;      // fuse code on rb_code
-    localparam int FUSE_TRIM     = SYNC_EDGES + 2;      // fuse code on trim, through the active code
-    localparam int TEST_TRIM     = SYNC_EDGES + 1;      // test write or return from test mode
-    localparam int RELEASE_READ  = RELEASE_EDGES + FUSE_READ;
-    localparam int RELEASE_TRIM  = RELEASE_EDGES + FUSE_TRIM;
-    localparam int RELEASE_TEST  = RELEASE_EDGES + TEST_TRIM;
+    localparam int LOAD_EDGES    = SYNC_EDGES + 1;      // fuse load, test write or end of test mode
+    localparam int RELEASE_LOAD  = RELEASE_EDGES + LOAD_EDGES;
     localparam int TAIL_EDGES    = 3;                   // watched after the last landing edge
+    localparam int MEASURE_EDGES = 20;                  // tester's reading at a written code
 
     // CODES
-    int fuse_words [11] = '{37, -64, 63, -1, 1, -29, 12, 50, -50, 7, -7};
+    int fuse_codes [11] = '{37, -64, 63, -1, 1, -29, 12, 50, -50, 7, -7};
     int test_codes [14] = '{-64, 63, 0, -1, 1, 42, -43, 21, -22, 5, -6, 32, -33, 17};
+
+    // Each code's word has a blown fuse at its position, the one that fails to blow.
+    int unblown_codes [9] = '{37, -29, 5, 12, 21, 50, -29, -50, -29};
 
     logic       clk = 1'b0;
     logic       rst_n, fuse_valid, tst_mode, tst_we, rb_sel;
-    logic [6:0] fuse_word, tst_code;
-    wire  [6:0] trim, rb_code;
+    logic [8:0] fuse_word;
+    logic [6:0] tst_code;
+    wire  [6:0] trim;
+    wire        fuse_error;
+    wire  [8:0] rb_code;
 
     trim_reg dut (
         .clk(clk), .rst_n(rst_n),
         .fuse_valid(fuse_valid), .fuse_word(fuse_word),
         .tst_mode(tst_mode), .tst_we(tst_we), .tst_code(tst_code),
-        .rb_sel(rb_sel), .trim(trim), .rb_code(rb_code)
+        .rb_sel(rb_sel), .trim(trim), .fuse_error(fuse_error), .rb_code(rb_code)
     );
 
     realtime edge_time   = -1.0;
@@ -58,26 +61,55 @@ module trim_reg_tb;
         end
     end
 
+    // FUSE WORDS
+    // A blown fuse reads 1, and a programmed word has its programmed fuse blown and an even number
+    // of blown fuses.
+    function automatic logic [6:0] code_of(input int value);
+        return value[6:0];
+    endfunction
+
+    function automatic logic [8:0] fused(input int value);
+        logic [6:0] code;
+        code = code_of(value);
+        return {1'b1 ^ (^code), 1'b1, code};
+    endfunction
+
+    function automatic logic fuse_good(input logic [8:0] word);
+        return word[7] && ($countones(word) % 2 == 0);
+    endfunction
+
+    // Every fifth word is virgin and every fifth another has one fuse flipped.
+    function automatic logic [8:0] fuse_word_of(input int index);
+        logic [8:0] word;
+        word = fused(fuse_codes[index % 11]);
+        case (index % 5)
+            2:       return word ^ (9'd1 << (index % 9));
+            4:       return 9'd0;
+            default: return word;
+        endcase
+    endfunction
+
     // REFERENCE MODEL
-    // The settled state once the register has seen the present inputs.
-    logic [6:0] model_fuse;                 // fuse word loaded since reset, 0 before
-    logic       model_loaded;
-    logic [6:0] model_trim;                 // active code
+    // The settled state once the register has seen the present inputs. The active value is
+    // {fuse_error, trim}.
+    logic [7:0] model_active;
+    logic       model_loaded;               // fuse word taken since reset or test mode
 
     task automatic model_update();
         if (!rst_n) begin
-            model_fuse   = 7'd0;
+            model_active = 8'd0;
             model_loaded = 1'b0;
-            model_trim   = 7'd0;
-        end else begin
-            if (fuse_valid && !model_loaded) begin
-                model_fuse   = fuse_word;
+        end else if (tst_mode) begin
+            model_loaded = 1'b0;
+            if (tst_we)
+                model_active = {1'b0, tst_code};
+        end else if (!model_loaded) begin
+            if (fuse_valid) begin
+                model_active = fuse_good(fuse_word) ? {1'b0, fuse_word[6:0]} : 8'h80;
                 model_loaded = 1'b1;
+            end else begin
+                model_active = 8'd0;
             end
-            if (!tst_mode)
-                model_trim = model_fuse;
-            else if (tst_we)
-                model_trim = tst_code;
         end
     endtask
 
@@ -91,67 +123,55 @@ module trim_reg_tb;
             $display("FAIL at %.2f ns: %s", $realtime, message);
     endtask
 
-    function automatic string code_text(input logic [6:0] code);
-        return $sformatf("%0d (%b)", $signed(code), code);
+    function automatic string active_text(input logic [8:0] value);
+        return $sformatf("%0d with fuse_error %b (%b)", $signed(value[6:0]), value[7], value);
     endfunction
 
-    function automatic logic [6:0] code_of(input int value);
-        return value[6:0];
-    endfunction
-
-    function automatic real phase_of(input int index);
-        return STEP * (index % PHASES);
-    endfunction
-
-    task automatic check_now(input string what, input string name, input logic [6:0] seen,
-                             input logic [6:0] expected);
+    task automatic check_now(input string what, input string name, input logic [8:0] seen,
+                             input logic [8:0] expected);
         checks++;
         if (seen !== expected)
-            fail($sformatf("%s: %s reads %s, expected %s at once", what, name, code_text(seen),
-                           code_text(expected)));
+            fail($sformatf("%s: %s reads %b, expected %b at once", what, name, seen, expected));
     endtask
 
-    // A code reads its old value up to the edge before its window, its new value from the last
+    // A value reads its old state up to the edge before its window, its new state from the last
     // edge of the window on, and either of them inside it.
-    task automatic check_code(input string what, input string name, input int edge_index,
-                              input real phase, input logic [6:0] seen, input logic [6:0] old_code,
-                              input logic [6:0] new_code, input int landing);
+    task automatic check_active(input string what, input string name, input int edge_index,
+                                input real phase, input logic [8:0] seen,
+                                input logic [8:0] old_value, input logic [8:0] new_value,
+                                input int landing);
         int   first, final_edge;
         logic ok;
         first      = landing - ((phase < APERTURE) ? 1 : 0);
         final_edge = landing + ((phase > PERIOD - APERTURE) ? 1 : 0);
         checks++;
         if (edge_index < first)
-            ok = (seen === old_code);
+            ok = (seen === old_value);
         else if (edge_index >= final_edge)
-            ok = (seen === new_code);
+            ok = (seen === new_value);
         else
-            ok = (seen === old_code) || (seen === new_code);
+            ok = (seen === old_value) || (seen === new_value);
         if (!ok) begin
-            if (old_code === new_code)
+            if (old_value === new_value)
                 fail($sformatf("%s, edge %0d: %s reads %s, expected %s throughout", what,
-                               edge_index, name, code_text(seen), code_text(old_code)));
+                               edge_index, name, active_text(seen), active_text(old_value)));
             else
                 fail($sformatf("%s, edge %0d: %s reads %s, expected %s up to edge %0d and %s from edge %0d",
-                               what, edge_index, name, code_text(seen), code_text(old_code),
-                               first - 1, code_text(new_code), final_edge));
+                               what, edge_index, name, active_text(seen), active_text(old_value),
+                               first - 1, active_text(new_value), final_edge));
         end
     endtask
 
     // SETTLED POINTS
-    // Both readback paths are read after each edge, rb_sel low first.
-    task automatic watch(input string what, input real phase,
-                         input logic [6:0] trim_old, input logic [6:0] trim_new,
-                         input int trim_landing,
-                         input logic [6:0] fuse_old, input logic [6:0] fuse_new,
-                         input int fuse_landing);
-        logic [6:0] active, active_read, fuse_read;
-        int last_edge;
-        last_edge = ((trim_landing > fuse_landing) ? trim_landing : fuse_landing) + TAIL_EDGES;
-        for (int edge_index = 1; edge_index <= last_edge; edge_index++) begin
+    // Both readback paths are read after each edge, rb_sel low first. With rb_sel high rb_code
+    // must show the fuse pins as they stand.
+    task automatic watch(input string what, input real phase, input logic [7:0] old_active,
+                         input int landing);
+        logic [8:0] outputs, active_read, fuse_read;
+        for (int edge_index = 1; edge_index <= landing + TAIL_EDGES; edge_index++) begin
             @(posedge clk);
             #(SAMPLE);
-            active      = trim;
+            outputs     = {1'b0, fuse_error, trim};
             active_read = rb_code;
             select_time = $realtime;
             rb_sel      = 1'b1;
@@ -159,12 +179,19 @@ module trim_reg_tb;
             fuse_read   = rb_code;
             select_time = $realtime;
             rb_sel      = 1'b0;
-            check_code(what, "trim", edge_index, phase, active, trim_old, trim_new, trim_landing);
-            check_code(what, "rb_code with rb_sel low", edge_index, phase, active_read,
-                       trim_old, trim_new, trim_landing);
-            check_code(what, "rb_code with rb_sel high", edge_index, phase, fuse_read,
-                       fuse_old, fuse_new, fuse_landing);
+            check_active(what, "fuse_error and trim", edge_index, phase, outputs,
+                         {1'b0, old_active}, {1'b0, model_active}, landing);
+            check_active(what, "rb_code with rb_sel low", edge_index, phase, active_read,
+                         {1'b0, old_active}, {1'b0, model_active}, landing);
+            check_now($sformatf("%s, edge %0d", what, edge_index), "rb_code with rb_sel high",
+                      fuse_read, fuse_word);
         end
+    endtask
+
+    // The fuse word may change under a high fuse_valid only in test mode, where fuses are blown.
+    task automatic check_data(input logic [8:0] word, input logic [6:0] code);
+        if ((fuse_valid && !tst_mode && word !== fuse_word) || (tst_we && code !== tst_code))
+            $fatal(1, "testbench: data changed under a high strobe");
     endtask
 
     // STROBES
@@ -173,71 +200,61 @@ module trim_reg_tb;
     // A falling strobe may be followed DATA_DELAY later by new data, which the register must
     // ignore because it is no longer strobed.
     task automatic strobe_data(input input_kind kind, input logic level, input real phase,
-                               input logic [6:0] word, input logic [6:0] code);
-        logic [6:0] trim_old, fuse_old;
-        int    trim_landing, fuse_landing;
+                               input logic [8:0] word, input logic [6:0] code);
+        logic [7:0] old_active;
+        int    landing;
         string what;
         @(posedge clk);
         #(phase);
-        trim_old = model_trim;
-        fuse_old = model_fuse;
+        old_active = model_active;
+        landing    = LOAD_EDGES;
         case (kind)
             RESET: begin
                 if (!level) reset_time = $realtime;
-                rst_n        = level;
-                trim_landing = tst_mode ? RELEASE_TEST : RELEASE_TRIM;
-                fuse_landing = RELEASE_READ;
-                what         = level ? "rst_n released" : "rst_n asserted";
+                rst_n   = level;
+                landing = RELEASE_LOAD;
+                what    = level ? "rst_n released" : "rst_n asserted";
             end
             FUSE_VALID: begin
-                fuse_valid   = level;
-                trim_landing = FUSE_TRIM;
-                fuse_landing = FUSE_READ;
-                what         = level ? "fuse_valid rises" : "fuse_valid falls";
+                fuse_valid = level;
+                what       = level ? "fuse_valid rises" : "fuse_valid falls";
             end
             TEST_MODE: begin
-                tst_mode     = level;
-                trim_landing = TEST_TRIM;
-                fuse_landing = TEST_TRIM;
-                what         = level ? "tst_mode rises" : "tst_mode falls";
+                tst_mode = level;
+                what     = level ? "tst_mode rises" : "tst_mode falls";
             end
             TEST_WRITE: begin
-                tst_we       = level;
-                trim_landing = TEST_TRIM;
-                fuse_landing = TEST_TRIM;
-                what         = level ? "tst_we rises" : "tst_we falls";
+                tst_we = level;
+                what   = level ? "tst_we rises" : "tst_we falls";
             end
         endcase
         what = $sformatf("%s %.2f ns after an edge", what, phase);
         model_update();
 
-        // Reset is asserted asynchronously, so both codes clear without a clock edge.
+        // Reset is asserted asynchronously, so the outputs clear without a clock edge.
         if (kind == RESET && !level) begin
             #(0.05);
-            check_now(what, "trim", trim, model_trim);
-            check_now(what, "rb_code with rb_sel low", rb_code, model_trim);
+            check_now(what, "fuse_error and trim", {1'b0, fuse_error, trim}, {1'b0, model_active});
+            check_now(what, "rb_code with rb_sel low", rb_code, {1'b0, model_active});
             select_time = $realtime;
             rb_sel      = 1'b1;
             #(0.05);
-            check_now(what, "rb_code with rb_sel high", rb_code, model_fuse);
+            check_now(what, "rb_code with rb_sel high", rb_code, fuse_word);
             select_time = $realtime;
             rb_sel      = 1'b0;
-            trim_landing = 0;
-            fuse_landing = 0;
+            landing     = 0;
         end
 
         if (word !== fuse_word || code !== tst_code) begin
             #(DATA_DELAY);
-            if ((fuse_valid && word !== fuse_word) || (tst_we && code !== tst_code))
-                $fatal(1, "testbench: data changed under a high strobe");
+            check_data(word, code);
             fuse_word = word;
             tst_code  = code;
             model_update();
-            what = $sformatf("%s, then fuse_word %0d and tst_code %0d", what, $signed(word),
-                             $signed(code));
+            what = $sformatf("%s, then fuse_word %b and tst_code %0d", what, word, $signed(code));
         end
 
-        watch(what, phase, trim_old, model_trim, trim_landing, fuse_old, model_fuse, fuse_landing);
+        watch(what, phase, old_active, landing);
     endtask
 
     task automatic strobe(input input_kind kind, input logic level, input real phase);
@@ -245,39 +262,72 @@ module trim_reg_tb;
     endtask
 
     // DATA
-    // fuse_word and tst_code change half a period after an edge, under low strobes.
-    task automatic set_data(input logic [6:0] word, input logic [6:0] code);
-        logic [6:0] trim_old, fuse_old;
+    // fuse_word and tst_code change half a period after an edge.
+    task automatic set_data(input logic [8:0] word, input logic [6:0] code);
+        logic [7:0] old_active;
         @(posedge clk);
         #(PERIOD / 2);
-        if ((fuse_valid && word !== fuse_word) || (tst_we && code !== tst_code))
-            $fatal(1, "testbench: data changed under a high strobe");
-        trim_old  = model_trim;
-        fuse_old  = model_fuse;
-        fuse_word = word;
-        tst_code  = code;
+        check_data(word, code);
+        old_active = model_active;
+        fuse_word  = word;
+        tst_code   = code;
         model_update();
-        watch($sformatf("fuse_word %0d, tst_code %0d", $signed(word), $signed(code)), PERIOD / 2,
-              trim_old, model_trim, 1, fuse_old, model_fuse, 1);
+        watch($sformatf("fuse_word %b, tst_code %0d", word, $signed(code)), PERIOD / 2,
+              old_active, 1);
     endtask
 
-    task automatic set_word(input int value);
-        set_data(code_of(value), tst_code);
+    task automatic set_word(input logic [8:0] word);
+        set_data(word, tst_code);
     endtask
 
     task automatic set_code(input int value);
         set_data(fuse_word, code_of(value));
     endtask
 
+    // BLOW AND VERIFY
+    // A virgin part is written, measured, blown one fuse at a time and read back, and leaves test
+    // mode with the blown code, all without a reset. The fuse at intact fails to blow (none if
+    // it is outside 0 to 8).
+    task automatic blow_and_verify(input int code, input int intact, input int index);
+        logic [8:0] target;
+        target = fused(code);
+        if (intact >= 0 && intact < 9 && !target[intact])
+            $fatal(1, "testbench: the fuse that fails to blow is not blown in %b", target);
+
+        strobe(FUSE_VALID, 1'b0, phase_of(3 * index + 1));
+        strobe(RESET, 1'b0, phase_of(5 * index + 2));
+        set_word(9'd0);
+        strobe(RESET, 1'b1, phase_of(7 * index + 3));
+        strobe(FUSE_VALID, 1'b1, phase_of(11 * index + 4));
+
+        strobe(TEST_MODE, 1'b1, phase_of(13 * index + 5));
+        set_code(code);
+        strobe(TEST_WRITE, 1'b1, phase_of(17 * index + 6));
+        strobe(TEST_WRITE, 1'b0, phase_of(19 * index + 7));
+        watch("measuring", PERIOD / 2, model_active, MEASURE_EDGES);
+
+        for (int position = 0; position < 9; position++)
+            if (target[position] && position != intact)
+                set_word(fuse_word | (9'd1 << position));
+
+        strobe(TEST_MODE, 1'b0, phase_of(index));
+    endtask
+
+    function automatic real phase_of(input int index);
+        return STEP * (index % PHASES);
+    endfunction
+
     // CHANGES AWAY FROM AN EDGE
-    // trim moves only on a rising edge or when rst_n is asserted, rb_code also when rb_sel moves.
-    always @(trim)
+    // The outputs move only on a rising edge or when rst_n is asserted, rb_code also when rb_sel
+    // moves.
+    always @(trim or fuse_error)
         if ($realtime != edge_time && $realtime != reset_time)
-            fail($sformatf("trim moved to %s away from a clock edge", code_text(trim)));
+            fail($sformatf("trim or fuse_error moved to %s away from a clock edge",
+                           active_text({1'b0, fuse_error, trim})));
 
     always @(rb_code)
         if ($realtime != edge_time && $realtime != reset_time && $realtime != select_time)
-            fail($sformatf("rb_code moved to %s away from a clock edge", code_text(rb_code)));
+            fail($sformatf("rb_code moved to %b away from a clock edge", rb_code));
 
     // SEQUENCE
     initial begin
@@ -285,9 +335,11 @@ module trim_reg_tb;
         fuse_valid = 1'b0;
         tst_mode   = 1'b0;
         tst_we     = 1'b0;
-        rb_sel     = 1'b0;
-        fuse_word  = 7'd0;
+        fuse_word  = 9'd0;
         tst_code   = 7'd0;
+
+        select_time = $realtime;
+        rb_sel      = 1'b0;
 
         // POWER-ON RESET
         strobe(RESET, 1'b0, 2.0);
@@ -299,10 +351,10 @@ module trim_reg_tb;
         for (int index = 0; index < PHASES; index++) begin
             strobe(RESET, 1'b0, phase_of(7 * index + 3));
             strobe(RESET, 1'b1, phase_of(11 * index + 5));
-            set_word(fuse_words[index % 11]);
+            set_word(fuse_word_of(index));
             strobe(FUSE_VALID, 1'b1, phase_of(index));
-            strobe_data(FUSE_VALID, 1'b0, phase_of(PHASES - 1 - index),
-                        code_of(fuse_words[(index + 1) % 11]), tst_code);
+            strobe_data(FUSE_VALID, 1'b0, phase_of(PHASES - 1 - index), fuse_word_of(index + 1),
+                        tst_code);
             strobe(FUSE_VALID, 1'b1, phase_of(13 * index + 1));
             strobe(FUSE_VALID, 1'b0, phase_of(17 * index + 2));
         end
@@ -311,8 +363,8 @@ module trim_reg_tb;
         // The word changes under a low fuse_valid and is not loaded when fuse_valid rises again.
         // It loads after the next reset, released at every phase.
         for (int index = 0; index < PHASES; index++) begin
-            strobe_data(FUSE_VALID, 1'b0, phase_of(7 * index + 1),
-                        code_of(fuse_words[(index + 2) % 11]), tst_code);
+            strobe_data(FUSE_VALID, 1'b0, phase_of(7 * index + 1), fuse_word_of(index + 2),
+                        tst_code);
             strobe(FUSE_VALID, 1'b1, phase_of(11 * index + 2));
             strobe(RESET, 1'b0, phase_of(13 * index + 4));
             strobe(RESET, 1'b1, phase_of(index));
@@ -328,15 +380,49 @@ module trim_reg_tb;
                         code_of(test_codes[(index + 1) % 14]));
         end
 
-        // RETURN TO THE FUSE CODE AT EVERY PHASE
+        // RETURN TO THE FUSE WORD AT EVERY PHASE
+        // The word changes in test mode, with fuse_valid high, and is taken when test mode ends.
         strobe(TEST_MODE, 1'b0, 6.5);
         for (int index = 0; index < PHASES; index++) begin
             strobe(TEST_MODE, 1'b1, phase_of(11 * index + 6));
-            set_code(test_codes[index % 14]);
+            set_data(fuse_word_of(index + 3), code_of(test_codes[index % 14]));
             strobe(TEST_WRITE, 1'b1, phase_of(13 * index + 7));
             strobe(TEST_WRITE, 1'b0, phase_of(17 * index + 8));
             strobe(TEST_MODE, 1'b0, phase_of(index));
         end
+
+        // BLOWN PARTS
+        for (int index = 0; index < 11; index++)
+            blow_and_verify(fuse_codes[index], -1, index);
+        blow_and_verify(0, -1, 11);
+
+        // ONE FUSE THAT FAILS TO BLOW, AT EVERY POSITION
+        for (int position = 0; position < 9; position++)
+            blow_and_verify(unblown_codes[position], position, position + 20);
+
+        // VIRGIN PART UNDER TEST
+        // The part is written and leaves test mode unblown, so it returns to code 0 with the flag.
+        strobe(FUSE_VALID, 1'b0, 8.0);
+        strobe(RESET, 1'b0, 3.25);
+        set_word(9'd0);
+        strobe(RESET, 1'b1, 6.75);
+        strobe(FUSE_VALID, 1'b1, 1.25);
+        strobe(TEST_MODE, 1'b1, 9.25);
+        set_code(-17);
+        strobe(TEST_WRITE, 1'b1, 0.75);
+        strobe(TEST_WRITE, 1'b0, 5.25);
+        strobe(TEST_MODE, 1'b0, 2.75);
+
+        // TEST MODE ENDS WITH FUSE_VALID LOW
+        // The sense is off while the fuses are blown, so the code is 0 until fuse_valid returns.
+        strobe(TEST_MODE, 1'b1, 4.25);
+        set_code(44);
+        strobe(TEST_WRITE, 1'b1, 7.25);
+        strobe(TEST_WRITE, 1'b0, 0.25);
+        strobe(FUSE_VALID, 1'b0, 5.75);
+        set_word(fused(44));
+        strobe(TEST_MODE, 1'b0, 8.75);
+        strobe(FUSE_VALID, 1'b1, 3.75);
 
         // TST_WE OUTSIDE TEST MODE
         set_code(-5);
@@ -351,7 +437,7 @@ module trim_reg_tb;
         set_code(63);
         strobe(TEST_WRITE, 1'b1, 6.5);
         strobe(TEST_WRITE, 1'b0, 2.5);
-        set_word(-29);
+        set_word(fused(-29));
         strobe(FUSE_VALID, 1'b1, 4.5);
         strobe(TEST_MODE, 1'b0, 7.5);
 
@@ -366,7 +452,7 @@ module trim_reg_tb;
         strobe(TEST_MODE, 1'b0, 9.5);
 
         // WARM RESET IN TEST MODE WITH FUSE_VALID HIGH
-        set_word(12);
+        set_word(fused(12));
         strobe(FUSE_VALID, 1'b1, 6.5);
         strobe(TEST_MODE, 1'b1, 0.5);
         set_code(0);
