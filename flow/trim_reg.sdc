@@ -22,20 +22,23 @@ set_max_delay 10 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
 
 # HELD INPUTS
-# fuse_word and tst_code are held while their strobes are high, and are taken only after the strobe
-# has crossed its synchroniser. A one-period bound keeps every bit inside that window, and no hold
-# check applies.
+# fuse_word and tst_code are held while they can be taken, and are taken only after fuse_valid,
+# tst_mode or tst_we has crossed its synchroniser. A one-period bound keeps every bit inside that
+# window, and no hold check applies.
 set held [get_ports {fuse_word[*] tst_code[*]}]
 set_max_delay 10 -ignore_clock_latency -from $held
 set_false_path -hold -from $held
 
-# STATIC INPUT
-# rb_sel does not change while rb_code is read, so its path through the readback mux is not timed.
+# STATIC READBACK
+# rb_sel does not change while rb_code is read, and the tester reads the fuse pins through rb_code
+# at DC, so neither path through the readback mux is timed.
 set_false_path -from [get_ports rb_sel]
+set_false_path -from [get_ports {fuse_word[*]}] -to [get_ports {rb_code[*]}]
 
 # OUTPUTS
-# trim and rb_code drive static pins of the analog macro, which samples nothing on clk. The code is
-# given 8 ns to settle after the edge, and the minimum delay of 0 keeps a hold check on every bit.
-set codes [get_ports {trim[*] rb_code[*]}]
+# trim drives static pins of the analog macro, and fuse_error and rb_code are read as levels by the
+# tester or by software. Each is given 8 ns to settle after the edge, and the minimum delay of 0
+# keeps a hold check on every bit.
+set codes [get_ports {trim[*] fuse_error rb_code[*]}]
 set_output_delay -clock clk -max 2.0 $codes
 set_output_delay -clock clk -min 0.0 $codes
