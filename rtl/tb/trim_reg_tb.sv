@@ -284,15 +284,20 @@ module trim_reg_tb;
         set_data(fuse_word, code_of(value));
     endtask
 
+    task automatic test_write(input int value, input real rise, input real fall);
+        set_code(value);
+        strobe(TEST_WRITE, 1'b1, rise);
+        strobe(TEST_WRITE, 1'b0, fall);
+    endtask
+
     // BLOW AND VERIFY
     // A virgin part is written, measured, blown one fuse at a time and read back, and leaves test
-    // mode with the blown code, all without a reset. The fuse at intact fails to blow (none if
-    // it is outside 0 to 8).
-    task automatic blow_and_verify(input int code, input int intact, input int index);
+    // mode with the blown code, all without a reset. The fuses set in unblown fail to blow.
+    task automatic blow_and_verify(input int code, input logic [8:0] unblown, input int index);
         logic [8:0] target;
         target = fused(code);
-        if (intact >= 0 && intact < 9 && !target[intact])
-            $fatal(1, "testbench: the fuse that fails to blow is not blown in %b", target);
+        if (unblown & ~target)
+            $fatal(1, "testbench: fuses %b fail to blow but are not blown in %b", unblown, target);
 
         strobe(FUSE_VALID, 1'b0, phase_of(3 * index + 1));
         strobe(RESET, 1'b0, phase_of(5 * index + 2));
@@ -301,13 +306,11 @@ module trim_reg_tb;
         strobe(FUSE_VALID, 1'b1, phase_of(11 * index + 4));
 
         strobe(TEST_MODE, 1'b1, phase_of(13 * index + 5));
-        set_code(code);
-        strobe(TEST_WRITE, 1'b1, phase_of(17 * index + 6));
-        strobe(TEST_WRITE, 1'b0, phase_of(19 * index + 7));
+        test_write(code, phase_of(17 * index + 6), phase_of(19 * index + 7));
         watch("measuring", PERIOD / 2, model_active, MEASURE_EDGES);
 
         for (int position = 0; position < 9; position++)
-            if (target[position] && position != intact)
+            if (target[position] && !unblown[position])
                 set_word(fuse_word | (9'd1 << position));
 
         strobe(TEST_MODE, 1'b0, phase_of(index));
@@ -393,50 +396,35 @@ module trim_reg_tb;
 
         // BLOWN PARTS
         for (int index = 0; index < 11; index++)
-            blow_and_verify(fuse_codes[index], -1, index);
-        blow_and_verify(0, -1, 11);
+            blow_and_verify(fuse_codes[index], 9'd0, index);
+        blow_and_verify(0, 9'd0, 11);
 
         // ONE FUSE THAT FAILS TO BLOW, AT EVERY POSITION
         for (int position = 0; position < 9; position++)
-            blow_and_verify(unblown_codes[position], position, position + 20);
+            blow_and_verify(unblown_codes[position], 9'd1 << position, position + 20);
 
         // VIRGIN PART UNDER TEST
-        // The part is written and leaves test mode unblown, so it returns to code 0 with the flag.
-        strobe(FUSE_VALID, 1'b0, 8.0);
-        strobe(RESET, 1'b0, 3.25);
-        set_word(9'd0);
-        strobe(RESET, 1'b1, 6.75);
-        strobe(FUSE_VALID, 1'b1, 1.25);
-        strobe(TEST_MODE, 1'b1, 9.25);
-        set_code(-17);
-        strobe(TEST_WRITE, 1'b1, 0.75);
-        strobe(TEST_WRITE, 1'b0, 5.25);
-        strobe(TEST_MODE, 1'b0, 2.75);
+        // No fuse blows, so the part returns to code 0 with the flag raised.
+        blow_and_verify(-17, fused(-17), 30);
 
         // TEST MODE ENDS WITH FUSE_VALID LOW
         // The sense is off while the fuses are blown, so the code is 0 until fuse_valid returns.
         strobe(TEST_MODE, 1'b1, 4.25);
-        set_code(44);
-        strobe(TEST_WRITE, 1'b1, 7.25);
-        strobe(TEST_WRITE, 1'b0, 0.25);
+        test_write(44, 7.25, 0.25);
         strobe(FUSE_VALID, 1'b0, 5.75);
         set_word(fused(44));
         strobe(TEST_MODE, 1'b0, 8.75);
         strobe(FUSE_VALID, 1'b1, 3.75);
 
         // TST_WE OUTSIDE TEST MODE
-        set_code(-5);
-        strobe(TEST_WRITE, 1'b1, 2.5);
-        strobe(TEST_WRITE, 1'b0, 7.5);
+        test_write(-5, 2.5, 7.5);
 
         // FUSE LOAD DURING TEST MODE
         strobe(FUSE_VALID, 1'b0, 1.5);
         strobe(RESET, 1'b0, 8.5);
         strobe(RESET, 1'b1, 3.5);
         strobe(TEST_MODE, 1'b1, 5.5);
-        set_code(63);
-        strobe(TEST_WRITE, 1'b1, 6.5);
-        strobe(TEST_WRITE, 1'b0, 2.5);
+        test_write(63, 6.5, 2.5);
         set_word(fused(-29));
         strobe(FUSE_VALID, 1'b1, 4.5);
         strobe(TEST_MODE, 1'b0, 7.5);
@@ -446,23 +434,17 @@ module trim_reg_tb;
         strobe(RESET, 1'b0, 1.5);
         strobe(RESET, 1'b1, 5.5);
         strobe(TEST_MODE, 1'b1, 2.5);
-        set_code(-64);
-        strobe(TEST_WRITE, 1'b1, 8.5);
-        strobe(TEST_WRITE, 1'b0, 4.5);
+        test_write(-64, 8.5, 4.5);
         strobe(TEST_MODE, 1'b0, 9.5);
 
         // WARM RESET IN TEST MODE WITH FUSE_VALID HIGH
         set_word(fused(12));
         strobe(FUSE_VALID, 1'b1, 6.5);
         strobe(TEST_MODE, 1'b1, 0.5);
-        set_code(0);
-        strobe(TEST_WRITE, 1'b1, 3.5);
-        strobe(TEST_WRITE, 1'b0, 5.5);
+        test_write(0, 3.5, 5.5);
         strobe(RESET, 1'b0, 2.5);
         strobe(RESET, 1'b1, 7.5);
-        set_code(-1);
-        strobe(TEST_WRITE, 1'b1, 9.5);
-        strobe(TEST_WRITE, 1'b0, 1.5);
+        test_write(-1, 9.5, 1.5);
         strobe(TEST_MODE, 1'b0, 4.5);
 
         // RESET DURING A TEST WRITE
