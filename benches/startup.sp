@@ -13,8 +13,8 @@ VINN inn_src 0 pwl(0 0 10u {vdd/2})
 * TRIM REGISTER
 * Icarus runs only once in a process, so the three codes are three amplifiers in one transient, each
 * with its own register behind one d_cosim instance. The clock runs for 8 edges around reset release
-* and the fuse load, of which the register needs 6: two to release reset, two to synchronise
-* fuse_valid and two to load the code.
+* and the fuse load, of which the register needs 5: two to release reset, two to synchronise
+* fuse_valid and one to load the code.
 VRST rst_n 0 pwl(0 0 17u 0 17.002u {vddd})
 VFUSE fuse_valid 0 pwl(0 0 17.02u 0 17.022u {vddd})
 VCLK clk 0 pulse(0 {vddd} 17.005u 0.1n 0.1n 4.9n 10n 8)
@@ -25,21 +25,21 @@ AFUSE1 one fuse_blown
 AFUSE0 zero fuse_intact
 .model fuse_intact d_pulldown
 
-* fuse words, bit 6 first: 0, +63 and -64
+* programmed fuse words {parity, programmed, code}, bit 8 first: 0, +63 and -64
 AREG [clk_d rst_n_d fuse_valid_d
-+ zero zero zero zero zero zero zero
-+ zero one one one one one one
-+ one zero zero zero zero zero zero]
-+ [code6_0 code5_0 code4_0 code3_0 code2_0 code1_0 code0_0
-+ code6_p63 code5_p63 code4_p63 code3_p63 code2_p63 code1_p63 code0_p63
-+ code6_m64 code5_m64 code4_m64 code3_m64 code2_m64 code1_m64 code0_m64] trim_register
++ one one zero zero zero zero zero zero zero
++ one one zero one one one one one one
++ zero one one zero zero zero zero zero zero]
++ [error_0 code6_0 code5_0 code4_0 code3_0 code2_0 code1_0 code0_0
++ error_p63 code6_p63 code5_p63 code4_p63 code3_p63 code2_p63 code1_p63 code0_p63
++ error_m64 code6_m64 code5_m64 code4_m64 code3_m64 code2_m64 code1_m64 code0_m64] trim_register
 .model trim_register d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trim_reg_cosim.vvp"] delay=0.3n
-AOUT [code6_0 code5_0 code4_0 code3_0 code2_0 code1_0 code0_0
-+ code6_p63 code5_p63 code4_p63 code3_p63 code2_p63 code1_p63 code0_p63
-+ code6_m64 code5_m64 code4_m64 code3_m64 code2_m64 code1_m64 code0_m64]
-+ [bit6_0 bit5_0 bit4_0 bit3_0 bit2_0 bit1_0 bit0_0
-+ bit6_p63 bit5_p63 bit4_p63 bit3_p63 bit2_p63 bit1_p63 bit0_p63
-+ bit6_m64 bit5_m64 bit4_m64 bit3_m64 bit2_m64 bit1_m64 bit0_m64] core_out
+AOUT [error_0 code6_0 code5_0 code4_0 code3_0 code2_0 code1_0 code0_0
++ error_p63 code6_p63 code5_p63 code4_p63 code3_p63 code2_p63 code1_p63 code0_p63
++ error_m64 code6_m64 code5_m64 code4_m64 code3_m64 code2_m64 code1_m64 code0_m64]
++ [fuse_error_0 bit6_0 bit5_0 bit4_0 bit3_0 bit2_0 bit1_0 bit0_0
++ fuse_error_p63 bit6_p63 bit5_p63 bit4_p63 bit3_p63 bit2_p63 bit1_p63 bit0_p63
++ fuse_error_m64 bit6_m64 bit5_m64 bit4_m64 bit3_m64 bit2_m64 bit1_m64 bit0_m64] core_out
 .model core_out dac_bridge out_low=0 out_high=1 out_undef=0.5 t_rise=2n t_fall=2n
 
 * TRIM PINS AT VDDD
@@ -123,7 +123,8 @@ foreach code 0 p63 m64
   let trim4 = {$power_up}.v(trim4_$code)
   let trim5 = {$power_up}.v(trim5_$code)
   let trim6 = {$power_up}.v(trim6_$code)
-  wrdata startup_{$code}.txt diff v(xdut.vbdac) v(vddd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6)
+  let fuse_error = {$power_up}.v(fuse_error_$code)
+  wrdata startup_{$code}.txt diff v(xdut.vbdac) v(vddd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(fuse_error)
 end
 
 * NODE VOLTAGES FOR THE HV STRESS

@@ -34,6 +34,8 @@ STARTUP_VBDAC_BAND_V = 1e-3
 # threshold, or a VDDD below the core supply's range, gives no code.
 STARTUP_PIN_MARGIN = 0.1
 STARTUP_VDDD_MIN_V = 1.0
+# fuse_error comes out of the register's bridge at 0 or 1 V and is read like a pin
+STARTUP_FLAG_HIGH_V = 1.0
 
 
 def figure(name, value):
@@ -108,22 +110,34 @@ def start_time(times, difference):
     return measure.settle_time(times, difference, final, STARTUP_BAND_V, start)
 
 
-def trim_code(data):
-    """The signed code that the TRIM pins spell at the last point of a start-up table."""
-    names = ["v(vddd)"] + [f"v(trim{bit})" for bit in range(7)]
+def require_columns(data, names):
     if missing := [name for name in names if name not in data]:
         raise DataError(f"the start-up table has no column {', '.join(missing)}")
+
+
+def ends_high(data, name, high_v, label):
+    """Whether a column ends above half its high level, refusing a level near that threshold."""
+    level = data[name][-1] / high_v
+    if abs(level - 0.5) < STARTUP_PIN_MARGIN:
+        raise measure.MeasurementError(
+            f"{label} ends between levels, at {level:.2f} of {high_v:.3g} V")
+    return level > 0.5
+
+
+def trim_code(data):
+    """The signed code that the TRIM pins spell at the last point of a start-up table."""
+    require_columns(data, ["v(vddd)"] + [f"v(trim{bit})" for bit in range(7)])
     vddd = data["v(vddd)"][-1]
     if vddd < STARTUP_VDDD_MIN_V:
         raise measure.MeasurementError(f"VDDD ends at {vddd:.3f} V, too low to read the TRIM pins")
-    word = 0
-    for bit in range(7):
-        level = data[f"v(trim{bit})"][-1] / vddd
-        if abs(level - 0.5) < STARTUP_PIN_MARGIN:
-            raise measure.MeasurementError(f"TRIM{bit} ends between levels, at {level:.2f} VDDD")
-        if level > 0.5:
-            word |= 1 << bit
+    word = sum(1 << bit for bit in range(7) if ends_high(data, f"v(trim{bit})", vddd, f"TRIM{bit}"))
     return word - 128 if word & 64 else word
+
+
+def fuse_error(data):
+    """Whether the register's fuse_error ends high in a start-up table."""
+    require_columns(data, ["v(fuse_error)"])
+    return ends_high(data, "v(fuse_error)", STARTUP_FLAG_HIGH_V, "fuse_error")
 
 
 def startup(folder):
@@ -131,13 +145,18 @@ def startup(folder):
 
     # FUSE CODES ON THE PINS
     # Every amplifier is checked before any figure is printed, so a register that loaded the wrong
-    # code leaves no start-up figure behind.
+    # code leaves no start-up figure behind. Each fuse word is programmed, so fuse_error must end
+    # low, which also catches a bad word for code 0.
     for code, expected in STARTUP_CODES.items():
         loaded = trim_code(tables[code])
         if loaded != expected:
             raise measure.MeasurementError(
                 f"the TRIM pins of the amplifier fused at {expected:+d} end at code {loaded:+d}")
-    print("TRIM pins at the end of the run: " + ", ".join(f"{code:+d}" for code in STARTUP_CODES.values()))
+        if fuse_error(tables[code]):
+            raise measure.MeasurementError(
+                f"fuse_error ends high on the amplifier fused at {expected:+d}")
+    print("TRIM pins at the end of the run: " + ", ".join(f"{code:+d}" for code in STARTUP_CODES.values())
+          + ", fuse_error low on each")
 
     # SETTLING
     results, references = {}, []

@@ -51,7 +51,7 @@ def bench_failures(log):
 
 
 def reset_figures(log):
-    """Unknown output bits and wrong codes of the reset test."""
+    """Unknown output bits and wrong readings of the reset test."""
     starts, samples, unknown, failures = summary(log, "trim_reg_reset_tb", RESET_SUMMARY)
     if starts == 0 or samples == 0:
         raise BenchError("trim_reg_reset_tb: no starts sampled")
@@ -112,7 +112,7 @@ def main(argv=None):
         print(f"rtl: {error}", file=sys.stderr, flush=True)
         return 1
 
-    print(f"rtl: {failures} failures in the testbench, {reset_failures} wrong codes after reset",
+    print(f"rtl: {failures} failures in the testbench, {reset_failures} wrong outputs after reset",
           file=sys.stderr)
     print(f"failures = {failures + reset_failures}")
     print(f"unknown_outputs = {unknown}", flush=True)

@@ -26,21 +26,26 @@ def pin_levels(code):
     return [VDDD_V * (code >> bit & 1) for bit in range(7)]
 
 
-def write_run(folder, taus, pins=None, drop=None):
-    """Three start-up tables as the deck writes them; pins replaces a code's final TRIM levels."""
+def write_run(folder, taus, pins=None, flags=None, drop=None, column="v(trim3)"):
+    """Three start-up tables as the deck writes them; pins and flags replace a code's final TRIM
+    levels and fuse_error level, and drop removes one column from a code's table."""
     pins = pins or {}
+    flags = flags or {}
     for (code, value), tau in zip(post.STARTUP_CODES.items(), taus):
         times, values = power_up(0.1, tau)
-        names = ["time", "diff", "v(xdut.vbdac)", "v(vddd)"] + [f"v(trim{bit})" for bit in range(7)]
+        names = (["time", "diff", "v(xdut.vbdac)", "v(vddd)"] + [f"v(trim{bit})" for bit in range(7)]
+                 + ["v(fuse_error)"])
         final = pins.get(code, pin_levels(value))
+        flag = flags.get(code, 0.0)
         rows = []
         for time, difference in zip(times, values):
             bias = 2.45 + 0.05 * math.exp(-max(time - 10e-6, 0.0) / 1e-6)
             vddd = VDDD_V if time > 16e-6 else 0.0
-            trim = final if time > 17.1e-6 else [0.0] * 7
-            rows.append([time, difference, bias, vddd, *trim])
+            loaded = time > 17.1e-6
+            trim = final if loaded else [0.0] * 7
+            rows.append([time, difference, bias, vddd, *trim, flag if loaded else 0.0])
         if code == drop:
-            index = names.index("v(trim3)")
+            index = names.index(column)
             names.pop(index)
             rows = [row[:index] + row[index + 1:] for row in rows]
         lines = [" " + " ".join(names)] + [" " + " ".join(f"{field:.9e}" for field in row) for row in rows]
@@ -128,6 +133,35 @@ def test_startup_fails_on_a_pin_between_levels(tmp_path, capsys, no_stress):
 def test_startup_fails_without_a_pin_column(tmp_path, capsys, no_stress):
     write_run(tmp_path, (1e-6, 1e-6, 1e-6), drop="p63")
     with pytest.raises(DataError, match="v\\(trim3\\)"):
+        post.startup(tmp_path)
+    assert " = " not in capsys.readouterr().out
+
+
+# FUSE ERROR FLAG
+
+@pytest.mark.parametrize("level, high", [(0.0, False), (0.35, False), (0.65, True), (1.0, True)])
+def test_fuse_error_reads_against_half_its_high_level(level, high):
+    assert post.fuse_error({"v(fuse_error)": [1.0, level]}) is high
+
+
+@pytest.mark.parametrize("code", ["0", "m64"])
+def test_startup_fails_on_a_high_fuse_error(tmp_path, capsys, no_stress, code):
+    write_run(tmp_path, (1e-6, 1e-6, 1e-6), flags={code: 1.0})
+    with pytest.raises(MeasurementError, match="fuse_error ends high"):
+        post.startup(tmp_path)
+    assert " = " not in capsys.readouterr().out
+
+
+def test_startup_fails_on_a_fuse_error_between_levels(tmp_path, capsys, no_stress):
+    write_run(tmp_path, (1e-6, 1e-6, 1e-6), flags={"p63": 0.5})
+    with pytest.raises(MeasurementError, match="fuse_error ends between levels"):
+        post.startup(tmp_path)
+    assert " = " not in capsys.readouterr().out
+
+
+def test_startup_fails_without_the_fuse_error_column(tmp_path, capsys, no_stress):
+    write_run(tmp_path, (1e-6, 1e-6, 1e-6), drop="m64", column="v(fuse_error)")
+    with pytest.raises(DataError, match="v\\(fuse_error\\)"):
         post.startup(tmp_path)
     assert " = " not in capsys.readouterr().out
 
