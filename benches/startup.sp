@@ -1,4 +1,4 @@
-* spottrim_ina power-up at codes 0, +63 and -64 from the trim register: VDD and IBIAS ramp in 10 us, VDDD arrives 5 us after VDD
+* spottrim_ina power-up at codes 0, +63 and -64 from the trim register: VDD and IBIAS ramp in 10 us, VDDD arrives 5 us after VDD; a fourth amplifier at 3.6 V gets IBIAS 20 us late
 .include cells/spottrim_ina.spice
 
 * SUPPLIES
@@ -92,6 +92,19 @@ XDUT_M64 vdd vddd 0 inp_m64 inn_m64 ref_m64 ibias_m64 trim0_m64 trim1_m64 trim2_
 + trim4_m64 trim5_m64 trim6_m64 out_m64 spottrim_ina
 XLOAD_M64 out_m64 0 cap_cmim w=57.7u l=57.7u  ; 5 pF
 
+* AMPLIFIER WITH A LATE BIAS
+* IBIAS arrives 20 us after VDD, at the top of the supply range whatever the corner, so VBDAC
+* waits near VDD while the start-up path's switches are off. The pins hold code -64.
+VDD_LATE vdd_late 0 pwl(0 0 10u 3.6)
+VREF_LATE ref_late_src 0 pwl(0 0 10u 1.8)
+VIN_LATE in_late_src 0 pwl(0 0 10u 1.8)
+IBIAS_LATE 0 ibias_late pwl(0 0 20u 0 30u 10u)
+RREF_LATE ref_late_src ref_late 50
+RINP_LATE in_late_src inp_late 1k
+RINN_LATE in_late_src inn_late 1k
+XDUT_LATE vdd_late vddd 0 inp_late inn_late ref_late ibias_late 0 0 0 0 0 0 vddd out_late spottrim_ina
+XLOAD_LATE out_late 0 cap_cmim w=57.7u l=57.7u  ; 5 pF
+
 * KLU gets a 1 Tohm shunt on every node, because without it the matrix turns singular at the
 * register's first clock edges and the timestep collapses. At tt the shunt moves the final OUT - REF
 * by 13 uV against the default solver, which takes about 50 % longer.
@@ -126,6 +139,13 @@ foreach code 0 p63 m64
   let fuse_error = {$power_up}.v(fuse_error_$code)
   wrdata startup_{$code}.txt diff v(xdut.vbdac) v(vddd) v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(trim6) v(fuse_error)
 end
+
+setplot new
+let time = {$power_up}.time
+setscale time
+let diff = {$power_up}.v(out_late) - {$power_up}.v(ref_late)
+let xdut.vbdac = {$power_up}.v(xdut_late.vbdac)
+wrdata startup_late.txt diff v(xdut.vbdac)
 
 * NODE VOLTAGES FOR THE HV STRESS
 setplot $power_up

@@ -149,6 +149,23 @@ def noise_plot(spec, target):
     figure.savefig(target, dpi=90)
 
 
+def psrr_plot(spec, target, labels=(("0", "code 0"), ("p63", "code +63"), ("m64", "code -64"))):
+    figure, axis = plt.subplots(figsize=(6, 3.5))
+    for corner, style in zip(CORNERS, ("-", "--", ":")):
+        data = read_table(spec / "psrr" / corner / "psrr_curve_vdd.txt")
+        for (label, text), color in zip(labels, ("C0", "C1", "C2")):
+            axis.semilogx(data["frequency"], data[f"psrr_{label}_db"], style, color=color,
+                          label=f"{text}, {corner}")
+    axis.axhline(90, color="grey", linewidth=0.5)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("PSRR from VDD, input-referred (dB)")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(fontsize=7, ncol=3)
+    axis.set_title("Supply rejection at code 0 and at the end codes")
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("spec", type=pathlib.Path)
@@ -162,6 +179,7 @@ def main():
     model_curve_plot(arguments.spec, arguments.folder / "model_curve.png")
     settle_plot(arguments.spec, arguments.folder / "settle.png")
     noise_plot(arguments.spec, arguments.folder / "noise.png")
+    psrr_plot(arguments.spec, arguments.folder / "psrr.png")
 
 
 if __name__ == "__main__":

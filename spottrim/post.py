@@ -30,6 +30,9 @@ STARTUP_CODES = {"0": 0, "p63": 63, "m64": -64}
 # VBDAC within 1 mV of its final value, about 1 % of the unit current, counted from IBIAS at full
 STARTUP_IBIAS_FULL_S = 10e-6
 STARTUP_VBDAC_BAND_V = 1e-3
+# the amplifier whose IBIAS ramps from 20 to 30 us, counted from IBIAS at 90 %
+STARTUP_LATE_IBIAS_S = 29e-6
+STARTUP_LATE_PREFIX = "xdut_late."
 # The TRIM pins are read against VDDD/2 at the last point. A pin within a tenth of VDDD of that
 # threshold, or a VDDD below the core supply's range, gives no code.
 STARTUP_PIN_MARGIN = 0.1
@@ -106,15 +109,15 @@ def opamp_in_loop(folder):
     loop_margins(folder, "opamp_in_loop", ("differential", "common"))
 
 
-def start_time(times, difference):
-    """Power-up time of one code: from VDD at 90 % until OUT - REF stays within the band."""
+def start_time(times, difference, start=0.9 * STARTUP_VDD_RISE_S):
+    """Power-up time of one code: from VDD at 90 %, or another start, until OUT - REF stays
+    within the band."""
     final = difference[-1]
     earlier = measure.sample(times, difference, times[-1] - STARTUP_STILL_S)
     if abs(final - earlier) > STARTUP_STILL_V:
         raise measure.MeasurementError(
             f"OUT - REF still moves {abs(final - earlier) * 1e3:.3f} mV over the last "
             f"{STARTUP_STILL_S * 1e6:g} us")
-    start = 0.9 * STARTUP_VDD_RISE_S
     return measure.settle_time(times, difference, final, STARTUP_BAND_V, start)
 
 
@@ -176,21 +179,38 @@ def startup(folder):
                                               STARTUP_IBIAS_FULL_S))
     figure("start_us", max(results.values()) * 1e6)
     figure("vbdac_settle_us", max(references) * 1e6)
-    hv_stress(folder, ["stress.raw"])
+
+    # LATE BIAS
+    late = read_table(folder / "startup_late.txt")
+    figure("start_late_us", start_time(late["time"], late["diff"], STARTUP_LATE_IBIAS_S) * 1e6)
+    vbdac = late["v(xdut.vbdac)"]
+    figure("vbdac_settle_late_us", measure.settle_time(late["time"], vbdac, vbdac[-1],
+                                                       STARTUP_VBDAC_BAND_V, STARTUP_LATE_IBIAS_S) * 1e6)
+    hv_stress(folder, ["stress.raw"], late_prefix=STARTUP_LATE_PREFIX)
 
 
-def hv_stress(folder, raws=("stress.raw",)):
-    """Largest |VGS| and |VGD| on any HV device over the deck's node voltages, in every raw file."""
+def hv_stress(folder, raws=("stress.raw",), late_prefix=None):
+    """Largest |VGS| and |VGD| on any HV device over the deck's node voltages, in every raw file.
+
+    With late_prefix, the devices below that instance get figures of their own (the late-bias
+    amplifier on its own supply), and the rest the usual ones.
+    """
     # run.sp is the deck as simulated, with its includes read in
     text = (folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text()
     cells, top = stress.read_netlist(text)
     devices = stress.hv_devices(cells, top)
-    worst = [stress.worst_stress(devices, read_ascii_raw(folder / raw)) for raw in raws]
-    (vgs, vgs_device) = max(entry[0] for entry in worst)
-    (vgd, vgd_device) = max(entry[1] for entry in worst)
-    print(f"largest |VGS| on {vgs_device}, largest |VGD| on {vgd_device}")
-    figure("hv_vgs_max_v", vgs)
-    figure("hv_vgd_max_v", vgd)
+    voltages = [read_ascii_raw(folder / raw) for raw in raws]
+    groups = {"max": devices}
+    if late_prefix is not None:
+        groups = {"max": [device for device in devices if not device[0].startswith(late_prefix)],
+                  "late": [device for device in devices if device[0].startswith(late_prefix)]}
+    for label, members in groups.items():
+        worst = [stress.worst_stress(members, raw) for raw in voltages]
+        (vgs, vgs_device) = max(entry[0] for entry in worst)
+        (vgd, vgd_device) = max(entry[1] for entry in worst)
+        print(f"largest |VGS| on {vgs_device}, largest |VGD| on {vgd_device}")
+        figure(f"hv_vgs_{label}_v", vgs)
+        figure(f"hv_vgd_{label}_v", vgd)
 
 
 def dac_cell(folder):

@@ -1,4 +1,5 @@
 import math
+import pathlib
 
 import pytest
 
@@ -48,13 +49,29 @@ def write_run(folder, taus, pins=None, flags=None, drop=None, column="v(trim3)")
             index = names.index(column)
             names.pop(index)
             rows = [row[:index] + row[index + 1:] for row in rows]
-        lines = [" " + " ".join(names)] + [" " + " ".join(f"{field:.9e}" for field in row) for row in rows]
-        (folder / f"startup_{code}.txt").write_text("\n".join(lines) + "\n")
+        write_table(folder / f"startup_{code}.txt", names, rows)
+    write_late(folder, 1e-6)
+
+
+def write_table(path, names, rows):
+    lines = [" " + " ".join(names)] + [" " + " ".join(f"{field:.9e}" for field in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def write_late(folder, tau, stop=80e-6, points=8001):
+    """The late-bias amplifier: OUT - REF settles from 0.3 V with tau once IBIAS is at 90 % (29 us),
+    and VBDAC falls from VDD to its level with tau / 2."""
+    rows = []
+    for index in range(points):
+        time = stop * index / (points - 1)
+        since = max(time - 29e-6, 0.0)
+        rows.append([time, 0.1 + 0.2 * math.exp(-since / tau), 2.75 + 0.85 * math.exp(-since * 2 / tau)])
+    write_table(folder / "startup_late.txt", ["time", "diff", "v(xdut.vbdac)"], rows)
 
 
 @pytest.fixture
 def no_stress(monkeypatch):
-    monkeypatch.setattr(post, "hv_stress", lambda folder, raws: None)
+    monkeypatch.setattr(post, "hv_stress", lambda folder, raws, late_prefix=None: None)
 
 
 def test_start_time_of_known_settling():
@@ -80,6 +97,51 @@ def test_startup_takes_the_worst_code(tmp_path, taus, capsys, no_stress):
     assert float(printed["start_us"]) == pytest.approx(worst * 1e6, rel=0.01)
     # VBDAC's 50 mV step decays with 1 us into its 1 mV band
     assert float(printed["vbdac_settle_us"]) == pytest.approx(math.log(50), rel=0.02)
+
+
+@pytest.mark.parametrize("tau", [0.5e-6, 2e-6])
+def test_startup_times_the_late_bias_from_ibias(tmp_path, tau, capsys, no_stress):
+    write_run(tmp_path, (1e-6, 1e-6, 1e-6))
+    write_late(tmp_path, tau)
+    post.startup(tmp_path)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["start_late_us"]) == pytest.approx(tau * 1e6 * math.log(200), rel=0.01)
+    assert float(printed["vbdac_settle_late_us"]) == pytest.approx(tau / 2 * 1e6 * math.log(850),
+                                                                  rel=0.01)
+
+
+def test_startup_fails_without_the_late_bias_table(tmp_path, no_stress):
+    write_run(tmp_path, (1e-6, 1e-6, 1e-6))
+    (tmp_path / "startup_late.txt").unlink()
+    with pytest.raises(DataError):
+        post.startup(tmp_path)
+
+
+def test_hv_stress_splits_the_late_amplifier(tmp_path, monkeypatch, capsys):
+    # two copies of the stress netlist's cell, the second on a 3.6 V supply
+    cell = (pathlib.Path(__file__).parent / "cases" / "stress_netlist.spice").read_text()
+    (tmp_path / "cells.spice").write_text(cell.rsplit("XTOP", 1)[0])
+    (tmp_path / "run.sp").write_text("XDUT in out vdd outer\nXDUT_LATE in_late out_late vdd_late outer\n")
+    voltages = {"v(in)": [0.0], "v(xdut.mid)": [3.0], "v(out)": [0.0], "v(vdd)": [3.0],
+                "v(in_late)": [0.0], "v(xdut_late.mid)": [3.3], "v(out_late)": [0.0],
+                "v(vdd_late)": [3.6]}
+    monkeypatch.setattr(post, "read_ascii_raw", lambda path: voltages)
+    post.hv_stress(tmp_path, ["stress.raw"], late_prefix="xdut_late.")
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    # the late copy's PMOS with its gate on out_late sees the whole 3.6 V, its gate-drain 3.3 V
+    assert float(printed["hv_vgs_max_v"]) == pytest.approx(3.0)
+    assert float(printed["hv_vgd_max_v"]) == pytest.approx(3.0)
+    assert float(printed["hv_vgs_late_v"]) == pytest.approx(3.6)
+    assert float(printed["hv_vgd_late_v"]) == pytest.approx(3.3)
+
+
+def test_hv_stress_refuses_an_empty_late_group(tmp_path, monkeypatch):
+    cell = (pathlib.Path(__file__).parent / "cases" / "stress_netlist.spice").read_text()
+    (tmp_path / "cells.spice").write_text(cell.rsplit("XTOP", 1)[0])
+    (tmp_path / "run.sp").write_text("XDUT in out vdd outer\n")
+    monkeypatch.setattr(post, "read_ascii_raw", lambda path: {"v(in)": [0.0]})
+    with pytest.raises(post.stress.NetlistError):
+        post.hv_stress(tmp_path, ["stress.raw"], late_prefix="xdut_late.")
 
 
 def test_startup_fails_without_a_code(tmp_path, no_stress):
