@@ -1,8 +1,17 @@
 .subckt ina_bias VDD VSS IBIAS VBP VCASN VBDAC
 
+* PROTECTION DIVIDER
+* Alive from VDD alone, so every cascode and clamp below has a gate voltage before IBIAS
+* arrives. VH, VM and VL sit near 3/4, 1/2 and 1/4 of VDD.
+XMS0 VH VH VDD VDD sg13_hv_pmos w=4u l=1u   ; 1.6 uA at tt, 19 nA at slow_cold
+XMS1 VH VH VM VSS sg13_hv_nmos w=4u l=1u
+XMS2 VM VM VL VSS sg13_hv_nmos w=4u l=1u
+XMS3 VL VL VSS VSS sg13_hv_nmos w=4u l=1u
+
 * NMOS REFERENCE
 XMN0 IBIAS IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=2  ; diode for the 10 uA input
-XMN1 VBP IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=2    ; 10 uA into the PMOS reference
+XMN1 NB1 IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=2    ; 10 uA into the PMOS reference
+XMN1C VBP VH NB1 VSS sg13_hv_nmos w=4u l=1u           ; keeps XMN1's gate-drain voltage low while IBIAS is absent
 
 * PMOS REFERENCE
 * One finger of 4u/1u carries 2.5 uA, so every op-amp current source is a whole number of fingers
@@ -10,29 +19,59 @@ XMP0 VBP VBP VDD VDD sg13_hv_pmos w=16u l=1u ng=4
 
 * CASCODE BIAS
 * Long, narrow diode, so VCASN sits an NMOS threshold plus about 0.55 V above VSS and tracks the loads
-XMPC VCASN VBP VDD VDD sg13_hv_pmos w=4u l=1u         ; one finger, 2.5 uA
+XMPC NPC VBP VDD VDD sg13_hv_pmos w=4u l=1u           ; one finger, 2.5 uA
+XMPCC VCASN VL NPC VDD sg13_hv_pmos w=4u l=1u         ; guard, holds NPC above 1.3 V without IBIAS
 XMNC VCASN VCASN VSS VSS sg13_hv_nmos w=0.6u l=6u
 
+* GM REPLICA
+* A copy of A1's input stage whose gates sit 12 mV apart across two rppd units. The difference of
+* its drain currents is gm1 times IBIAS R, so the DAC's correction N Iu / gm1 follows IBIAS R.
+XMRT NRT VBP VDD VDD sg13_hv_pmos w=24u l=1u ng=6      ; as A1's tail, 15 uA
+XMRTC RTAIL VL NRT NRT sg13_hv_pmos w=24u l=1u ng=6    ; switch in triode, well on its source; stops the tail's drain falling without IBIAS
+XMR1 RD1 RG1 RTAIL RTAIL sg13_hv_pmos w=56u l=1.4u ng=8 ; as A1's M1, well on the common source
+XMR2 RD2 RG2 RTAIL RTAIL sg13_hv_pmos w=56u l=1.4u ng=8 ; as M1
+XMRP NRP VBP VDD VDD sg13_hv_pmos w=12u l=1u ng=3      ; 7.5 uA feeds the gate string
+XMRPC RG2 VL NRP VDD sg13_hv_pmos w=12u l=1u ng=3      ; guard, as XMPCC
+XMRB RG2 RG2 VSS VSS sg13_hv_nmos w=0.6u l=6u          ; takes the 2.5 uA left over, RG2 near 1.36 V as VCASN
+XRH RG2 RGH VSS rhigh w=4u l=0.5u                      ; about 210 ohm at -2300 ppm/K cancels rppd's +170 ppm/K
+XR1 RGH RG1 VSS rppd w=2u l=38.42u                     ; two of the gain network's 5 kohm unit in parallel
+XR2 RGH RG1 VSS rppd w=2u l=38.42u
+XMRS RG1 IBIAS VSS VSS sg13_hv_nmos w=2u l=2u          ; one finger of the input diode, 5 uA
+
+* DIFFERENCE
+* Cascoded mirrors hold both bottom rows at one drain voltage, so ID1 - ID2 is not lost in the
+* mirror's output conductance. XMC runs at the density of XMB.
+XMBC RD2 VCASN NB VSS sg13_hv_nmos w=11.2u l=1u ng=2
+XMB NB RD2 VSS VSS sg13_hv_nmos w=11.2u l=10u ng=2     ; 224 um2, the mirror's error is about 1 % of ID1 - ID2
+XMBMC RD1 VCASN NBM VSS sg13_hv_nmos w=11.2u l=1u ng=2
+XMBM NBM RD2 VSS VSS sg13_hv_nmos w=11.2u l=10u ng=2   ; as XMB
+XMCC RD1 VCASN NC VSS sg13_hv_nmos w=2u l=1u
+XMC NC RD1 VSS VSS sg13_hv_nmos w=2u l=10u             ; ID1 - ID2, about 1.3 uA
+XMD ND1 RD1 VSS VSS sg13_hv_nmos w=4u l=10u ng=2       ; twice XMC, the 2.5 uA of the DAC reference
+XMDC1 ND2 VCASN ND1 VSS sg13_hv_nmos w=4u l=1u ng=2    ; as XMCC, so ND1 sits at NC
+XMDC2 VBDAC VH ND2 VSS sg13_hv_nmos w=4u l=1u          ; second cascode, VBDAC moves with VDD
+
 * DAC REFERENCE
-* 2.5 uA into 256 units in parallel, about 10 nA a unit as in the DAC. The reference diode is
-* twice the array it drives, so VBDAC settles in a few unit time constants rather than tens: with
-* 1.25 uA into 128 units it settled 5.6 us after IBIAS at slow_cold on the extracted array.
-XMND VBDAC IBIAS VSS VSS sg13_hv_nmos w=4u l=8u          ; W/L of 1/4 of the input diode
+* About 10 nA a unit as in the DAC. The reference diode is twice the array it drives, so VBDAC
+* settles in a few unit time constants rather than tens.
 XMPD VBDAC VBDAC VDD VDD sg13_hv_pmos w=128u l=40u ng=256 ; 256 units side by side
 
 * DAC REFERENCE START-UP
-* The replica leg compares 8 units against about 62 nA, so VPULL stays low, and the 10 uA
-* pull-down runs, until the units carry 80 % of their final current. The PMOS cascode, its gate
-* on IBIAS, holds the switch's drain above 0.9 V when it is off, so the switch's gate-drain
-* voltage stays inside the HV rating at 3.6 V.
-XMKR VPULL VBDAC VDD VDD sg13_hv_pmos w=4u l=40u ng=8    ; 8 units, about 80 nA when settled
-XMKS1 VPULL IBIAS NKS1 VSS sg13_hv_nmos w=0.5u l=10u     ; four of 0.5/10 in series, 62 nA
-XMKS2 NKS1 IBIAS NKS2 VSS sg13_hv_nmos w=0.5u l=10u
-XMKS3 NKS2 IBIAS NKS3 VSS sg13_hv_nmos w=0.5u l=10u
-XMKS4 NKS3 IBIAS VSS VSS sg13_hv_nmos w=0.5u l=10u
+* The replica leg compares 8 units against 1/20 of XMC's current, so VPULL stays low, and the
+* 10 uA pull-down runs, until the units carry about 75 % of their final current at every corner.
+* XMKF holds VPULL's low level near VM less a threshold, so XMKP never sees the whole supply
+* when IBIAS arrives late.
+XMKR VPULL VBDAC VDD VDD sg13_hv_pmos w=4u l=40u ng=8    ; 8 units
+XMKF VDD VM VPULL VSS sg13_hv_nmos w=1u l=1u             ; clamp, stronger than the stack
+XMKS0 VPULL VM NKS0 VSS sg13_hv_nmos w=1u l=1u           ; guard for the stack
+XMKS1 NKS0 RD1 NKS1 VSS sg13_hv_nmos w=0.5u l=12.5u      ; four in series, 1/20 of XMC's W/L
+XMKS2 NKS1 RD1 NKS2 VSS sg13_hv_nmos w=0.5u l=12.5u
+XMKS3 NKS2 RD1 NKS3 VSS sg13_hv_nmos w=0.5u l=12.5u
+XMKS4 NKS3 RD1 VSS VSS sg13_hv_nmos w=0.5u l=12.5u
 XMKP NKP VPULL VBDAC VDD sg13_hv_pmos w=1u l=0.5u        ; off once VPULL rises to VDD
-XMKC NKICK IBIAS NKP VDD sg13_hv_pmos w=4u l=0.5u        ; wide, so it still conducts as VBDAC nears its final value cold
-XMKN NKICK IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=2     ; limits the pull-down to 10 uA
+XMKC NKICK VL NKP VDD sg13_hv_pmos w=4u l=0.5u           ; wide, so it still conducts as VBDAC nears its final value cold
+XMKNC NKN VH NKICK VSS sg13_hv_nmos w=4u l=1u            ; guard for XMKN
+XMKN NKN IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=2       ; limits the pull-down to 10 uA
 
 * WIRE LOADS
 XCP1 VBP VSS cparasitic c=60f

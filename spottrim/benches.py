@@ -6,13 +6,15 @@ import pathlib
 import sys
 
 from spottrim import measure
-from spottrim.ngspice import InstrumentError, SimulatedTester
+from spottrim.ngspice import IBIAS_NOMINAL, InstrumentError, SimulatedTester
 from spottrim.procedure import GAIN, TrimError, trim
 from spottrim.waveforms import DataError
 
 # correction of about 6 mV each way at the planned 180 uV step
 CORRECTION_CODES = (-33, 33)
 DRIFT_TEMPERATURES = (-40.0, 105.0)
+# IBIAS 5 % each way from the 10 uA of the trim
+IBIAS_LEVELS = (("low", 9.5e-6), ("high", 10.5e-6))
 
 
 def figure(name, value):
@@ -41,6 +43,12 @@ def run_trim(tester):
     figure("code", result.code)
     figure("offset_untrimmed_uv", result.untrimmed_offset_v * 1e6)
     figure("offset_trimmed_uv", result.residual_v * 1e6)
+
+    # the trimmed part at IBIAS +-5 %
+    for label, amps in IBIAS_LEVELS:
+        tester.set_bias_current(amps)
+        figure(f"offset_ibias_{label}_uv", offset_at(tester, result.code) * 1e6)
+    tester.set_bias_current(IBIAS_NOMINAL)
     return result
 
 

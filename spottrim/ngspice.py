@@ -14,11 +14,15 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # the signed trim codes, lowest first
 CODES = range(-64, 64)
 # sources behind each condition, as ngspice names them
-SOURCES = {"common": "vcm", "difference": "vd", "temperature": "temp", "emulated": "vos"}
+SOURCES = {"common": "vcm", "difference": "vd", "temperature": "temp", "emulated": "vos",
+           "ibias": "ibias"}
 # widest step of a continuation sweep in each condition
-SWEEP_STEPS = {"common": 0.05, "difference": 0.025, "temperature": 35.0, "emulated": 0.0025}
+SWEEP_STEPS = {"common": 0.05, "difference": 0.025, "temperature": 35.0, "emulated": 0.0025,
+               "ibias": 0.5e-6}
 # conditions this close to the nodesets' own count as there
-SAME = {"common": 1e-9, "difference": 1e-9, "temperature": 1e-6, "emulated": 1e-12}
+SAME = {"common": 1e-9, "difference": 1e-9, "temperature": 1e-6, "emulated": 1e-12, "ibias": 1e-15}
+# the fixture's current into IBIAS
+IBIAS_NOMINAL = 10e-6
 # a stepped reading and its Newton confirmation must agree to this (OUT - REF)
 AGREE_V = 1e-7
 # an op from the fixture's nodesets that takes longer than this replaces them with its answer
@@ -175,10 +179,10 @@ class SimulatedTester:
         self.note = note or (lambda text: None)
 
         self.state = {"code": 0, "common": self.vdd / 2, "difference": 0.0, "temperature": temperature,
-                      "emulated": 0.0}
+                      "emulated": 0.0, "ibias": IBIAS_NOMINAL}
         # conditions at which the present nodesets hold (the fixture's own at first)
         self.anchor = {"common": self.vdd / 2, "difference": 0.0, "temperature": temperature,
-                       "emulated": 0.0}
+                       "emulated": 0.0, "ibias": IBIAS_NOMINAL}
         self.nodesets = []  # the fixture's own at first
         self.exact = False  # nodesets taken from a solution of this sample
         self.session = None
@@ -208,6 +212,12 @@ class SimulatedTester:
     def set_emulated_offset(self, volts):
         """A source in series with INP on the bench side, which the trim must cancel."""
         self.state["emulated"] = volts
+
+    def set_bias_current(self, amps):
+        """The current into IBIAS."""
+        if not 0 < amps < 1e-3:
+            raise ValueError(f"IBIAS of {amps} A")
+        self.state["ibias"] = amps
 
     def read_output(self):
         """OUT - REF at the present state, in volts."""
@@ -326,7 +336,7 @@ class SimulatedTester:
 
     def away(self):
         """Conditions in which the present state differs from the nodesets' own."""
-        return [name for name in ("temperature", "common", "difference", "emulated")
+        return [name for name in ("temperature", "common", "difference", "emulated", "ibias")
                 if abs(self.state[name] - self.anchor[name]) > SAME[name]]
 
     def alterations(self, conditions):
@@ -334,6 +344,7 @@ class SimulatedTester:
                 f"alter vcm dc = {conditions['common']:.12g}",
                 f"alter vd dc = {conditions['difference']:.12g}",
                 f"alter vos dc = {conditions['emulated']:.12g}",
+                f"alter ibias dc = {conditions['ibias']:.12g}",
                 f"option temp = {conditions['temperature']:.12g}"]
 
     def analysis(self):

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from spottrim import ngspice
+from spottrim import benches, ngspice
 from spottrim.ngspice import (AGREE_V, InstrumentError, Session, SimulatedTester, nodeset_lines,
                               nodeset_nodes, printed)
 from spottrim.waveforms import read_table
@@ -11,7 +11,7 @@ from spottrim.waveforms import read_table
 
 # A linear stand-in for the amplifier, with the fixture's node and source names:
 # OUT - REF = 10 (VD + VOS) + 1 mV per code + 2 mV/V of common mode away from 1.65 V + 1 mV/K from
-# 27 C, and OUT behind 1 kohm for a known noise.
+# 27 C + 1 mV/uA of IBIAS away from 10 uA, and OUT behind 1 kohm for a known noise.
 STAND_IN = """\
 VCODE code 0 0
 VREF ref 0 1.65
@@ -25,7 +25,11 @@ VTREF tref 0 1
 E4 n4 n3 t tref 1
 VOS vos 0 0
 E5 n5 n4 vos 0 10
-ROUT n5 out 1k
+IBIAS 0 ib 10u
+RIB ib 0 1k noisy=0
+VIBREF ibref 0 10m
+E6 n6 n5 ib ibref 1
+ROUT n6 out 1k
 .nodeset v(t)=1 v(n4)=1.65
 """
 
@@ -36,9 +40,9 @@ def stand_in(tmp_path):
     return SimulatedTester(tmp_path, vdd=3.3, temperature=27, includes=[deck])
 
 
-def expected(code, common, difference, celsius, emulated=0.0):
+def expected(code, common, difference, celsius, emulated=0.0, ibias=10e-6):
     return (10 * (difference + emulated) + 1e-3 * code + 2e-3 * (common - 1.65)
-            + 1e-3 * (celsius - 27))
+            + 1e-3 * (celsius - 27) + 1e3 * (ibias - 10e-6))
 
 
 # NGSPICE IN PIPE MODE
@@ -175,6 +179,48 @@ def test_emulated_offset_adds_to_the_input(tmp_path):
         part.close()
 
 
+def test_bias_current_moves_by_a_sweep_and_back(tmp_path):
+    part = stand_in(tmp_path)
+    try:
+        part.short_inputs()
+        part.set_code(2)
+        part.set_bias_current(9.5e-6)
+        assert part.analysis() == ("dc ibias 1e-05 9.5e-06 -5e-07", 2)
+        assert part.read_output() == pytest.approx(expected(2, 1.65, 0, 27, ibias=9.5e-6), abs=1e-9)
+        part.set_bias_current(10.5e-6)
+        assert part.read_output() == pytest.approx(expected(2, 1.65, 0, 27, ibias=10.5e-6), abs=1e-9)
+        # three steps of at most 0.5 uA from the nodesets' own 10 uA
+        part.set_bias_current(8.6e-6)
+        assert part.analysis() == ("dc ibias 1e-05 8.6e-06 -4.66666666667e-07", 4)
+        part.set_bias_current(10e-6)
+        assert part.analysis() == ("op", 1)
+        assert part.read_output() == pytest.approx(expected(2, 1.65, 0, 27), abs=1e-9)
+    finally:
+        part.close()
+
+
+def test_trim_bench_reads_the_trimmed_part_at_both_bias_currents(tmp_path, capsys):
+    part = stand_in(tmp_path)
+    try:
+        # zero at code 3.2, so code 3 and -20 uV at 10 uA, 50 uV lower at 9.5 uA and higher at 10.5 uA
+        part.set_emulated_offset(-0.32e-3)
+        benches.run_trim(part)
+        assert part.state["ibias"] == 10e-6
+    finally:
+        part.close()
+    figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(figures["code"]) == 3
+    assert float(figures["offset_trimmed_uv"]) == pytest.approx(-20, abs=1e-3)
+    assert float(figures["offset_ibias_low_uv"]) == pytest.approx(-70, abs=1e-3)
+    assert float(figures["offset_ibias_high_uv"]) == pytest.approx(30, abs=1e-3)
+
+
+@pytest.mark.parametrize("amps", [0.0, -10e-6, 1e-3, float("nan")])
+def test_bias_current_out_of_range_is_refused(tmp_path, amps):
+    with pytest.raises(ValueError):
+        stand_in(tmp_path).set_bias_current(amps)
+
+
 def test_missing_include_fails(tmp_path):
     part = SimulatedTester(tmp_path, vdd=3.3, temperature=27, includes=[tmp_path / "missing.spice"])
     try:
@@ -290,7 +336,8 @@ def test_stepped_sweep_moves_the_nodesets_to_its_end(tmp_path, monkeypatch):
     part.read_output()
     part.set_temperature(105)
     assert part.read_output() == pytest.approx(expected(0, 1.65, 0, 105))
-    assert part.anchor == {"common": 1.65, "difference": 0.0, "temperature": 105, "emulated": 0.0}
+    assert part.anchor == {"common": 1.65, "difference": 0.0, "temperature": 105, "emulated": 0.0,
+                           "ibias": 10e-6}
     assert part.analysis() == ("op", 1)
 
 

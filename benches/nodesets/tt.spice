@@ -5,8 +5,12 @@
 * reference has started, so it needs one of its own. The outputs are pinned instead of the
 * first-stage outputs, which move with the corner.
 .nodeset v(ibias)=0.918 v(xdut.vbp)={vdd-0.833} v(xdut.vcasn)=1.36
-.nodeset v(xdut.vbdac)={vdd-0.865} v(xdut.xbias.vpull)={vdd-0.085} v(xdut.xbias.nkp)=1.49 v(xdut.xbias.nkick)=0
-.nodeset v(xdut.xbias.nks1)=0.141 v(xdut.xbias.nks2)=0.0795 v(xdut.xbias.nks3)=0.0355
+.nodeset v(xdut.vbdac)={vdd-0.880} v(xdut.xbias.vpull)={vdd-0.085} v(xdut.xbias.nkp)=1.315 v(xdut.xbias.nkick)=0
+.nodeset v(xdut.xbias.nkn)=0 v(xdut.xbias.nks0)=0.763 v(xdut.xbias.nks1)=0.160 v(xdut.xbias.nks2)=0.091 v(xdut.xbias.nks3)=0.041
+.nodeset v(xdut.xbias.vh)={vdd-0.778} v(xdut.xbias.vm)=1.512 v(xdut.xbias.vl)=0.671 v(xdut.xbias.nb1)=1.38
+.nodeset v(xdut.xbias.npc)=2.011 v(xdut.xbias.nrp)=2.011 v(xdut.xbias.nrt)=2.092 v(xdut.xbias.rtail)=2.073
+.nodeset v(xdut.xbias.rg1)=1.338 v(xdut.xbias.rgh)=1.351 v(xdut.xbias.rg2)=1.352 v(xdut.xbias.rd1)=0.986 v(xdut.xbias.rd2)=0.950
+.nodeset v(xdut.xbias.nb)=0.507 v(xdut.xbias.nbm)=0.507 v(xdut.xbias.nc)=0.509 v(xdut.xbias.nd1)=0.514 v(xdut.xbias.nd2)=1.479
 .nodeset v(xdut.xdac.com0)=1.305 v(xdut.xdac.com1)=1.305 v(xdut.xdac.com2)=1.305 v(xdut.xdac.com3)=1.305
 .nodeset v(xdut.xdac.com4)=1.305 v(xdut.xdac.com5)=1.305 v(xdut.xdac.com6)=1.305
 .nodeset v(xdut.xa1.tail)={vdd/2+0.73} v(xdut.xa1.mir)=0.99 v(xdut.a1trimp)=0.584 v(xdut.a1trimn)=0.586
