@@ -24,10 +24,13 @@ XMPCC VCASN VL NPC VDD sg13_hv_pmos w=4u l=1u         ; guard, holds NPC above 1
 XMNC VCASN VCASN VSS VSS sg13_hv_nmos w=0.6u l=6u
 
 * GM REPLICA
-* A copy of A1's input stage whose gates sit 12 mV apart across two rppd units. The difference of
-* its drain currents is gm1 times IBIAS R, so the DAC's correction N Iu / gm1 follows IBIAS R.
+* A copy of A1's input stage whose gates sit 14 mV apart, 5 uA from IBIAS across rppd and rhigh.
+* The difference of its drain currents is gm1 times IBIAS R, so the DAC's correction N Iu / gm1
+* follows IBIAS R. The tail comes from VBP and the gates sit at a fixed voltage, as in A1, so the
+* replica's gm also follows A1's with VDD and the correction holds against the supply even though
+* the current into XMPD moves by about 2 %/V.
 XMRT NRT VBP VDD VDD sg13_hv_pmos w=24u l=1u ng=6      ; as A1's tail, 15 uA
-XMRTC RTAIL VL NRT NRT sg13_hv_pmos w=24u l=1u ng=6    ; switch in triode, well on its source; stops the tail's drain falling without IBIAS
+XMRTC RTAIL VL NRT NRT sg13_hv_pmos w=24u l=1u ng=6    ; in triode, keeps XMRT's drain up without IBIAS
 XMR1 RD1 RG1 RTAIL RTAIL sg13_hv_pmos w=56u l=1.4u ng=8 ; as A1's M1, well on the common source
 XMR2 RD2 RG2 RTAIL RTAIL sg13_hv_pmos w=56u l=1.4u ng=8 ; as M1
 XMRP NRP VBP VDD VDD sg13_hv_pmos w=12u l=1u ng=3      ; 7.5 uA feeds the gate string
@@ -42,14 +45,14 @@ XMRS RG1 IBIAS VSS VSS sg13_hv_nmos w=2u l=2u          ; one finger of the input
 * Cascoded mirrors hold both bottom rows at one drain voltage, so ID1 - ID2 is not lost in the
 * mirror's output conductance. XMC runs at the density of XMB.
 XMBC RD2 VCASN NB VSS sg13_hv_nmos w=11.2u l=1u ng=2
-XMB NB RD2 VSS VSS sg13_hv_nmos w=11.2u l=10u ng=2     ; 224 um2, the mirror's error is about 1 % of ID1 - ID2
+XMB NB RD2 VSS VSS sg13_hv_nmos w=11.2u l=10u ng=2     ; 112 um2 a device, mismatch near 2 % of ID1 - ID2
 XMBMC RD1 VCASN NBM VSS sg13_hv_nmos w=11.2u l=1u ng=2
 XMBM NBM RD2 VSS VSS sg13_hv_nmos w=11.2u l=10u ng=2   ; as XMB
 XMCC RD1 VCASN NC VSS sg13_hv_nmos w=2u l=1u
 XMC NC RD1 VSS VSS sg13_hv_nmos w=2u l=10u             ; ID1 - ID2, about 1.3 uA
 XMD ND1 RD1 VSS VSS sg13_hv_nmos w=4u l=10u ng=2       ; twice XMC, the 2.5 uA of the DAC reference
 XMDC1 ND2 VCASN ND1 VSS sg13_hv_nmos w=4u l=1u ng=2    ; as XMCC, so ND1 sits at NC
-XMDC2 VBDAC VH ND2 VSS sg13_hv_nmos w=4u l=1u          ; second cascode, VBDAC moves with VDD
+XMDC2 VBDAC VH ND2 VSS sg13_hv_nmos w=4u l=1u          ; shields XMDC1 while VCASN is absent
 
 * DAC REFERENCE
 * About 10 nA a unit as in the DAC. The reference diode is twice the array it drives, so VBDAC
@@ -57,21 +60,24 @@ XMDC2 VBDAC VH ND2 VSS sg13_hv_nmos w=4u l=1u          ; second cascode, VBDAC m
 XMPD VBDAC VBDAC VDD VDD sg13_hv_pmos w=128u l=40u ng=256 ; 256 units side by side
 
 * DAC REFERENCE START-UP
-* The replica leg compares 8 units against 1/20 of XMC's current, so VPULL stays low, and the
-* 10 uA pull-down runs, until the units carry about 75 % of their final current at every corner.
+* The replica leg compares 8 units against 1/18 of XMC's current, so VPULL stays low, and the
+* pull-down runs, until the units carry about 84 % of their final current at every corner. The
+* pull-down is held to a quarter of IBIAS: with 10 uA it released early while IBIAS ramped, came
+* back near the end of the ramp and overshot VBDAC by 100 mV, and VBDAC took 5.4 us to settle at
+* fast_hot.
 * XMKF holds VPULL's low level near VM less a threshold, so XMKP never sees the whole supply
 * when IBIAS arrives late.
 XMKR VPULL VBDAC VDD VDD sg13_hv_pmos w=4u l=40u ng=8    ; 8 units
 XMKF VDD VM VPULL VSS sg13_hv_nmos w=1u l=1u             ; clamp, stronger than the stack
 XMKS0 VPULL VM NKS0 VSS sg13_hv_nmos w=1u l=1u           ; guard for the stack
-XMKS1 NKS0 RD1 NKS1 VSS sg13_hv_nmos w=0.5u l=12.5u      ; four in series, 1/20 of XMC's W/L
-XMKS2 NKS1 RD1 NKS2 VSS sg13_hv_nmos w=0.5u l=12.5u
-XMKS3 NKS2 RD1 NKS3 VSS sg13_hv_nmos w=0.5u l=12.5u
-XMKS4 NKS3 RD1 VSS VSS sg13_hv_nmos w=0.5u l=12.5u
+XMKS1 NKS0 RD1 NKS1 VSS sg13_hv_nmos w=1u l=23u      ; four in series, 1/18 of XMC's W/L, 23 um2 each for matching
+XMKS2 NKS1 RD1 NKS2 VSS sg13_hv_nmos w=1u l=23u
+XMKS3 NKS2 RD1 NKS3 VSS sg13_hv_nmos w=1u l=23u
+XMKS4 NKS3 RD1 VSS VSS sg13_hv_nmos w=1u l=23u
 XMKP NKP VPULL VBDAC VDD sg13_hv_pmos w=1u l=0.5u        ; off once VPULL rises to VDD
 XMKC NKICK VL NKP VDD sg13_hv_pmos w=4u l=0.5u           ; wide, so it still conducts as VBDAC nears its final value cold
 XMKNC NKN VH NKICK VSS sg13_hv_nmos w=4u l=1u            ; guard for XMKN
-XMKN NKN IBIAS VSS VSS sg13_hv_nmos w=4u l=2u ng=2       ; limits the pull-down to 10 uA
+XMKN NKN IBIAS VSS VSS sg13_hv_nmos w=1u l=2u            ; limits the pull-down to 2.5 uA
 
 * WIRE LOADS
 XCP1 VBP VSS cparasitic c=60f

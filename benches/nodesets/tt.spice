@@ -5,7 +5,7 @@
 * reference has started, so it needs one of its own. The outputs are pinned instead of the
 * first-stage outputs, which move with the corner.
 .nodeset v(ibias)=0.918 v(xdut.vbp)={vdd-0.833} v(xdut.vcasn)=1.36
-.nodeset v(xdut.vbdac)={vdd-0.880} v(xdut.xbias.vpull)={vdd-0.085} v(xdut.xbias.nkp)=1.315 v(xdut.xbias.nkick)=0
+.nodeset v(xdut.vbdac)={vdd-0.880} v(xdut.xbias.vpull)={vdd-0.113} v(xdut.xbias.nkp)=1.315 v(xdut.xbias.nkick)=0
 .nodeset v(xdut.xbias.nkn)=0 v(xdut.xbias.nks0)=0.763 v(xdut.xbias.nks1)=0.160 v(xdut.xbias.nks2)=0.091 v(xdut.xbias.nks3)=0.041
 .nodeset v(xdut.xbias.vh)={vdd-0.778} v(xdut.xbias.vm)=1.512 v(xdut.xbias.vl)=0.671 v(xdut.xbias.nb1)=1.38
 .nodeset v(xdut.xbias.npc)=2.011 v(xdut.xbias.nrp)=2.011 v(xdut.xbias.nrt)=2.092 v(xdut.xbias.rtail)=2.073
