@@ -486,7 +486,16 @@ Trim yield and drift from the model
 Trim register
 -------------
 
-trim_reg (rtl/trim_reg.sv) holds the trim code in the 1.2 V core domain at 100 MHz and drives TRIM6 to TRIM0. After reset it drives code 0. While fuse_valid is high and nothing has been loaded since reset, it loads fuse_word once, so a warm reset with fuse_valid held high loads the fuse code again. In test mode the tester's code reaches the DAC on each write strobe, and the fuse code returns when test mode ends. rb_code reads back the active code, or the loaded fuse code when rb_sel is high.
+trim_reg (rtl/trim_reg.sv) holds the trim code in the 1.2 V core domain at 100 MHz and drives TRIM6 to TRIM0. After reset it drives code 0. Once fuse_valid is high it takes the 9-bit fuse word and checks it. A word whose programmed fuse is blown and whose nine fuses hold even parity puts its code on the DAC. Any other word puts code 0 there and raises fuse_error. A warm reset with fuse_valid held high takes the word again. In test mode the tester's code reaches the DAC on each write strobe. When test mode ends the register takes the fuse word again, so a code blown under test reaches the DAC without a reset. rb_code reads back the active code with fuse_error, or the fuse pins as they stand when rb_sel is high.
+
+The production flow uses this sequence, with no reset:
+
+- enter test mode, write the code and measure
+- blow the fuses
+- read them back with rb_sel high
+- leave test mode, then read trim and fuse_error through rb_code with rb_sel low
+
+The fuse word is {parity, programmed, code[6:0]}, and a blown fuse reads 1. We chose even parity over all nine fuses. A virgin part then fails on its programmed fuse, and a sense fault that reads every fuse blown fails on parity. A single fuse that fails to blow fails on parity wherever it sits, where odd parity would have passed an all-blown word as code -1. Two fuses that fail together pass the check, so the tester compares the word it reads back with the code it meant to blow. Codes 0, +63 and -64 are blown as 110000000, 110111111 and 011000000.
 
 .. list-table::
    :header-rows: 1
@@ -503,9 +512,9 @@ trim_reg (rtl/trim_reg.sv) holds the trim code in the 1.2 V core domain at 100 M
    * - fuse_valid
      - in
      - asynchronous level, high for at least three periods, through a two-flop synchroniser
-   * - fuse_word[6:0]
+   * - fuse_word[8:0]
      - in
-     - fuse code, stable while fuse_valid is high
+     - {parity, programmed, code[6:0]}, a blown fuse reads 1
    * - tst_mode
      - in
      - asynchronous, through a two-flop synchroniser; the tester's code drives the DAC while it is high
@@ -521,24 +530,29 @@ trim_reg (rtl/trim_reg.sv) holds the trim code in the 1.2 V core domain at 100 M
    * - trim[6:0]
      - out
      - registered two's complement code to TRIM6..TRIM0
-   * - rb_code[6:0]
+   * - fuse_error
      - out
-     - active code, or the loaded fuse code with rb_sel high
+     - high while trim holds code 0 because the fuse word failed its check
+   * - rb_code[8:0]
+     - out
+     - {0, fuse_error, trim}, or fuse_word as it stands with rb_sel high
 
-The latencies count rising clock edges after the input changes, away from the edge itself; within about 1 ns of an edge the synchroniser may take the change one edge early or late.
+fuse_word must be stable while fuse_valid is high outside test mode. Under test it may change from three periods after tst_mode rises, and it must be settled before tst_mode falls. fuse_error is valid from the third edge after fuse_valid rises, or the fifth after a reset release with fuse_valid already high, and from the third edge after tst_mode falls with fuse_valid high. Before the word is taken it reads 0, with code 0. In test mode it keeps its value until the first write, which clears it. If fuse_valid is low when test mode ends, the register drives code 0 with fuse_error low until fuse_valid rises, and then takes the word.
+
+The latencies count rising clock edges after the input changes, away from the edge itself. Within about 1 ns of an edge the synchroniser may take the change one edge early or late. With rb_sel high, rb_code follows fuse_word without a clock.
 
 .. list-table::
    :header-rows: 1
 
    * - event
-     - edges until trim
-     - edges until rb_code
+     - edges until trim and fuse_error
+     - edges until rb_code, rb_sel low
    * - rst_n rises, fuse_valid already high
-     - 6
-     - 5 (rb_sel high)
-   * - fuse_valid rises after release
-     - 4
-     - 3 (rb_sel high)
+     - 5
+     - 5
+   * - fuse_valid rises outside test mode
+     - 3
+     - 3
    * - tst_we rises in test mode
      - 3
      - 3
@@ -546,7 +560,7 @@ The latencies count rising clock edges after the input changes, away from the ed
      - 3
      - 3
 
-The register's self-checking testbench (rtl/tb/trim_reg_tb.sv) runs it against a behavioural reference model in Icarus: reset, fuse loads, warm resets with fuse_valid held high in and out of test mode, test writes of -64, +63, 0 and other codes, the return from test mode, and readback with rb_sel low and high, after every clock edge. fuse_valid, tst_mode, tst_we and rst_n each arrive at all 40 phases of the clock in steps of 0.25 ns, and the reference allows one edge early or late only within 1 ns of an edge. tst_code and fuse_word change 0.1 ns after their strobes fall. The reset test (rtl/tb/trim_reg_reset_tb.sv) starts every flop from an unknown state and then from nine named random draws (alder to rowan), asserts and releases reset at random times, and counts every output bit that is unknown during reset and over 8 edges after the release. In the whole run the bench made 14,217 checks with no failure (row logic_bench), and the reset test found no unknown output over 10 starts and 440 samples (row logic_reset). The planted logic fault, fuse_valid taken from its pin ahead of its synchroniser, gave 492 failures there.
+The register's self-checking testbench (rtl/tb/trim_reg_tb.sv) runs it against a behavioural reference model in Icarus and compares after every clock edge, with rb_sel low and high. It covers reset, fuse loads and warm resets (virgin words and words with one fuse flipped among them), test writes and the return from test mode with the fuse word changed under test, twelve parts taken through write, measure, blowing one fuse at a time, readback and leaving test mode, one fuse that fails to blow at each of the nine positions, a virgin part under test, and test mode ending with fuse_valid low. fuse_valid, tst_mode, tst_we and rst_n each arrive at all 40 phases of the clock in steps of 0.25 ns, and the reference allows one edge early or late only within 1 ns of an edge. The reset test (rtl/tb/trim_reg_reset_tb.sv) starts every flop from an unknown state and then from nine named random draws (alder to rowan), asserts and releases reset at random times, and counts every output bit, fuse_error among them, that is unknown during reset and over 8 edges after the release. WHOLE_RUN_RTL
 
 flow/run.sh runs the stock OpenROAD flow scripts on the kit's standard cells with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, hold repaired with a 0.1 ns margin, the clock tree's clusters kept to 8 sinks, and routing tracks on the cells' grid. The flow bench then times the routed design at each corner on its own with the extracted parasitics and a derate of 0.95 early and 1.05 late, read back from the timing session.
 

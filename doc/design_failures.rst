@@ -142,3 +142,33 @@ Model sweeps: a pivot warning stopped three samples
 ---------------------------------------------------
 
 In the first yield sweep three of the 60 block runs stopped on the sparse solver's "Pivot for step ... not found", which it prints during gmin stepping before the operating point converges. The block runner now passes that warning, as the tester already passed rppd's vmax warning, and an operating point that does fail still stops the run through ngspice's own abort message.
+
+Trim register: a stale code after the fuses were blown
+------------------------------------------------------
+
+The register latched the fuse code once after reset, and rb_sel read that latched copy. A tester that blew the fuses under test read back the old word, and leaving test mode put the stale code on the DAC until the next reset. A virgin part read as code 0 with no sign of it, and a sign fuse that failed to blow would have moved the offset by about 12.5 mV unseen. rb_sel now reads the fuse pins live, test mode clears the loaded flag so that leaving it takes the word again, and a programmed fuse and an even-parity fuse gate the code, with fuse_error raised and code 0 driven when either check fails.
+
+Trim DAC: a cascode on the units did not restore the supply rejection
+---------------------------------------------------------------------
+
+The new psrr bench read 72.7 to 72.8 dB at codes +63 and -64 at every corner, against 114 dB at code 0, as the review had found. The review put the cause on the units, whose drains the switches pin near 1.3 V. A cascode on each bit's common node (one 1u/1u finger a unit, its gate from a unit diode over a cascode diode inside the DAC) held every unit's drain 7 mV below VBDAC, yet the worst figure went from 72.75 to 72.60 dB at tt on the schematic. Runs at code +63 with VDD moved from 3.3 to 3.4 V showed why. The 0.5u/40u units move by only about 0.04 %/V through their own drain, while the DAC reference's sink XMND, with VBDAC on its drain, moves Iu by 0.74 %/V, and A1's tail source and VBP's sink XMN1 move gm1 by 2.8 %/V. With both sinks ideal and A1's tail cascoded, code +63 read 113.6 dB. The cascode was not kept. The fix went into the bias block, whose DAC reference now follows gm1 with the supply as well as with temperature (next entries), and the row psrr_dc is met with the DAC as it was drawn.
+
+DAC reference: the correction drifted with temperature (attempt 1 of the drift row)
+------------------------------------------------------------------------------------
+
+The drift row read 0.38 to 17.4 uV/C over its 5 samples at tt, growing with the trimmed code, because Iu was a fixed share of IBIAS while gm1 falls about as 1/T. The first fix took the DAC reference from a replica of A1's input stage with its gates 12 mV apart across two rppd units, fed by a 2u/8u NMOS mirrored from the IBIAS diode. The drift bench then read 0.12 to 1.23 uV/C over its 5 samples (`signoff sim signoff/spottrim_ina.toml drift --corner tt --samples 5`), which meets the row, but the correction at code +31 still moved 5.4 uV/C on the nominal part in a run of the tester outside the benches. The 2u/8u device does not mirror the 2u/2u input diode over temperature, so the string's current drifted by +660 ppm/K.
+
+DAC reference: a mirror of another length and a lost difference current (attempt 2 of the drift row)
+----------------------------------------------------------------------------------------------------
+
+The string is now fed by one finger of the input diode itself (2u/2u, 5 uA), and a 210 ohm rhigh in series cancels rppd's +170 ppm/K. The first difference mirror was not cascoded, and the 110 mV between the two mirror rows' drains cost 40 % of ID1 - ID2, so both rows are now cascoded from VCASN. The correction at code +31 then moves -0.31 uV/C below 27 C and +0.27 uV/C above it, and the drift bench reads 0.08 to 1.63 uV/C over its 5 samples. Its worst sample (code -11) is the amplifier's own offset drift, and the correction gives about 0.1 uV/C of it. The whole run's figure is in the datasheet.
+
+DAC reference: a start-up kick that overshot at fast_hot
+--------------------------------------------------------
+
+With the new reference the start-up comparator, a stack tied to IBIAS, would have released the pull-down between 46 % and 91 % of the units' final current over the corners, because Iu now follows gm1 and not IBIAS. The stack is now mirrored from the difference current, so it releases at 83 % to 85 % at every corner. The 10 uA pull-down then released early while IBIAS was still ramping, came back near the end of the ramp and overshot VBDAC by about 100 mV, so VBDAC took 5.42 us to settle at fast_hot against its 5 us row. The pull-down is now limited to 2.5 uA.
+
+DAC reference: the protection divider of long devices did not bias
+------------------------------------------------------------------
+
+The divider that gates the cascodes before IBIAS arrives was first built of 0.5u/40u diodes, which carried 87 pA at slow_cold, far too little to charge the gates it drives. It is now four 4u/1u diodes, 1.6 uA at tt and 19 nA at slow_cold.

@@ -122,3 +122,53 @@ The review of the first cut, with the amplifier built and every locked row met o
      - medium
      - no pole below 10 Hz and no node whose DC level differs from its small-signal path: at the same code and the same output, AC and DC agree within about 0.1 dB; the -70 dB was OUT/VCM, output-referred, and the -85 dB the input-referred CMRR's complement (the gain of 10 is 20 dB), read at different codes
      - cmrr_ac bench at code 0 over 10 samples at tt, where the finding was made: CMRR from AC at 50 Hz and 1 kHz (own rows cmrr_ac_50hz and cmrr_ac_1khz, at least 66 dB) beside the DC slope of the same deck, stated in the datasheet
+
+Cases from the third review
+---------------------------
+
+The review of the drawn core, with every binding row met on the extracted core, found seven more cases. Findings 18, 19 and 21 concern the op-amps and the undrawn blocks, and they are taken up with the low-noise input op-amp, A3's class-AB output and the drawing of the remaining blocks. They are listed here with no fix yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 30 32
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 16
+     - The trim correction N Iu / gm1 tracks neither temperature nor IBIAS: Iu was a fixed share of IBIAS while gm1 falls about as 1/T, so the correction grew about 3.1 uV/C for each mV (17.4 uV/C at code +30), and a part trimmed at 10 uA moved by about 180 uV at 6 mV of correction with IBIAS at 9 or 11 uA
+     - high
+     - @@FIX16
+     - drift bench over 5 samples at tt (stretch row drift, at most 2 uV/C); the trim bench reads each trimmed sample again at IBIAS 9.5 and 10.5 uA (figures offset_ibias_low_uv and offset_ibias_high_uv, in the datasheet); the model's drift sweep (make drift-sweep)
+   * - 17
+     - After the fuses are blown, rb_sel read the copy latched at power-up and leaving test mode put that stale code on the DAC until a reset; a virgin part read as code 0, and a sign fuse that failed to blow moved the offset by about 12.5 mV unseen
+     - medium
+     - rb_sel reads the fuse pins live, leaving test mode takes the fuse word again, and the fuse word carries a programmed fuse and an even-parity fuse; a virgin word or a parity failure drives code 0 and raises fuse_error
+     - the register's self-checking bench (row logic_bench): write, measure, blow, read back and leave test mode with no reset, a virgin part, one fuse that fails to blow at each of the nine positions; the reset test counts unknown bits on fuse_error (row logic_reset); the start-up bench fails unless fuse_error ends low on its three programmed words
+   * - 18
+     - No bench switches the ADC's sampling capacitor: a 5 pF reset to 0 V connected through 200 ohm with OUT at REF + 1 V dips OUT to 0.64 to 0.67 V and brings it back within 1 mV only after 0.33 to 0.54 us
+     - medium
+     - none yet: a class-AB output for A3, with its own acquisition bench and row, comes with the output op-amp's next revision
+     - not covered yet
+   * - 19
+     - The compensation MIMs cover the input pair unevenly, so the pair's stress and hydrogen shadow are not common-centroid
+     - low
+     - none yet: the input op-amp is redrawn with both MIMs off the pair together with its low-noise sizing
+     - not covered yet; the drawn cell's picture shows the MIMs' placement
+   * - 20
+     - With IBIAS 20 us after VDD at 3.6 V, VBDAC waits near VDD and the start-up switch XMKP's gate-source voltage peaked at 3.19 to 3.20 V against the kit's 3.3 V; the start-up bench ramped IBIAS with VDD, so its stress check read 2.13 V
+     - low
+     - @@FIX20
+     - the start-up bench's fourth amplifier, at 3.6 V at every corner with IBIAS 20 us late, prints its settling and its own HV stress figures (hv_vgs_late_v, hv_vgd_late_v)
+   * - 21
+     - A2 carries no DAC load, so the common-mode gain rises 20 dB a decade above about 200 kHz (about 66 dB CMRR near 1 MHz)
+     - low
+     - none yet: A2's trim nodes get a copy of the DAC's load when the remaining blocks are drawn
+     - not covered yet
+   * - 22
+     - Supply rejection fell with the trim code: 114 dB at DC at code 0 but 72.7 to 78.7 dB at codes +-33, +63 and -64 at every corner, and 49.5 dB at 1 MHz at code -64
+     - medium
+     - @@FIX22
+     - psrr bench at every corner: AC from VDD and VDDD at codes 0, +-33, +63 and -64 from 10 Hz to 10 MHz, and a DC check at the corner's supply +-0.3 V (own row psrr_dc, at least 90 dB at 10 Hz at the worst code)

@@ -6,7 +6,7 @@ Design
 
 The trim DAC steers 127 PMOS unit currents into the sources of A1's load
 cascodes. Every unit is one ``sg13_hv_pmos w=0.5u l=40u`` from VDD with its
-gate on VBDAC and its n-well on VDD, the same device as each of the 128 units
+gate on VBDAC and its n-well on VDD, the same device as each of the 256 units
 of the VBDAC reference in ina_bias. Each unit is its own instance, so it draws
 its own mismatch.
 
@@ -43,8 +43,8 @@ Port        Level             Use
 VDD         3.0 to 3.6 V      unit sources and switch wells
 VDDD        1.08 to 1.32 V    switch drivers only
 VSS         0 V               drivers
-VBDAC       VDD - 0.94 V to   unit gate line from ina_bias
-            VDD - 0.75 V
+VBDAC       VDD - 1.00 V to   unit gate line from ina_bias
+            VDD - 0.73 V
 TRIM0..6    0 or VDDD         code bits from core logic, TRIM6 is the sign
 IOUTP       0.3 to 0.7 V      to the source of A1's mirror-side cascode
 IOUTN       0.3 to 0.7 V      to the source of A1's output-side cascode
@@ -104,7 +104,11 @@ devices are needed at these currents.
 
 Iu below is the least-squares slope of IOUTP - IOUTN against (2c + 1). The
 error is the largest distance of the difference from (2c + 1) Iu over all 128
-codes.
+codes. These figures were read with the first bias block, whose DAC reference
+was a fixed share of IBIAS. The reference now follows gm1 (see the bias
+block's note), so Iu reads 11.0 nA at tt, 14.0 nA at slow_cold and 8.45 nA at
+fast_hot, and the array's linearity figures were not read again outside the
+dac_cell bench.
 
 ============================ ============== ============== ==============
 Figure (outputs at 0.3 V)    tt             slow_cold      fast_hot
