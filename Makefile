@@ -7,7 +7,7 @@ GENERATED := cells/ina_resistors.spice cells/ina_trim_dac.spice
 DRAWN := ina_opamp_in ina_trim_dac
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: setup cells layout pytest signoff test trim staircase-high-cm crossings trim-yield drift-sweep plots clean
+.PHONY: setup cells layout pytest signoff test trim staircase-high-cm crossings trim-yield drift-sweep plots results clean
 
 setup:
 	$(PYTHON) -m pip install --quiet -r requirements.txt
@@ -80,6 +80,10 @@ drift-sweep: cells layout
 	signoff sim $(SWEEPS) drift_blocks --corner tt --out build/sweeps/drift_nominal
 	signoff sim $(SWEEPS) drift_blocks --corner tt --samples 5 --out build/sweeps/drift
 	$(PYTHON) -m spottrim.sweeps drift build/sweeps/drift_nominal/spec/drift_blocks build/sweeps/drift/spec/drift_blocks --plot doc/plots/drift_correction.png
+
+# the README's and the datasheet's results tables from the last whole signoff run
+results:
+	$(PYTHON) -m spottrim.results
 
 # datasheet plots from the last whole signoff run
 plots: layout

@@ -117,7 +117,10 @@ set filetype=ascii
 
 * the models' internal nodes would make the stress file about 17 times larger
 save all nointernals
-tran 10n 80u uic
+
+* The timestep may grow to 100 ns between events, because a 10 ns cap made 8,000 steps of four
+* amplifiers and cost 2.5 times the CPU for start times within 0.03 us.
+tran 10n 80u 0 100n uic
 set power_up = $curplot
 
 * ONE TABLE A CODE

@@ -69,220 +69,7 @@ Results
 
 The rows of the specification and the project's own rows, from the whole run. The extracted core is the view described above. Rows marked stretch are recorded with their figures and stand in the project's pending list.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 12 10 7 14 11 12
-
-   * - row
-     - limit
-     - worst
-     - unit
-     - where
-     - status
-     - bench and view
-   * - largest output error against 10*Vd + REF over Vd = -100 to +100 mV, typical corner
-     - at most 10
-     - 1.2671
-     - mV
-     - tt
-     - met
-     - function: extracted core
-   * - largest output error against 10*Vd + REF over Vd = -100 to +100 mV
-     - at most 10
-     - 1.566
-     - mV
-     - fast_hot
-     - met
-     - function: extracted core
-   * - input-referred offset after the production trim, 27 C and 3.3 V
-     - at least -250, at most 250
-     - 104.44
-     - uV
-     - tt sample 14
-     - met
-     - trim: extracted core
-   * - spread of the input-referred offset before trim, reported beside the trimmed offset
-     - no limit
-     - 2360.2
-     - uV
-     - tt, sigma of 20 samples
-     - measured (stretch)
-     - trim: extracted core
-   * - trim step, input-referred: span of the offset over all codes divided by 127
-     - at least 100, at most 300
-     - 245.21
-     - uV
-     - fast_hot sample 4
-     - met
-     - dac: extracted core
-   * - smallest offset change between adjacent codes
-     - at least 0
-     - 135.64
-     - uV
-     - slow_cold sample 7
-     - met
-     - dac: extracted core
-   * - largest positive correction from code 0
-     - at least 6
-     - 9.8412
-     - mV
-     - slow_cold sample 1
-     - met
-     - dac: extracted core
-   * - largest negative correction from code 0, as a magnitude
-     - at least 6
-     - 9.9922
-     - mV
-     - slow_cold sample 10
-     - met
-     - dac: extracted core
-   * - differential gain against 10 V/V
-     - at least -0.5, at most 0.5
-     - -0.048695
-     - %
-     - fast_hot
-     - met
-     - gain: extracted core
-   * - DC common-mode rejection, input-referred
-     - at least 66
-     - 76.964
-     - dB
-     - slow_cold sample 8
-     - met
-     - cmrr: extracted core
-   * - 100 mV differential input step, output within 1 mV of its 1 V step into the 5 pF ADC load, worse edge
-     - at most 3
-     - 1.4708
-     - us
-     - slow_cold
-     - met
-     - settle: extracted core
-   * - phase margin of each op-amp in its own loop inside the amplifier, worst loop
-     - at least 55
-     - 74.686
-     - deg
-     - fast_hot
-     - met
-     - loop: extracted core
-   * - power-up: from VDD at 90% to the output within 1 mV of its final value
-     - at most 20
-     - 9.1088
-     - us
-     - slow_cold
-     - met
-     - startup: extracted core
-   * - supply current, idle, from a transient
-     - at most 1000
-     - 386.45
-     - uA
-     - tt
-     - met
-     - supply: extracted core
-   * - model prediction of the residual offset after trim less the transistor-level result, each emulated offset
-     - at least -50, at most 50
-     - -18.404
-     - uV
-     - fast_hot
-     - met
-     - model: model, against the extracted core
-   * - offset drift after a trim at 27 C, over -40 to 105 C
-     - at most 2
-     - 17.42
-     - uV/C
-     - tt sample 1
-     - missed (stretch)
-     - drift: extracted core
-   * - input-referred noise density at 1 kHz, from .noise
-     - at most 50
-     - 176.65
-     - nV/rtHz
-     - fast_hot
-     - missed (stretch)
-     - noise: extracted core
-   * - self-checking bench of the trim register against its model
-     - at most 0
-     - 0
-     - count
-     - tt
-     - met
-     - rtl: RTL in Icarus
-   * - outputs that are unknown after reset, from random starting states
-     - at most 0
-     - 0
-     - count
-     - tt
-     - met
-     - rtl: RTL in Icarus
-   * - routing and antenna violations after the stock OpenROAD flow
-     - at most 0
-     - 0
-     - count
-     - tt
-     - met
-     - flow: routed netlist of the stock OpenROAD flow
-   * - worst setup slack at the slow and fast Liberty corners
-     - at least 0
-     - 6.758
-     - ns
-     - tt
-     - met
-     - flow: routed netlist of the stock OpenROAD flow
-   * - worst hold slack at the slow and fast Liberty corners
-     - at least 0
-     - 0.131
-     - ns
-     - tt
-     - met
-     - flow: routed netlist of the stock OpenROAD flow
-   * - on-chip variation derate, early and late, under which the slack is timed
-     - at least 5
-     - 5
-     - %
-     - tt
-     - met
-     - flow: routed netlist of the stock OpenROAD flow
-   * - clock period at which the slack is timed
-     - at most 10
-     - 10
-     - ns
-     - tt
-     - met
-     - flow: routed netlist of the stock OpenROAD flow
-   * - DC CMRR with about +6 mV of trim correction (code +33)
-     - at least 66
-     - 79.355
-     - dB
-     - slow_cold sample 7
-     - met
-     - cmrr: extracted core
-   * - DC CMRR with about -6 mV of trim correction (code -33)
-     - at least 66
-     - 76.964
-     - dB
-     - slow_cold sample 8
-     - met
-     - cmrr: extracted core
-   * - CMRR from AC at 50 Hz, code 0, input-referred
-     - at least 66
-     - 81.313
-     - dB
-     - tt sample 8
-     - met
-     - cmrr_ac: extracted core
-   * - CMRR from AC at 1 kHz, code 0, input-referred
-     - at least 66
-     - 81.312
-     - dB
-     - tt sample 8
-     - met
-     - cmrr_ac: extracted core
-   * - power-up: VBDAC within 1 mV of its final value after IBIAS arrives, worst of codes 0, +63 and -64
-     - at most 5
-     - 4.1933
-     - us
-     - slow_cold
-     - met
-     - startup: extracted core
+.. include:: results.rst
 
 Main curves
 -----------
