@@ -264,7 +264,7 @@ Trim yield and drift from the model
 
    Offset after trim over 10,000 model parts at each corner.
 
-`make drift-sweep` runs the offset blocks at -40, 27 and 105 C for the nominal part and 5 samples at tt, trims at 27 C, and takes the trimmed offset's largest move per kelvin at every code. A1's and A2's own offsets cancel within a sample here, so the curve is the correction's drift with A3's. It rises by about 3.1 uV/C for each mV of correction (19.5 uV/C at code +32, 6.26 mV, on the nominal part), and stays under the stretch row's 2 uV/C only within about 0.6 mV of code 0. The drift bench on the whole amplifier reads 0.38 uV/C at code 0 and 17.4 uV/C at code 30 in the whole run, on the same line. The DAC's unit current is a fixed mirror of IBIAS while gm1 falls with temperature, so the correction grows by about 3e-3 of itself per kelvin, and the stretch row stays missed until VBDAC tracks gm1. The figures are from that target on commit f75e1b1.
+`make drift-sweep` runs the offset blocks at -40, 27 and 105 C for the nominal part and 5 samples at tt, trims at 27 C, and takes the trimmed offset's largest move per kelvin at every code. A1's and A2's own offsets cancel within a sample here, so the curve is the correction's drift with A3's. With the DAC reference taken from the replica of A1's stage (ina_bias, Design), the correction drifts by about 0.05 uV/C for each mV on the nominal part (0.39 and 0.32 uV/C at codes -32 and +32, -6.90 and +6.88 mV), where the reference of a fixed share of IBIAS gave 3.1 uV/C for each mV. Mismatch in the replica spreads the slope over the samples, up to about 0.17 uV/C for each mV (sample 4), so every sample stays under the stretch row's 2 uV/C within about +-9 mV of correction and the trimmed codes of the 5 samples (-2 to +2) read 0.02 to 0.40 uV/C. The figures are from that target on commit d824872.
 
 .. figure:: plots/drift_correction.png
 

@@ -172,3 +172,8 @@ DAC reference: the protection divider of long devices did not bias
 ------------------------------------------------------------------
 
 The divider that gates the cascodes before IBIAS arrives was first built of 0.5u/40u diodes, which carried 87 pA at slow_cold, far too little to charge the gates it drives. It is now four 4u/1u diodes, 1.6 uA at tt and 19 nA at slow_cold.
+
+Benches: the start-up transient capped every step at 10 ns
+----------------------------------------------------------
+
+With the fourth amplifier in the start-up bench and the new bias block, the whole .ci/run took 21.6 min on 8 cores and 128.5 min of CPU, over both budgets. The start-up deck asked for `tran 10n 80u`, which also caps the step at 10 ns, so four amplifiers took at least 8,000 steps whatever happened. XSPICE's own trtol of 1 was not the cause: with trtol 4 the deck took 85 % of the CPU, and with 7 it stopped on a timestep too small in the late-bias amplifier. The step may now grow to 100 ns between events. At tt the deck took 158 s of CPU against 389 s, and the start times moved by at most 0.03 us (9.053 against 9.083 us for the slowest code, VBDAC settling 2.342 against 2.355 us, the late amplifier's HV stress unchanged at 2.865 V), from `signoff sim signoff/spottrim_ina.toml startup --corner tt` and the same deck with the old step.

@@ -140,7 +140,7 @@ The review of the drawn core, with every binding row met on the extracted core, 
    * - 16
      - The trim correction N Iu / gm1 tracks neither temperature nor IBIAS: Iu was a fixed share of IBIAS while gm1 falls about as 1/T, so the correction grew about 3.1 uV/C for each mV (17.4 uV/C at code +30), and a part trimmed at 10 uA moved by about 180 uV at 6 mV of correction with IBIAS at 9 or 11 uA
      - high
-     - @@FIX16
+     - the DAC reference comes from a replica of A1's input stage whose gates sit IBIAS R apart across rppd units, with a series rhigh that cancels rppd's coefficient, so the correction follows IBIAS R and not gm1; the trim assumes IBIAS from a bandgap voltage over an rppd resistor (bias note, and design failures for the two attempts)
      - drift bench over 5 samples at tt (stretch row drift, at most 2 uV/C); the trim bench reads each trimmed sample again at IBIAS 9.5 and 10.5 uA (figures offset_ibias_low_uv and offset_ibias_high_uv, in the datasheet); the model's drift sweep (make drift-sweep)
    * - 17
      - After the fuses are blown, rb_sel read the copy latched at power-up and leaving test mode put that stale code on the DAC until a reset; a virgin part read as code 0, and a sign fuse that failed to blow moved the offset by about 12.5 mV unseen
@@ -160,7 +160,7 @@ The review of the drawn core, with every binding row met on the extracted core, 
    * - 20
      - With IBIAS 20 us after VDD at 3.6 V, VBDAC waits near VDD and the start-up switch XMKP's gate-source voltage peaked at 3.19 to 3.20 V against the kit's 3.3 V; the start-up bench ramped IBIAS with VDD, so its stress check read 2.13 V
      - low
-     - @@FIX20
+     - a diode divider from VDD turns off the cascodes on VBP's sink, on the reference sink and on the start-up pull-down until IBIAS arrives, and a clamp holds VPULL's low level near half of VDD less a threshold, so the start-up switch never sees the whole supply (bias note)
      - the start-up bench's fourth amplifier, at 3.6 V at every corner with IBIAS 20 us late, prints its settling and its own HV stress figures (hv_vgs_late_v, hv_vgd_late_v)
    * - 21
      - A2 carries no DAC load, so the common-mode gain rises 20 dB a decade above about 200 kHz (about 66 dB CMRR near 1 MHz)
@@ -170,5 +170,5 @@ The review of the drawn core, with every binding row met on the extracted core, 
    * - 22
      - Supply rejection fell with the trim code: 114 dB at DC at code 0 but 72.7 to 78.7 dB at codes +-33, +63 and -64 at every corner, and 49.5 dB at 1 MHz at code -64
      - medium
-     - @@FIX22
+     - the new DAC reference moves with VDD as gm1 does, so the correction keeps its ratio to the offset it cancels; a cascode on the units was tried first and dropped, because the units move only about 0.04 %/V (design failures)
      - psrr bench at every corner: AC from VDD and VDDD at codes 0, +-33, +63 and -64 from 10 Hz to 10 MHz, and a DC check at the corner's supply +-0.3 V (own row psrr_dc, at least 90 dB at 10 Hz at the worst code)
