@@ -66,37 +66,43 @@ proc place {definition name x y} {
 
 # DEVICES
 set unit [device sg13_hv_pmos w 0.5 l 40 nf 1 viagate 0]
+set finger 8                   ;# widest switch finger
 for {set bit 0} {$bit < 7} {incr bit} {
-    set switch($bit) [device sg13_hv_pmos w 1 l 1 nf [expr {1 << $bit}] conn_gates 1 viagate 0]
+    set width($bit) [expr {min(1 << $bit, $finger)}]
+    set fingers($bit) [expr {max(1, (1 << $bit) / $finger)}]
+    set switch($bit) [device sg13_hv_pmos w $width($bit) l 1 nf $fingers($bit) conn_gates 1 viagate 0]
 }
 set driver_n [device sg13_hv_nmos w 0.6 l 0.45 nf 1 topc 0 viagate 0]
 set driver_p [device sg13_hv_pmos w 1.2 l 0.4 nf 1 botc 0 viagate 0]
 
 # FLOORPLAN
-# The unit array has 5 columns by 45 rows with the dummy ring, centred on x = 0.
+# The unit array has 3 columns by 45 rows, with a dummy row at the top and at the bottom.
 # Drains are on the left of each unit, and each column's drain channel holds its COM tracks.
+# The channel of column 0 lies outside the array, so the array sits 2.31 um right of x = 0
+# to keep the well symmetric.
 set column_pitch 45.0
 set row_pitch 2.4
-set columns 5
+set columns 3
 set rows 45
+set array_x 2.31
 set unit_end 20.19             ;# drain and source contact centres from the unit centre
 set track_start 20.75          ;# first COM track, from the centre of the column to the left
 set track_pitch 0.6
-set ring_x 111.6               ;# n+ ring of the VDD well
-set outer_x 113.6              ;# p+ ring
+set ring_x 68.91               ;# n+ ring of the VDD well
+set outer_x 70.91              ;# p+ ring
 set com_top -2.0               ;# COM0 line; COMk lies 0.6 um lower per bit
-set switch_p_y -7.5
-set switch_n_y -10.7
-set ring_bottom -12.9
-set vss_y -15.0
-set driver_n_y -16.2
-set driver_p_y -19.2
-set vddd_y -20.7
-set outer_bottom -22.7
+set switch_p_y -11.0           ;# switch rows 10.2 um apart for 8 um fingers
+set switch_n_y -21.2
+set ring_bottom -26.9
+set vss_y -29.0
+set driver_n_y -30.2
+set driver_p_y -33.2
+set vddd_y -34.7
+set outer_bottom -36.7
 set outer_top 108.8
 set bus_vbdac_y 107.5
 
-proc column_x {column} { return [expr {($column - 2) * $::column_pitch}] }
+proc column_x {column} { return [expr {($column - 1) * $::column_pitch + $::array_x}] }
 proc row_y {row} { return [expr {$row * $::row_pitch}] }
 proc track_x {column bit} {
     return [expr {[column_x [expr {$column - 1}]] + $::track_start + $bit * $::track_pitch}]
@@ -129,7 +135,7 @@ for {set column 0} {$column < $columns} {incr column} {
     set drain_x [expr {$x - $unit_end}]
     for {set row 0} {$row < $rows} {incr row} {
         set y [row_y $row]
-        set key [expr {$column - 1}],[expr {$row - 1}]
+        set key $column,[expr {$row - 1}]
         if {[info exists bit_of($key)]} {
             set bit $bit_of($key)
             place $unit XMU_${column}_${row} $x $y
@@ -149,10 +155,8 @@ for {set column 0} {$column < $columns} {incr column} {
                 rect m1 [expr {$link - 0.15}] [expr {$y + 0.39}] [expr {$link + 0.15}] [expr {$y + $row_pitch / 2 + 0.13}]
                 rect m1 [expr {$link - 0.15}] [expr {$y - $row_pitch / 2 - 0.13}] [expr {$link + 0.15}] [expr {$y - 0.39}]
             }
-            if {$column > 0} {
-                set line [expr {[column_x [expr {$column - 1}]] + $unit_end}]
-                rect m2 [expr {$line - 0.15}] [expr {$y - 0.15}] [expr {$drain_x + 0.1}] [expr {$y + 0.15}]
-            }
+            set line [expr {[column_x [expr {$column - 1}]] + $unit_end}]
+            rect m2 [expr {$line - 0.15}] [expr {$y - 0.15}] [expr {$drain_x + 0.1}] [expr {$y + 0.15}]
         }
     }
 }
@@ -169,8 +173,8 @@ foreach side {-1 1} {
     set x [expr {$side * $ring_x}]
     tie n [expr {$x - 0.15}] [expr {$ring_bottom - 0.15}] [expr {$x + 0.15}] [expr {$top_tie + 0.15}]
 }
-set vdd_lines [list [expr {[column_x 0] - $unit_end}]]
-for {set column 0} {$column < $columns} {incr column} {
+set vdd_lines {}
+for {set column -1} {$column < $columns} {incr column} {
     lappend vdd_lines [expr {[column_x $column] + $unit_end}]
 }
 foreach x $vdd_lines {
@@ -181,14 +185,14 @@ foreach x $vdd_lines {
 }
 
 # VBDAC
-for {set column 1} {$column <= 3} {incr column} {
+for {set column 0} {$column < $columns} {incr column} {
     set x [column_x $column]
     rect m2 [expr {$x - 0.15}] [expr {[row_y 1] - 0.62}] [expr {$x + 0.15}] [expr {$bus_vbdac_y + 0.15}]
 }
-rect m2 [expr {[column_x 1] - 0.15}] [expr {$bus_vbdac_y - 0.15}] [expr {[column_x 3] + 0.15}] [expr {$bus_vbdac_y + 0.15}]
+rect m2 [expr {[column_x 0] - 0.15}] [expr {$bus_vbdac_y - 0.15}] [expr {[column_x 2] + 0.15}] [expr {$bus_vbdac_y + 0.15}]
 
 # COM TRACKS
-for {set column 1} {$column <= 3} {incr column} {
+for {set column 0} {$column < $columns} {incr column} {
     foreach bit [lsort -unique -integer $bits_in($column)] {
         set x [track_x $column $bit]
         rect m3 [expr {$x - 0.15}] [expr {[com_y $bit] - 0.15}] [expr {$x + 0.15}] [expr {$top_of($column,$bit) + 0.15}]
@@ -198,25 +202,27 @@ for {set column 1} {$column <= 3} {incr column} {
 
 # SWITCH SLICES
 # Bit k's slice holds its switch to IOUTP over its switch to IOUTN, and its two drivers below.
-# Each switch has COM on its inner contacts and the output on its outer ones.
+# Each switch has COM on its inner contacts and the output on its outer ones. Switches of every
+# width share the row's centre line, and the output buses clear the widest.
 set pitch 1.38
-set total 0.0
+set reach [expr {$finger / 2.0}]
 for {set bit 0} {$bit < 7} {incr bit} {
-    set half($bit) [expr {(1 << $bit) * $pitch / 2 + 1.25}]
-    set total [expr {$total + 2 * $half($bit) + ($bit > 0 ? 0.8 : 0)}]
+    set half($bit) [expr {$fingers($bit) * $pitch / 2 + 1.25}]
 }
-set left [expr {-$total / 2}]
-set com_left [expr {[track_x 1 0] - 0.15}]
-set com_right [expr {[track_x 3 6] + 0.15}]
+# The COM risers share metal3 with the tracks above the switch rows, so the slices start where
+# the COM channel of column 1 ends.
+set left [expr {[track_x 1 6] + 0.15}]
+set com_left [expr {[track_x 0 0] - 0.15}]
+set com_right [expr {[track_x 2 6] + 0.15}]
 for {set bit 0} {$bit < 7} {incr bit} {
     set center [expr {$left + $half($bit)}]
     set left [expr {$center + $half($bit) + 0.8}]
-    set fingers [expr {1 << $bit}]
-    set edge [expr {$fingers * $pitch / 2}]
+    set edge [expr {$fingers($bit) * $pitch / 2}]
+    set top [expr {$width($bit) / 2.0}]
     set outputs {}
     set commons {}
-    for {set contact 0} {$contact <= $fingers} {incr contact} {
-        set x [expr {$center + ($contact - $fingers / 2.0) * $pitch}]
+    for {set contact 0} {$contact <= $fingers($bit)} {incr contact} {
+        set x [expr {$center + ($contact - $fingers($bit) / 2.0) * $pitch}]
         if {$contact % 2} { lappend commons $x } else { lappend outputs $x }
     }
     set riser [lindex $commons [expr {([llength $commons] - 1) / 2}]]
@@ -227,25 +233,26 @@ for {set bit 0} {$bit < 7} {incr bit} {
     foreach side {p n} y [list $switch_p_y $switch_n_y] {
         place $switch($bit) XMS[string toupper $side]$bit $center $y
         foreach x $commons {
-            rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + 1.3}]
+            rect m2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$y + $top + 0.8}]
         }
-        rect m2 [expr {[lindex $commons 0] - 0.25}] [expr {$y + 1.0}] [expr {[lindex $commons end] + 0.25}] [expr {$y + 1.3}]
+        rect m2 [expr {[lindex $commons 0] - 0.25}] [expr {$y + $top + 0.5}] [expr {[lindex $commons end] + 0.25}] [expr {$y + $top + 0.8}]
         foreach x $outputs {
-            rect m2 [expr {$x - 0.1}] [expr {$y - 1.3}] [expr {$x + 0.1}] $y
+            rect m2 [expr {$x - 0.1}] [expr {$y - $reach - 0.8}] [expr {$x + 0.1}] $y
         }
-        via via2 $riser [expr {$y + 1.15}]
+        via via2 $riser [expr {$y + $top + 0.65}]
         # Gate: bottom contact row carried out beside the switch, up to metal3 for the driver
         set x $gate_x($side,$bit)
-        rect m1 [expr {min($x, $center) - 0.25}] [expr {$y - 0.8}] [expr {max($x, $center) + 0.25}] [expr {$y - 0.64}]
-        rect m1 [expr {$x - 0.25}] [expr {$y - 0.87}] [expr {$x + 0.25}] [expr {$y - 0.57}]
-        rect m2 [expr {$x - 0.25}] [expr {$y - 0.87}] [expr {$x + 0.25}] [expr {$y - 0.57}]
-        via via1 $x [expr {$y - 0.72}]
-        via via2 $x [expr {$y - 0.72}]
-        rect m3 [expr {$x - 0.15}] [expr {$driver_n_y + 0.1 - 0.15}] [expr {$x + 0.15}] [expr {$y - 0.72}]
+        set gate_y [expr {$y - $top - 0.22}]
+        rect m1 [expr {min($x, $center) - 0.25}] [expr {$gate_y - 0.08}] [expr {max($x, $center) + 0.25}] [expr {$gate_y + 0.08}]
+        rect m1 [expr {$x - 0.25}] [expr {$gate_y - 0.15}] [expr {$x + 0.25}] [expr {$gate_y + 0.15}]
+        rect m2 [expr {$x - 0.25}] [expr {$gate_y - 0.15}] [expr {$x + 0.25}] [expr {$gate_y + 0.15}]
+        via via1 $x $gate_y
+        via via2 $x $gate_y
+        rect m3 [expr {$x - 0.15}] [expr {$driver_n_y + 0.1 - 0.15}] [expr {$x + 0.15}] $gate_y
     }
-    rect m3 [expr {$riser - 0.15}] [expr {$switch_n_y + 1.15}] [expr {$riser + 0.15}] [expr {[com_y $bit] + 0.15}]
+    rect m3 [expr {$riser - 0.15}] [expr {$switch_n_y + $top + 0.65}] [expr {$riser + 0.15}] [expr {[com_y $bit] + 0.15}]
     via via2 $riser [com_y $bit]
-    pin COM$bit m2 [expr {$riser - 0.1}] [expr {$switch_p_y + 1.0}] [expr {$riser + 0.1}] [expr {$switch_p_y + 1.3}]
+    pin COM$bit m2 [expr {$riser - 0.1}] [expr {$switch_p_y + $top + 0.5}] [expr {$riser + 0.1}] [expr {$switch_p_y + $top + 0.8}]
     lappend output_span [lindex $outputs 0] [lindex $outputs end]
 
     # Drivers: the one for GATEP on the left with its output on its left contact, the one for
@@ -299,8 +306,8 @@ for {set bit 0} {$bit < 7} {incr bit} {
 set bus_left [expr {[lindex $output_span 0] - 0.1}]
 set bus_right [expr {[lindex $output_span end] + 0.1}]
 foreach name {IOUTP IOUTN} y [list $switch_p_y $switch_n_y] index {12 13} {
-    rect m2 $bus_left [expr {$y - 1.45}] $bus_right [expr {$y - 1.15}]
-    pin $name m2 $bus_left [expr {$y - 1.45}] [expr {$bus_left + 1.0}] [expr {$y - 1.15}] $index
+    rect m2 $bus_left [expr {$y - $reach - 0.95}] $bus_right [expr {$y - $reach - 0.65}]
+    pin $name m2 $bus_left [expr {$y - $reach - 0.95}] [expr {$bus_left + 1.0}] [expr {$y - $reach - 0.65}] $index
 }
 
 # DRIVER ROW SUPPLIES
@@ -323,7 +330,7 @@ foreach side {-1 1} {
 pin VDD m1 [expr {-$ring_x - 0.13}] 50 [expr {-$ring_x + 0.13}] 51 1
 pin VDDD m1 [expr {$row_left}] [expr {$vddd_y - 0.13}] [expr {$row_left + 1.0}] [expr {$vddd_y + 0.13}] 2
 pin VSS m1 [expr {-$outer_x}] [expr {$vss_y - 0.13}] [expr {-$outer_x + 1.0}] [expr {$vss_y + 0.13}] 3
-pin VBDAC m2 [expr {[column_x 1] - 0.15}] [expr {$bus_vbdac_y - 0.15}] [expr {[column_x 1] + 0.85}] [expr {$bus_vbdac_y + 0.15}] 4
+pin VBDAC m2 [expr {[column_x 0] - 0.15}] [expr {$bus_vbdac_y - 0.15}] [expr {[column_x 0] + 0.85}] [expr {$bus_vbdac_y + 0.15}] 4
 
 gds write ina_trim_dac
 quit -noprompt
