@@ -698,9 +698,9 @@ Drawn cells
 
 .. figure:: plots/layout_ina_trim_dac.png
 
-   ina_trim_dac, 30,200 um2: 127 units of 0.5u/40u placed common-centroid by bit in a ring of 98 dummies, with the switch row and the drivers below.
+   ina_trim_dac, 20,894 um2: 127 units of 0.5u/40u placed common-centroid by bit between a dummy row above and one below, with the switch row and the drivers below.
 
-Each cell is drawn by a short Magic Tcl script (layout/) from the kit's device generators, with its wiring drawn by hand, and has its own configuration with DRC, LVS and one bench. The figures are from the whole run.
+Each cell is drawn by a short Magic Tcl script (layout/) from the kit's device generators, with its wiring drawn by hand, and has its own configuration with DRC, LVS and one bench. The figures are from the whole run, except those of ina_trim_dac, which come from its own configuration's run (``signoff run signoff/ina_trim_dac.toml -j 3``, SIGNOFF PASS) on commit ac2edaa, where its dummy columns were dropped and its switches drawn in wider fingers.
 
 .. list-table::
    :header-rows: 1
@@ -716,10 +716,10 @@ Each cell is drawn by a short Magic Tcl script (layout/) from the kit's device g
      - opamp_in_loop: follower margin at least 55 deg
      - 73.4 deg (fast_hot); 75.3 deg at slow_cold
    * - ina_trim_dac
-     - 30,200 um2
-     - 2,429 fF in 298 capacitors
+     - 20,894 um2
+     - 2,222 fF in 247 capacitors
      - dac_cell: smallest step between adjacent codes at least 0 nA, over 10 samples
-     - 14.7 nA at tt (sample 7); the project's own row over the other two corners, 13.6 nA (slow_cold, sample 7)
+     - 17.7 nA at tt (sample 4); the project's own row over the other two corners, 13.8 nA (fast_hot, sample 4)
 
 DRC and LVS are clean for both cells in that run, and the layout fault (the pair's n-well drawn onto VDD) is caught by LVS.
 

@@ -172,3 +172,23 @@ DAC reference: the protection divider of long devices did not bias
 ------------------------------------------------------------------
 
 The divider that gates the cascodes before IBIAS arrives was first built of 0.5u/40u diodes, which carried 87 pA at slow_cold, far too little to charge the gates it drives. It is now four 4u/1u diodes, 1.6 uA at tt and 19 nA at slow_cold.
+
+Benches: the DAC's drawn dummies and switch fingers cost half of every simulation
+----------------------------------------------------------------------------------
+
+The extracted DAC held 507 devices: the 127 units, the 28 driver devices, 254 switch fingers (one 1u/1u finger a unit) and a ring of 98 dummy units. Every simulation of the whole amplifier evaluates each PSP instance at every Newton iteration, so the 352 devices that did nothing electrical cost about half of the CPU time of every bench, and CI ran over its budget. The switches need not match each other, so they are now drawn in fingers of up to 8 um, 18 a side. The units need dummies only along their 0.5 um sides, so the dummy columns were dropped and the dummy rows above and below kept. The extracted cell has 199 devices, and it shrank from 30,200 um2 to 20,894 um2. The first narrow switch row put bit 0's COM riser on a Metal3 track of the middle column, which LVS reported as COM0 joined to COM2, so the slices now start to the right of that column's channel.
+
+The dac bench was run at tt on two samples before (commit e479f9c) and after (commit ac2edaa) with ``/usr/bin/time signoff sim signoff/spottrim_ina.toml dac --corner tt --samples 2 -j 2``:
+
+=========================== ================== ==================
+Figure                      before             after
+=========================== ================== ==================
+CPU time, both samples      151.5 s            73.5 s
+Newton iterations           2,816 and 2,880    2,688 and 2,688
+lsb_uv                      211.67 and 224.65  211.55 and 224.58
+step_min_uv                 195.64 and 202.08  192.89 and 215.67
+range_up_mv                 13.341 and 14.166  13.337 and 14.155
+range_down_mv               13.541 and 14.364  13.530 and 14.367
+=========================== ================== ==================
+
+An iteration now costs 13.7 ms instead of 26.6 ms. The extracted devices are numbered anew, so each unit takes another mismatch draw, and the smallest step moves within its spread while the LSB and the ranges stay within 0.1 %.

@@ -29,10 +29,18 @@ outputs. The on switch is then saturated whatever the output voltage, and the
 off switch has its gate at VDDD within 0.1 V of its source (or above it),
 about 1.2 V short of the on state.
 
-The switches are scaled with their bit, one ``w=1u l=1u`` finger per unit, so
-every common node sits at the same voltage and every unit stack sees the same
-drain voltage. The systematic error at the major carry is then below 0.001
-LSB.
+The switches are scaled with their bit, 1 um of W per unit at L = 1 um, so
+every bit runs at the same current density and every unit stack sees nearly
+the same drain voltage. They are drawn in fingers of at most 8 um: bits 0 to 3
+have one finger of 1, 2, 4 and 8 um, and bits 4, 5 and 6 have two, four and
+eight fingers of 8 um, 18 fingers a side in all. A switch only passes its
+bit's current on to an output, so the switches need not match each other, and
+the fingers can be as wide as the layout allows. The extracted netlist keeps
+every finger as a device, and the first drawing, one 1u/1u finger a unit, put
+254 switch devices into every simulation of the whole amplifier. With the
+wider fingers, bit 0's single 1 um finger holds COM0 2.2 mV above the common
+nodes of bits 3 to 6 at tt, and the systematic error at any code stays below
+1e-5 Iu (the dac_cell testbench on the schematic, nominal models at tt).
 
 Ports
 -----
@@ -55,11 +63,11 @@ Layout
 
 The cell is drawn by ``layout/ina_trim_dac.tcl`` from the kit's Magic device
 generators, and every bench simulates its extracted netlist (capacitance
-only). It measures 228 um by 132 um (30,200 um2).
+only). It measures 143 um by 146 um (20,894 um2).
 
-* The units sit in 5 columns by 45 rows at 45 um by 2.4 um, with a ring of
-  dummy units around the inner 3 by 43. The dummies have gate, drain and
-  source on VDD, so LVS drops them.
+* The units sit in 3 columns by 45 rows at 45 um by 2.4 um, with a row of
+  dummy units above and below the inner 3 by 43. The dummies have gate, drain
+  and source on VDD, so LVS drops them, but the extracted netlist keeps them.
 * The inner slots pair up point-symmetrically about the centre slot, which
   holds the odd unit of bit 0. Every other bit fills whole pairs, spread
   evenly over the array, so the centroid of every bit is the array's centre.
@@ -74,6 +82,16 @@ only). It measures 228 um by 132 um (30,200 um2).
   driver PMOS sit in a well of their own on VDDD, and the driver NMOS next to
   a substrate tie on VSS. A p+ ring on VSS surrounds the cell.
 
+A unit is 0.5 um wide and 40 um long, so its matching depends on its long
+sides, which face the rows above and below 1.9 um away. The dummy rows give
+the top and bottom rows of units the same neighbours as every other row. The
+ends of a unit face the next column across a 4.3 um channel, and a few nm of
+end effect on a 40 um gate is negligible, so the array has no dummy columns.
+The first drawing had a full ring of 98 dummies, and each of them was a
+device in every simulation of the whole amplifier. The 8 dummies that remain
+(the two rows of three and the two spare slots inside the common-centroid
+block) cost little.
+
 The extracted wiring loads and the whole load on VBDAC (an AC run at tt) are:
 
 =============================== ============
@@ -81,10 +99,13 @@ Node                            Load
 =============================== ============
 VBDAC, wiring                   1.75 pF
 VBDAC, all (AC at code 0)       10.1 pF
-IOUTP, wiring                   54 fF
-IOUTN, wiring                   45 fF
-all wiring                      2.43 pF
+IOUTP, wiring                   27 fF
+IOUTN, wiring                   26 fF
+all wiring                      2.22 pF
 =============================== ============
+
+The AC figures were read on the first drawing. Its dummies had their gates on
+VDD, as now, and the VBDAC wiring of the two drawings differs by 1 fF.
 
 Nearly all of the VBDAC wiring load (1.74 pF) goes to VDD, and most of it is
 the gate poly beside the channels, which the two gate contacts of each unit
@@ -99,8 +120,8 @@ on the TRIM sources, one operating point per code in one ngspice process.
 A last operating point is taken with VDDD and every TRIM pin at 0 V. The deck
 must use ``.option reltol=1e-6`` and the KLU solver (``.option klu``). With
 the default sparse solver each of the 129 operating points takes about 35 s
-instead of 0.6 s, because about 300 gmin-stepping iterations on 540 PSP
-devices are needed at these currents.
+instead of 0.6 s, because about 300 gmin-stepping iterations on the 540 PSP
+devices of the first drawing are needed at these currents.
 
 Iu below is the least-squares slope of IOUTP - IOUTN against (2c + 1). The
 error is the largest distance of the difference from (2c + 1) Iu over all 128
@@ -158,20 +179,26 @@ by less than 0.2 pA at any code, so the tt voltages serve every corner.
 ================================ =============== =============== ===============
 Figure (10 samples)              tt              slow_cold       fast_hot
 ================================ =============== =============== ===============
-mean step                        20.0 to 21.0 nA 18.8 to 19.9 nA 21.0 to 21.9 nA
-smallest step                    14.7 to 20.6 nA 13.6 to 19.4 nA 15.7 to 21.3 nA
+mean step                        19.4 to 23.6 nA 24.6 to 30.3 nA 15.0 to 18.2 nA
+smallest step                    17.7 to 22.9 nA 22.6 to 29.4 nA 13.8 to 17.6 nA
 ================================ =============== =============== ===============
 
-The smallest step falls at the major carry (code -1 to 0) in most samples.
-The locked row lists no corners, so signoff samples it at tt only; the
-project's own row dac_cell_monotonic_extremes holds the same figure at slow_cold and
-fast_hot over 10 samples. In ``signoff run signoff/ina_trim_dac.toml`` within
-.ci/run on a clean clone of commit d0f32b6 (SIGNOFF PASS, DRC and LVS passed),
-the run that made the table above, the smallest step was 14.7 nA at tt
-(sample 7) and 13.6 nA over the two extreme corners (slow_cold, sample 7), and
-the extracted cell carries 2,429 fF of wiring capacitance in 298 capacitors
-over its 30,200 um2. The run on commit 9e291f8, with the first DAC reference
-(1.25 uA into 128 units), gave 14.1 nA and 13.0 nA.
+The smallest step falls at the major carry (code -1 to 0) in 11 of the 30
+samples, and at the carry into one of bits 1 to 5 in the others. The locked
+row lists no corners, so signoff samples it at tt only; the project's own row
+dac_cell_monotonic_extremes holds the same figure at slow_cold and fast_hot
+over 10 samples. In ``signoff run signoff/ina_trim_dac.toml -j 3`` on commit
+ac2edaa (SIGNOFF PASS, DRC and LVS passed), the run that made the table above,
+the smallest step was 17.7 nA at tt (sample 4) and 13.8 nA over the two
+extreme corners (fast_hot, sample 4), and the extracted cell carries 2,222 fF
+of wiring capacitance in 247 capacitors over its 20,894 um2. The same bench on
+the drawing before it, with the dummy ring and one switch finger a unit, gave
+19.4 to 23.6 nA and 17.2 to 23.0 nA at tt (``signoff sim
+signoff/ina_trim_dac.toml dac_cell --corner tt`` on commit e479f9c), so the
+redraw leaves the steps where they were. The spread of the mean step comes
+from the DAC reference, which now follows gm1. The whole runs on commits
+d0f32b6 and 9e291f8, with the earlier references, gave 14.7 nA and 14.1 nA at
+tt and 13.6 nA and 13.0 nA over the extreme corners.
 
 Mismatch
 --------
@@ -202,11 +229,13 @@ Leakage and stress
 
 At fast_hot the channel of an off switch carries about 4e-22 A (operating
 point listing of the bit 0 switch). The leakage that shows is the n-well
-junction of the switch drains, about 1.6 pA per finger, so 177 to 201 pA
-flows from VDD into each bus. It is the same at every code and on both buses,
-so it adds 3.3e-4 to the sum and cancels in the difference, except for the
-0.002 Iu that the 0.4 V difference in reverse bias leaves when the outputs
-sit apart.
+junction of the switch drains, 177 to 201 pA from VDD into each bus. It is
+the same at every code and on both buses, so it adds 3.3e-4 to the sum and
+cancels in the difference, except for the 0.002 Iu that the 0.4 V difference
+in reverse bias leaves when the outputs sit apart. The wider switch fingers
+did not change it. A DC sweep of the dac_cell testbench with the nominal
+fast_hot models read 183.2 pA on each bus on the first drawing and 183.8 pA
+on the present one.
 
 The largest voltages across any DAC device at fast_hot over all 128 codes and
 the VDDD-absent case are ``|VGS|`` = 1.32 V (driver inputs), ``|VGD|`` = 1.63 V and
