@@ -177,3 +177,23 @@ Benches: the start-up transient capped every step at 10 ns
 ----------------------------------------------------------
 
 With the fourth amplifier in the start-up bench and the new bias block, the whole .ci/run took 21.6 min on 8 cores and 128.5 min of CPU, over both budgets. The start-up deck asked for `tran 10n 80u`, which also caps the step at 10 ns, so four amplifiers took at least 8,000 steps whatever happened. XSPICE's own trtol of 1 was not the cause: with trtol 4 the deck took 85 % of the CPU, and with 7 it stopped on a timestep too small in the late-bias amplifier. The step may now grow to 100 ns between events. At tt the deck took 158 s of CPU against 389 s, and the start times moved by at most 0.03 us (9.053 against 9.083 us for the slowest code, VBDAC settling 2.342 against 2.355 us, the late amplifier's HV stress unchanged at 2.865 V), from `signoff sim signoff/spottrim_ina.toml startup --corner tt` and the same deck with the old step.
+
+Benches: the DAC's drawn dummies and switch fingers cost half of every simulation
+----------------------------------------------------------------------------------
+
+The extracted DAC held 507 devices: the 127 units, the 28 driver devices, 254 switch fingers (one 1u/1u finger a unit) and a ring of 98 dummy units. Every simulation of the whole amplifier evaluates each PSP instance at every Newton iteration, so the 352 devices that did nothing electrical cost about half of the CPU time of every bench, and CI ran over its budget. The switches need not match each other, so they are now drawn in fingers of up to 8 um, 18 a side. The units need dummies only along their 0.5 um sides, so the dummy columns were dropped and the dummy rows above and below kept. The extracted cell has 199 devices, and it shrank from 30,200 um2 to 20,894 um2. The first narrow switch row put bit 0's COM riser on a Metal3 track of the middle column, which LVS reported as COM0 joined to COM2, so the slices now start to the right of that column's channel.
+
+The dac bench was run at tt on two samples before (commit e479f9c) and after (commit ac2edaa) with ``/usr/bin/time signoff sim signoff/spottrim_ina.toml dac --corner tt --samples 2 -j 2``:
+
+=========================== ================== ==================
+Figure                      before             after
+=========================== ================== ==================
+CPU time, both samples      151.5 s            73.5 s
+Newton iterations           2,816 and 2,880    2,688 and 2,688
+lsb_uv                      211.67 and 224.65  211.55 and 224.58
+step_min_uv                 195.64 and 202.08  192.89 and 215.67
+range_up_mv                 13.341 and 14.166  13.337 and 14.155
+range_down_mv               13.541 and 14.364  13.530 and 14.367
+=========================== ================== ==================
+
+An iteration now costs 13.7 ms instead of 26.6 ms. The extracted devices are numbered anew, so each unit takes another mismatch draw, and the smallest step moves within its spread while the LSB and the ranges stay within 0.1 %.
