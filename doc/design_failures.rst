@@ -176,7 +176,7 @@ The divider that gates the cascodes before IBIAS arrives was first built of 0.5u
 Benches: the start-up transient capped every step at 10 ns
 ----------------------------------------------------------
 
-With the fourth amplifier in the start-up bench and the new bias block, the whole .ci/run took 21.6 min on 8 cores and 128.5 min of CPU, over both budgets. The start-up deck asked for `tran 10n 80u`, which also caps the step at 10 ns, so four amplifiers took at least 8,000 steps whatever happened. XSPICE's own trtol of 1 was not the cause: with trtol 4 the deck took 85 % of the CPU, and with 7 it stopped on a timestep too small in the late-bias amplifier. The step may now grow to 100 ns between events. At tt the deck took 158 s of CPU against 389 s, and the start times moved by at most 0.03 us (9.053 against 9.083 us for the slowest code, VBDAC settling 2.342 against 2.355 us, the late amplifier's HV stress unchanged at 2.865 V), from `signoff sim signoff/spottrim_ina.toml startup --corner tt` and the same deck with the old step.
+With the fourth amplifier in the start-up bench and the new bias block, the whole .ci/run took 21.6 min on 8 cores and 128.5 min of CPU, over both budgets. The start-up deck asked for `tran 10n 80u`, which also caps the step at 10 ns, so four amplifiers took at least 8,000 steps whatever happened. XSPICE's own trtol of 1 was not the cause: with trtol 4 the deck took 85 % of the CPU, and with 7 it stopped on a timestep too small in the late-bias amplifier. The step may now grow to 100 ns between events. At tt the deck took 158 s of CPU against 389 s, and the start times moved by at most 0.03 us (9.053 against 9.083 us for the slowest code, VBDAC settling 2.342 against 2.355 us, the late amplifier's HV stress unchanged at 2.865 V), from `signoff sim signoff/spottrim_ina.toml startup --corner tt` and the same deck with the old step. At slow_cold the slowest code started at 9.141 against 9.175 us, VBDAC settled 0.132 against 0.130 us after IBIAS, and the late amplifier started 3.869 against 3.879 us after its IBIAS, with its stress at 2.954 V either way.
 
 Benches: the DAC's drawn dummies and switch fingers cost half of every simulation
 ----------------------------------------------------------------------------------
