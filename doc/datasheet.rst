@@ -230,7 +230,7 @@ A planted slip in the network moves the model with the transistors. With RF2 bui
 Trim yield and drift from the model
 -----------------------------------
 
-`make trim-yield` runs the offset blocks over 20 mismatch samples at each of the three corners (signoff/sweeps), takes each op-amp's offset spread and the bit weights' common scale and own deviations from them, and draws 10,000 parts at each corner from a named seed. The two input op-amps' block decks hold the same devices, so one seed gives both the same draws, and each op-amp is drawn on its own for each part as it is on the die. Every part is trimmed by the production procedure on its model curve. The figures are from that target on commit f75e1b1.
+`make trim-yield` runs the offset blocks over 20 mismatch samples at each of the three corners (signoff/sweeps), takes each op-amp's offset spread and the bit weights' common scale and own deviations from them, and draws 10,000 parts at each corner from a named seed. The two input op-amps' block decks hold the same devices, so one seed gives both the same draws, and each op-amp is drawn on its own for each part as it is on the die. Every part is trimmed by the production procedure on its model curve. The figures are from that target on commit ae509dc, with the new DAC reference and the DAC as drawn before its dummy columns were dropped.
 
 .. list-table::
    :header-rows: 1
@@ -242,21 +242,21 @@ Trim yield and drift from the model
      - outside the trim range
      - inside +-250 uV
    * - tt
-     - 2378 uV
-     - 56.5 uV
+     - 1446 uV
+     - 61.6 uV
      - 157.4 uV
      - 0
      - 100.00 %
    * - slow_cold
-     - 2268 uV
-     - 46.3 uV
-     - 114.8 uV
+     - 1386 uV
+     - 69.2 uV
+     - 171.9 uV
      - 0
      - 100.00 %
    * - fast_hot
-     - 2430 uV
-     - 69.2 uV
-     - 164.1 uV
+     - 1475 uV
+     - 55.7 uV
+     - 136.7 uV
      - 0
      - 100.00 %
 
