@@ -5,7 +5,7 @@ spottrim_ina is an instrumentation amplifier with a fixed gain of 10 V/V for the
 
 The input op-amp (A1 and A2) and the trim DAC are drawn, and every bench of the amplifier simulates their extracted netlists (wiring capacitance, no wire resistance). The bias block, the output op-amp and the gain network are simulated from their schematics with estimated wire loads. This view is called the extracted core below. The behavioural model takes its parameters from block simulations of the same cells at each corner. The trim register that holds the fuse code is synthesisable SystemVerilog. It is checked in Icarus, taken through the stock OpenROAD flow, and runs inside ngspice through d_cosim in the start-up bench.
 
-Every figure below names its run. Most come from one whole run, `.ci/run` on a clean clone of commit f75e1b1 on 2026-12-25 (called the whole run here), which ended SIGNOFF PASS for the amplifier, the input op-amp and the DAC and caught all four planted faults. It took 10 min 30 s on 8 cores and 65.6 min of CPU.
+Every figure below names its run. Most come from one whole run, `.ci/run` on a clean clone of commit bdd83c7 on 2026-12-26 with an empty HOME (called the whole run here), which ended SIGNOFF PASS for the amplifier, the input op-amp and the DAC and caught all four planted faults. It took 6 min 50 s on 8 cores and 45.2 min of CPU (user 43.9 min, system 1.3 min).
 
 Pins
 ----
@@ -33,7 +33,7 @@ Pins
      - output reference, from 50 ohm or less
    * - IBIAS
      - 10 uA into the pin
-     - bias current
+     - bias current, a bandgap voltage over an rppd resistor (see Trim over temperature, bias and supply)
    * - TRIM0 to TRIM6
      - 0 or VDDD
      - two's complement trim code from -64 to +63 (TRIM6 the sign), from the trim register, static in use
@@ -56,7 +56,7 @@ Operating conditions
    * - junction temperature
      - -40 to 105 C
    * - IBIAS
-     - 10 uA into the pin
+     - 10 uA into the pin, from a bandgap voltage over an rppd resistor
    * - REF
      - VDD/2 from 50 ohm or less
    * - input common mode
@@ -74,7 +74,7 @@ The rows of the specification and the project's own rows, from the whole run. Th
 Main curves
 -----------
 
-The curves are drawn by `make plots` from the waveforms of the whole run, and the drawn cells' pictures from the GDS that `make layout` writes (unchanged since commit d0f32b6).
+The curves are drawn by `make plots` from the waveforms of the whole run, and the drawn cells' pictures from the GDS that `make layout` writes.
 
 .. figure:: plots/function.png
 
@@ -121,38 +121,38 @@ The model bench emulates six input offsets within +-6 mV with a source in series
      - code, model and transistors
      - residual, model (uV)
      - residual, transistors (uV)
-   * - -5601.9
+   * - -5512.4
      - 0.30
-     - +28
-     - -39.0
-     - -37.8
-   * - -3020.8
+     - +25
+     - -42.9
+     - -41.8
+   * - -3105.3
      - 0.50
-     - +15
+     - +14
      - 0.0
      - 0.3
-   * - -48.8
-     - 0.33
+   * - -53.8
+     - 0.34
      - 0
-     - 39.1
-     - 39.1
-   * - 81.9
-     - 0.33
+     - 43.0
+     - 43.0
+   * - 93.4
+     - 0.34
      - -1
-     - -39.1
-     - -25.7
-   * - 3053.8
+     - -43.0
+     - -24.7
+   * - 2930.1
      - 0.50
-     - -16
+     - -14
      - 0.0
-     - 13.1
-   * - 5635.0
+     - 18.0
+   * - 5552.1
      - 0.30
-     - -29
-     - 39.0
-     - 51.0
+     - -26
+     - 42.9
+     - 60.0
 
-The worst difference is -13.4 uV at tt, -9.4 uV at slow_cold and -18.4 uV at fast_hot, against +-50 uV. Every code with the sign bit set reads 9 to 18 uV higher on the transistors than in the model, and every code without it agrees within 1.3 uV. The model takes the sign bit's weight from A1's follower block, and this bench does not separate the cause of the difference.
+The worst difference is -18.3 uV at tt, -32.7 uV at slow_cold and -9.9 uV at fast_hot, against +-50 uV. Every code with the sign bit set reads 9 to 33 uV higher on the transistors than in the model, and every code without it agrees within 1.3 uV. The model takes the sign bit's weight from A1's follower block, and this bench does not separate the cause of the difference.
 
 The model's other figures, against the transistor benches of the same whole run at the nominal part:
 
@@ -167,12 +167,12 @@ The model's other figures, against the transistor benches of the same whole run 
      - fast_hot, model
      - fast_hot, transistors
    * - trim LSB (uV)
-     - 195.7
-     - 191.1 to 201.8 (dac, 10 samples)
-     - 160.4
-     - 156.2 to 166.0 (dac, 10 samples)
-     - 238.8
-     - 233.8 to 245.2 (dac, 10 samples)
+     - 215.1
+     - 194.2 to 227.5 (dac, 10 samples)
+     - 238.5
+     - 217.1 to 251.9 (dac, 10 samples)
+     - 193.5
+     - 171.0 to 205.0 (dac, 10 samples)
    * - gain error (%)
      - -0.033
      - -0.038
@@ -181,47 +181,47 @@ The model's other figures, against the transistor benches of the same whole run 
      - -0.041
      - -0.049
    * - input noise at 1 kHz (nV/rtHz)
-     - 155.8
-     - 155.8
-     - 135.2
-     - 135.2
-     - 176.6
-     - 176.6
+     - 155.9
+     - 155.9
+     - 135.7
+     - 135.7
+     - 176.2
+     - 176.2
    * - settling, 100 mV step (us)
-     - 1.42
+     - 1.43
+     - 1.39
+     - 1.52
+     - 1.48
      - 1.37
-     - 1.51
-     - 1.47
-     - 1.35
-     - 1.29
+     - 1.31
    * - differential loop, crossover and margin
-     - 2.91 MHz, 133.7 deg
-     - 2.64 MHz, 131.9 deg
-     - 6.93 MHz, 132.2 deg
-     - 6.15 MHz, 132.7 deg
-     - 1.97 MHz, 122.6 deg
-     - 1.88 MHz, 120.4 deg
+     - 2.72 MHz, 132.1 deg
+     - 2.51 MHz, 131.1 deg
+     - 6.09 MHz, 133.2 deg
+     - 5.69 MHz, 133.7 deg
+     - 1.89 MHz, 121.3 deg
+     - 1.82 MHz, 119.8 deg
    * - common-mode loop, crossover and margin
-     - 15.4 MHz, 64.3 deg
-     - 12.1 MHz, 76.2 deg
-     - 16.3 MHz, 64.0 deg
-     - 13.0 MHz, 76.8 deg
-     - 14.3 MHz, 63.9 deg
-     - 11.2 MHz, 74.7 deg
+     - 14.4 MHz, 64.3 deg
+     - 11.9 MHz, 75.9 deg
+     - 15.3 MHz, 64.0 deg
+     - 12.8 MHz, 76.6 deg
+     - 13.4 MHz, 64.0 deg
+     - 11.0 MHz, 74.3 deg
    * - A3's loop, crossover and margin
-     - 8.0 MHz, 82.0 deg
-     - 4.7 MHz, 82.0 deg
-     - 9.1 MHz, 77.3 deg
-     - 5.2 MHz, 82.4 deg
-     - 6.6 MHz, 86.7 deg
-     - 4.3 MHz, 80.4 deg
+     - 7.8 MHz, 82.5 deg
+     - 4.7 MHz, 82.2 deg
+     - 8.9 MHz, 77.7 deg
+     - 5.1 MHz, 82.5 deg
+     - 6.4 MHz, 87.3 deg
+     - 4.2 MHz, 80.6 deg
    * - DC CMRR (dB)
-     - 113.7
-     - 77.4 to 86.0 (cmrr, 10 samples)
-     - 113.0
-     - 77.0 to 84.7 (cmrr, 10 samples)
-     - 113.2
-     - 77.6 to 86.2 (cmrr, 10 samples)
+     - 112.5
+     - 76.3 to 82.9 (cmrr, 10 samples)
+     - 108.2
+     - 74.7 to 80.0 (cmrr, 10 samples)
+     - 118.6
+     - 77.2 to 85.1 (cmrr, 10 samples)
 
 The model's CMRR is that of the nominal part, where only the 50 ohm of REF and the op-amps' systematic common-mode gains remain, while the cmrr bench runs over mismatch samples, so the two are not compared. The model's loops differ from the loop bench in two known ways. Its feedback factors leave out the op-amps' input capacitance, which the capacitor across R2 is sized to cancel, so A3's crossover reads near fu rather than fu/2. The input op-amps' open loop is taken into RF and its capacitor to ground, a heavier load than in the amplifier, where the inverting input follows in the common-mode loop, so that margin reads about 11 deg low. Neither enters a locked row.
 
@@ -347,7 +347,7 @@ The latencies count rising clock edges after the input changes, away from the ed
      - 3
      - 3
 
-The register's self-checking testbench (rtl/tb/trim_reg_tb.sv) runs it against a behavioural reference model in Icarus and compares after every clock edge, with rb_sel low and high. It covers reset, fuse loads and warm resets (virgin words and words with one fuse flipped among them), test writes and the return from test mode with the fuse word changed under test, twelve parts taken through write, measure, blowing one fuse at a time, readback and leaving test mode, one fuse that fails to blow at each of the nine positions, a virgin part under test, and test mode ending with fuse_valid low. fuse_valid, tst_mode, tst_we and rst_n each arrive at all 40 phases of the clock in steps of 0.25 ns, and the reference allows one edge early or late only within 1 ns of an edge. The reset test (rtl/tb/trim_reg_reset_tb.sv) starts every flop from an unknown state and then from nine named random draws (alder to rowan), asserts and releases reset at random times, and counts every output bit, fuse_error among them, that is unknown during reset and over 8 edges after the release. WHOLE_RUN_RTL
+The register's self-checking testbench (rtl/tb/trim_reg_tb.sv) runs it against a behavioural reference model in Icarus and compares after every clock edge, with rb_sel low and high. It covers reset, fuse loads and warm resets (virgin words and words with one fuse flipped among them), test writes and the return from test mode with the fuse word changed under test, twelve parts taken through write, measure, blowing one fuse at a time, readback and leaving test mode, one fuse that fails to blow at each of the nine positions, a virgin part under test, and test mode ending with fuse_valid low. fuse_valid, tst_mode, tst_we and rst_n each arrive at all 40 phases of the clock in steps of 0.25 ns, and the reference allows one edge early or late only within 1 ns of an edge. The reset test (rtl/tb/trim_reg_reset_tb.sv) starts every flop from an unknown state and then from nine named random draws (alder to rowan), asserts and releases reset at random times, and counts every output bit, fuse_error among them, that is unknown during reset and over 8 edges after the release. In the whole run the testbench made 19,674 checks with no failure, and the reset test found no unknown output bit in 660 samples over its 10 starts.
 
 flow/run.sh runs the stock OpenROAD flow scripts on the kit's standard cells with the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, hold repaired with a 0.1 ns margin, the clock tree's clusters kept to 8 sinks, and routing tracks on the cells' grid. The flow bench then times the routed design at each corner on its own with the extracted parasitics and a derate of 0.95 early and 1.05 late, read back from the timing session.
 
@@ -359,30 +359,132 @@ flow/run.sh runs the stock OpenROAD flow scripts on the kit's standard cells wit
      - fast corner
      - row
    * - setup slack at 10 ns
-     - 6.758 ns
-     - 7.369 ns
+     - 6.736 ns
+     - 7.357 ns
      - at least 0
    * - hold slack
-     - 0.382 ns
-     - 0.131 ns
+     - 0.398 ns
+     - 0.136 ns
      - at least 0
    * - routing and antenna violations
      - 0 (one routed design)
      - 
      - at most 0
 
-The synthesised register holds 24 flip-flops in 60 cells and 1,778 um2 of cell area, placed at 50 % utilisation in a 2,112 um2 core. The figures are from the flow bench of the whole run. Signoff's own logic checks (structure, crossings, equivalence) are not applied to this register, because the plan gives the logic no configuration of its own, and no DRC beyond the router's own is run on its GDS.
+The synthesised register holds 18 flip-flops in 75 cells and 1,488 um2 of cell area. After placement, clock tree and timing repair (46 buffers) it holds 127 cells and 1,916 um2 at 56 % of a 3,429 um2 core. The figures are from the flow bench of the whole run. Signoff's own logic checks (structure, crossings, equivalence) are not applied to this register, because the plan gives the logic no configuration of its own, and no DRC beyond the router's own is run on its GDS.
 
-In the start-up bench the register runs in Icarus through ngspice's d_cosim, with one input and one output vector. Icarus runs only once in an ngspice process, so the three fuse codes 0, +63 and -64 are three amplifiers in one transient, each with its own register behind one d_cosim instance (rtl/trim_reg_cosim.sv). rst_n rises at 17.000 us and fuse_valid at 17.020 us, both from sources at VDDD with 2 ns edges, and the 100 MHz clock runs for 8 edges from 17.005 us, of which the register needs 6. The TRIM pins are VDDD times the register's outputs through bridges with 2 ns edges. The bench fails unless every TRIM pin at the end of the run spells that amplifier's fuse code.
+In the start-up bench the register runs in Icarus through ngspice's d_cosim, with one input and one output vector. Icarus runs only once in an ngspice process, so the three fuse codes 0, +63 and -64 are three amplifiers in one transient, each with its own register behind one d_cosim instance (rtl/trim_reg_cosim.sv). rst_n rises at 17.000 us and fuse_valid at 17.020 us, both from sources at VDDD with 2 ns edges, and the 100 MHz clock runs for 8 edges from 17.005 us, of which the register needs 5, and the code reaches the TRIM pins at 17.047 us (tt). The TRIM pins are VDDD times the register's outputs through bridges with 2 ns edges. The bench fails unless every TRIM pin at the end of the run spells that amplifier's fuse code.
+
+Trim over temperature, bias and supply
+--------------------------------------
+
+The trim correction is N Iu / gm1 referred to the input. The bias block takes the DAC reference from a replica of A1's input stage whose gates sit IBIAS R apart (ina_bias, Design), so Iu / gm1 follows IBIAS R, where R is an rppd string with a series rhigh that cancels rppd's coefficient. The correction then holds over temperature, process and supply as long as IBIAS R does. The trim therefore assumes that IBIAS is a bandgap voltage over an rppd resistor on the same die, which makes IBIAS R the bandgap voltage times a ratio of resistors.
+
+Drift
+~~~~~
+
+The drift bench trims each of its 5 samples at 27 C at tt and reads the trimmed offset again at -40 and 105 C. In the whole run every sample met the stretch row's 2 uV/C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - 1
+     - 2
+     - 3
+     - 4
+     - 5
+   * - trimmed code
+     - +5
+     - -2
+     - +2
+     - -11
+     - +3
+   * - drift after trim (uV/C)
+     - 0.36
+     - 0.18
+     - 0.82
+     - 1.64
+     - 0.08
+
+Before the new reference the same bench read 0.38 to 17.4 uV/C, rising with the code (whole run on commit f75e1b1). Sample 4 needs the largest correction (about 2.4 mV), and the model's drift sweep (under Trim yield and drift from the model) puts the correction's own drift there at 0.1 to 0.4 uV/C, so most of its 1.64 uV/C is the amplifier's own offset drift.
+
+Bias current
+~~~~~~~~~~~~
+
+The trim bench reads each trimmed part again at IBIAS 9.5 and 10.5 uA with the code held. Over its 20 samples at tt in the whole run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - IBIAS
+     - trimmed offset
+     - change from the offset at 10 uA
+   * - 10 uA (as trimmed)
+     - -91.1 to +95.6 uV
+     -
+   * - 9.5 uA
+     - -139.3 to +188.7 uV
+     - -180.0 to +139.5 uV
+   * - 10.5 uA
+     - -195.7 to +220.2 uV
+     - -138.9 to +179.5 uV
+
+The correction is proportional to IBIAS R, so the change is about 5 % of each part's correction, of either sign. A bias of the assumed kind moves IBIAS R only by the bandgap's own error. A part biased from a current that does not follow rppd stays inside +-250 uV at +-5 % in these 20 samples, with about 30 uV to spare. The change scales with the IBIAS error, so at +-10 % it would reach about 360 uV (not simulated).
+
+Supply rejection
+~~~~~~~~~~~~~~~~
+
+The psrr bench drives VDD and then VDDD with AC at codes 0, +33, -33, +63 and -64 and refers OUT to the input through the nominal gain. It also takes the DC slope of OUT - REF over the corner's supply +-0.3 V from operating points. Input-referred PSRR from VDD in the whole run, in dB, worst of the five codes (the code in parentheses) and at code 0:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - 10 Hz, own row psrr_dc at least 90
+     - 1 kHz
+     - 100 kHz
+     - 1 MHz
+     - DC, +-0.3 V
+   * - tt
+     - 112.3 (+63)
+     - 106.7
+     - 68.4
+     - 50.6
+     - 105.3
+   * - slow_cold
+     - 109.6 (-64)
+     - 107.5
+     - 70.3
+     - 52.6
+     - 95.9
+   * - fast_hot
+     - 123.7 (-64)
+     - 106.5
+     - 66.6
+     - 48.7
+     - 119.5
+   * - tt, code 0
+     - 132.6
+     - 118.6
+     - 78.6
+     - 54.9
+     - 131.4
+
+The reference moves with VDD as gm1 does, so the correction keeps its ratio to the offset it cancels. The end codes read 72.7 to 72.8 dB at 10 Hz with the first bias block (the psrr bench on commit a48b130). Above 10 kHz the rejection is the op-amps' own, and code 0 reads within 5 dB of the end codes at 1 MHz. From VDDD the worst figure is 157.8 dB at 10 Hz and 81.3 dB at 1 MHz (fast_hot, code -64), because VDDD reaches only the switch drivers. The DC slope over 0.6 V takes in the curvature as well, which is why it reads below the 10 Hz figure at slow_cold.
+
+.. figure:: plots/psrr.png
+
+   Input-referred PSRR from VDD against frequency at code 0 and at codes +63 and -64, at the three corners, from the psrr bench of the whole run.
 
 Power-up at a trimmed code
 --------------------------
 
 .. figure:: plots/startup_slow_cold.png
 
-   Power-up at codes 0, +63 and -64 at slow_cold: OUT - REF against its final value, and VBDAC. VDD and IBIAS ramp from 0 to 10 us, VDDD arrives at 15 us, and the trim register loads its fuse code at about 17.06 us.
+   Power-up at codes 0, +63 and -64 at slow_cold: OUT - REF against its final value, and VBDAC. VDD and IBIAS ramp from 0 to 10 us, VDDD arrives at 15 us, and the trim register drives its fuse code onto the TRIM pins at about 17.05 us.
 
-The start-up bench ramps VDD and IBIAS in 10 us and brings VDDD 5 us later. The trim register then leaves reset and loads its fuse code, 0, +63 or -64, as described under Trim register, and drives the TRIM pins. The transient runs for 80 us, the final value is taken only where OUT - REF moves by less than 0.1 mV over the last 10 us, and the bench reports the worst code. VBDAC's settling is timed from the moment IBIAS reaches its full 10 uA. The figures are from the start-up bench of the whole run. The trimmed codes start about 1.7 us after code 0 because the code arrives at 17.06 us, and code 0 needs no load.
+The start-up bench ramps VDD and IBIAS in 10 us and brings VDDD 5 us later. The trim register then leaves reset and loads its fuse code, 0, +63 or -64, as described under Trim register, and drives the TRIM pins. The transient runs for 80 us, the final value is taken only where OUT - REF moves by less than 0.1 mV over the last 10 us, and the bench reports the worst code. VBDAC's settling is timed from the moment IBIAS reaches its full 10 uA. The figures are from the start-up bench of the whole run. The trimmed codes start about 1.8 us after code 0 because the code arrives at 17.05 us, and code 0 needs no load.
 
 .. list-table::
    :header-rows: 1
@@ -394,25 +496,56 @@ The start-up bench ramps VDD and IBIAS in 10 us and brings VDDD 5 us later. The 
      - worst, row at most 20 (us)
      - VBDAC after IBIAS, own row at most 5 (us)
    * - tt
-     - 7.21
-     - 9.06
-     - 9.07
-     - 9.07
-     - 2.16
-   * - slow_cold
-     - 7.36
-     - 9.10
-     - 9.11
-     - 9.11
-     - 4.19
-   * - fast_hot
-     - 7.05
+     - 7.25
      - 9.05
-     - 9.06
-     - 9.06
-     - 3.15
+     - 9.05
+     - 9.05
+     - 2.34
+   * - slow_cold
+     - 7.51
+     - 9.13
+     - 9.13
+     - 9.13
+     - 0.13
+   * - fast_hot
+     - 7.03
+     - 8.97
+     - 8.97
+     - 8.97
+     - 3.36
 
-The DAC reference drives the unit array's gates with 2.5 uA into a diode of 256 units in parallel, at the same current a unit as the array, and a start-up path pulls VBDAC down with 10 uA until a replica of 8 units carries 80 % of its final current (design failures, "DAC reference"). With the first reference, 160 nA into 16 units, a part trimmed to +63 or -64 took 63 to 66 us.
+The DAC reference draws about 2.8 uA at tt from a diode of 256 units in parallel, the same current a unit as the array, and a start-up path pulls VBDAC down with 2.5 uA until a replica of 8 units carries about 84 % of its final current (ina_bias, Start-up). The release follows the units' current, so at slow_cold VBDAC is already within 1 mV when IBIAS reaches 10 uA. With the first reference, 160 nA into 16 units, a part trimmed to +63 or -64 took 63 to 66 us.
+
+Late bias
+~~~~~~~~~
+
+A fourth amplifier in the same transient has its own VDD at 3.6 V at every corner, its inputs and REF at 1.8 V, code -64 on its TRIM pins, and IBIAS ramping from 20 to 30 us, 20 us after its supply. Before IBIAS arrives, the bias block's divider from VDD turns off the cascodes that would otherwise leave a device with nearly the whole supply across its gate (ina_bias, Protection). Its times run from IBIAS at 90 % (29 us), and the HV figures are the largest gate-source and gate-drain voltages on any HV device of that amplifier over the whole transient, against the kit's 3.3 V rating. The other three amplifiers, at the corner's own supply, give the second pair of HV figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - late amplifier, OUT settled (us)
+     - late amplifier, VBDAC settled (us)
+     - late amplifier, largest abs(VGS) and abs(VGD) (V)
+     - other amplifiers, largest abs(VGS) and abs(VGD) (V)
+   * - tt
+     - 4.35
+     - 3.80
+     - 2.87 (XMKC in ina_bias)
+     - 2.52 (XMKNC)
+   * - slow_cold
+     - 3.87
+     - 3.23
+     - 2.95 (a device of A2)
+     - 2.32 (XMKNC)
+   * - fast_hot
+     - 4.52
+     - 4.14
+     - 2.88 (XMKC)
+     - 2.70 (XMKNC)
+
+With the first bias block the same case put 3.19 to 3.20 V on the start-up switch XMKP's gate. Now no HV device of the late amplifier, XMKP among them, sees more than 2.95 V, and no device of the other three more than 2.70 V.
 
 Common-mode rejection, AC and DC
 --------------------------------
@@ -427,54 +560,54 @@ The cmrr_ac bench runs, at code 0 with the inputs at VDD/2, an AC analysis of th
      - CMRR at 1 kHz, AC (dB)
      - CMRR, DC slope (dB)
    * - 1
-     - 111.65
-     - 111.11
-     - 111.96
+     - 89.38
+     - 89.38
+     - 89.40
    * - 2
-     - 92.18
-     - 92.18
-     - 92.11
+     - 91.83
+     - 91.83
+     - 91.88
    * - 3
-     - 82.98
-     - 82.98
+     - 82.99
+     - 82.99
      - 83.00
    * - 4
-     - 92.88
-     - 92.88
-     - 92.91
+     - 86.65
+     - 86.65
+     - 86.68
    * - 5
-     - 95.65
-     - 95.65
-     - 95.58
+     - 96.09
+     - 96.08
+     - 96.10
    * - 6
-     - 109.28
-     - 109.26
-     - 109.74
+     - 95.86
+     - 95.86
+     - 95.92
    * - 7
-     - 85.70
-     - 85.70
-     - 85.71
+     - 96.61
+     - 96.61
+     - 96.52
    * - 8
-     - 81.31
-     - 81.31
-     - 81.33
+     - 86.05
+     - 86.05
+     - 86.09
    * - 9
-     - 83.45
-     - 83.45
-     - 83.47
+     - 80.31
+     - 80.31
+     - 80.32
    * - 10
-     - 87.73
-     - 87.72
-     - 87.77
+     - 89.56
+     - 89.56
+     - 89.53
 
-The project's own rows cmrr_ac_50hz and cmrr_ac_1khz hold the AC figures to the locked row's 66 dB; their worst, 81.31 dB, is sample 8. The locked DC row, over the three corners and at the trimmed code and codes -33 and +33, has its worst at 76.96 dB (slow_cold, sample 8).
+The project's own rows cmrr_ac_50hz and cmrr_ac_1khz hold the AC figures to the locked row's 66 dB; their worst, 80.31 dB, is sample 9. The locked DC row, over the three corners and at the trimmed code and codes -33 and +33, has its worst at 74.71 dB (slow_cold, sample 9).
 
 AC and DC agree within about 0.1 dB at the same code in every sample, and the common-mode gain is flat from 50 Hz to 1 kHz: there is no pole below 10 Hz, and no node whose DC level differs from its small-signal path. The first review's -70 dB against -85 dB compared two different things at two different codes: -70 dB was the output-referred common-mode gain OUT/VCM, while the -85 dB was the input-referred figure, which is 20 dB further down by the gain of 10. The locked row stays the DC CMRR, which the cmrr bench takes at the trimmed code and at codes -33 and +33.
 
 Offset before trim on the extracted core
 ----------------------------------------
 
-The spread of the untrimmed offset over the 20 samples of the trim bench at tt was 2.36 mV on the extracted core (the whole run, and the same on commits d0f32b6 and 9e291f8) against 1.22 mV on the schematics with the same seeds (`signoff sim signoff/spottrim_ina.toml trim --corner tt --schematic`). The extracted netlist splits each device into its fingers, and each finger takes its own mismatch draw, so the two views draw different samples from the same distribution: over 40 samples the two views gave 1.84 mV and 1.54 mV (`--samples 40` with and without `--schematic`), which is inside the scatter of a sigma from 40 samples. Every sample still trims inside 250 uV, and the widest untrimmed offset over the 40 extracted samples, 6.09 mV, lies inside the smallest range of the locked corners (9.84 mV, slow_cold, in the whole run).
+The spread of the untrimmed offset over the 20 samples of the trim bench at tt is 1.41 mV on the extracted core in the whole run. The same seeds gave 2.36 mV on commits f75e1b1, d0f32b6 and 9e291f8, before this revision's bias block changed the circuit's devices, and 1.22 mV on the schematics of that time (`signoff sim signoff/spottrim_ina.toml trim --corner tt --schematic`). The extracted netlist splits each device into its fingers, and each finger takes its own mismatch draw, so the two views draw different samples from the same distribution: over 40 samples the two views gave 1.84 mV and 1.54 mV (`--samples 40` with and without `--schematic`), which is inside the scatter of a sigma from 40 samples. Every sample still trims inside 250 uV, and the widest untrimmed offset over the 40 extracted samples, 6.09 mV, lies inside the smallest range of the locked corners (10.77 mV, fast_hot, in the whole run).
 
 Drawn cells
 -----------
@@ -487,7 +620,7 @@ Drawn cells
 
    ina_trim_dac, 20,894 um2: 127 units of 0.5u/40u placed common-centroid by bit between a dummy row above and one below, with the switch row and the drivers below.
 
-Each cell is drawn by a short Magic Tcl script (layout/) from the kit's device generators, with its wiring drawn by hand, and has its own configuration with DRC, LVS and one bench. The figures are from the whole run, except those of ina_trim_dac, which come from its own configuration's run (``signoff run signoff/ina_trim_dac.toml -j 3``, SIGNOFF PASS) on commit ac2edaa, where its dummy columns were dropped and its switches drawn in wider fingers.
+Each cell is drawn by a short Magic Tcl script (layout/) from the kit's device generators, with its wiring drawn by hand, and has its own configuration with DRC, LVS and one bench. The figures are from the whole run (the capacitor counts from the cells' own runs on the same drawings, commit ac2edaa for the DAC).
 
 .. list-table::
    :header-rows: 1
@@ -501,7 +634,7 @@ Each cell is drawn by a short Magic Tcl script (layout/) from the kit's device g
      - 1,418 um2
      - 203 fF in 63 capacitors
      - opamp_in_loop: follower margin at least 55 deg
-     - 73.4 deg (fast_hot); 75.3 deg at slow_cold
+     - 73.5 deg (fast_hot); 75.4 deg at slow_cold
    * - ina_trim_dac
      - 20,894 um2
      - 2,222 fF in 247 capacitors
@@ -513,14 +646,14 @@ DRC and LVS are clean for both cells in that run, and the layout fault (the pair
 Simulator cost
 --------------
 
-The first operating point of the whole amplifier used to take about 1,260 iterations of gmin stepping. The stepping came from the starting point, not from a node without a DC path: from the typical corner's nodesets Newton converged in about 20 iterations at tt but not at fast_hot, where the tails and mirrors sit 0.1 V away, and under KLU an operating point stepped even from good nodesets. Each corner now starts from its own nodesets, picked by the supply that the corner sets, and the decks whose operating point counts use the default solver. Every bench log prints the first operating point's Newton iterations, and none of them steps. In the whole run on commit d0f32b6 the tester's first reading took 21 to 25 iterations at tt, 40 to 51 at slow_cold and 22 to 34 at fast_hot; the transient decks' operating points (their total less their transient iterations) took 19 to 20 at tt, 37 at slow_cold and 22 to 25 at fast_hot, and the loop deck's 19, 36 and 20. At slow_cold the tester reloads its solution as nodesets once in most samples of the cmrr bench. The dac bench's 128 operating points take 2,688 to 3,628 iterations a sample at tt and fast_hot and 4,902 to 6,631 at slow_cold. The tester keeps one ngspice process for each mismatch sample and reads the dac bench's 128 codes as operating points in that process (a DC sweep of the code stepped at 15 codes; design failures, "Benches"). The whole .ci/run on a clean clone of commit d0f32b6 took 12 min 29 s on 8 cores and 71.4 min of CPU (user 67.5 min, system 3.8 min); the run before it, on commit aaf87ce with the same circuits and benches, took 13 min 28 s and 76.6 min, and the first, on commit 9e291f8, 11 min 15 s and 62 min. The whole run on commit f75e1b1, with the model bench, the register's bench and flow, and the register in the start-up bench added, took 10 min 30 s on 8 cores and 65.6 min of CPU (user 63.8 min, system 1.8 min). Its start-up bench writes one stress file of 184 MB where the three separate transients wrote about 1 GB each, and its post no longer dominates the bench.
+The first operating point of the whole amplifier used to take about 1,260 iterations of gmin stepping. The stepping came from the starting point, not from a node without a DC path: from the typical corner's nodesets Newton converged in about 20 iterations at tt but not at fast_hot, where the tails and mirrors sit 0.1 V away, and under KLU an operating point stepped even from good nodesets. Each corner now starts from its own nodesets, picked by the supply that the corner sets, and the decks whose operating point counts use the default solver. Every bench log prints the first operating point's Newton iterations, and none of them steps. In the whole run on commit d0f32b6 the tester's first reading took 21 to 25 iterations at tt, 40 to 51 at slow_cold and 22 to 34 at fast_hot; the transient decks' operating points (their total less their transient iterations) took 19 to 20 at tt, 37 at slow_cold and 22 to 25 at fast_hot, and the loop deck's 19, 36 and 20. At slow_cold the tester reloads its solution as nodesets once in most samples of the cmrr bench. The dac bench's 128 operating points take 2,688 to 3,628 iterations a sample at tt and fast_hot and 4,902 to 6,631 at slow_cold. The tester keeps one ngspice process for each mismatch sample and reads the dac bench's 128 codes as operating points in that process (a DC sweep of the code stepped at 15 codes; design failures, "Benches"). The whole .ci/run on a clean clone of commit d0f32b6 took 12 min 29 s on 8 cores and 71.4 min of CPU (user 67.5 min, system 3.8 min); the run before it, on commit aaf87ce with the same circuits and benches, took 13 min 28 s and 76.6 min, and the first, on commit 9e291f8, 11 min 15 s and 62 min. The whole run on commit f75e1b1, with the model bench, the register's bench and flow, and the register in the start-up bench added, took 10 min 30 s on 8 cores and 65.6 min of CPU (user 63.8 min, system 1.8 min). Its start-up bench writes one stress file of 184 MB where the three separate transients wrote about 1 GB each, and its post no longer dominates the bench. With the bias block of this revision, the fourth start-up amplifier and the psrr bench, `make signoff` on commit 43c5213 took 21.6 min on 8 cores and 128.5 min of CPU, over both of CI's budgets. Two changes brought it back (design failures, "Benches"). The start-up transient now lets its step grow to 100 ns between events, where a 10 ns cap made 8,000 steps of four amplifiers. The DAC was redrawn with its switches in fingers of up to 8 um and without its dummy columns, 199 extracted devices where there were 507, and every bench of the amplifier costs about half as much an iteration. In the whole run the dac bench's 128 operating points took 2,688 to 3,136 iterations a sample at tt, 4,793 to 6,606 at slow_cold and 2,944 to 3,827 at fast_hot, and the whole run took 6 min 50 s on 8 cores and 45.2 min of CPU.
 
 Runs outside CI
 ---------------
 
 The staircase at slow_cold with the common mode at VDD/2 + 0.25 V, where A3's input reaches 1.875 V at Vd = +100 mV, lands within 0.93 mV of 10 Vd + REF (`make staircase-high-cm`, the function bench at slow_cold with common_offset = 0.25). The largest gate voltages on any HV device in that run are 1.39 V gate to source and 1.56 V gate to drain.
 
-Over every corner of the function and startup benches of the whole run on commit d0f32b6, the largest abs(VGS) on an HV device is 2.13 V (the DAC reference's start-up switch XMKP, during start-up at slow_cold) and the largest abs(VGD) is 2.66 V (XMKS1, the top of the start-up path's replica sink, whose drain is VPULL, at fast_hot, in both benches), inside the kit's 3.3 V. Once the part is up, the largest abs(VGS) over the staircases is 1.59 V (a device of the extracted A2 at fast_hot). The start-up bench of the whole run, with the register loading the codes, gives the same 2.13 V and 2.66 V.
+The function and start-up benches print the largest abs(VGS) and abs(VGD) on any HV device over their whole transients. In the whole run both are 2.70 V at the corner's supply (XMKNC in the bias block, at fast_hot, in both benches) and 2.95 V in the start-up bench's late-bias amplifier at 3.6 V (Power-up at a trimmed code, Late bias), inside the kit's 3.3 V.
 
 The model's trim-yield and drift sweeps, also outside CI, are recorded under Trim yield and drift from the model.
 
@@ -605,7 +738,7 @@ The op-amps follow the two-stage current-buffer design of Kakoty 2011 ("Design o
      - the gain error must stay below 0.5 %, so the first stage is cascoded
    * - unity-gain frequency, phase margin
      - 2.02 GHz, 60.5 deg open loop
-     - 11 to 13 MHz, 74 to 76 deg in the follower loop
+     - 11.0 to 12.8 MHz, 74.3 to 76.6 deg in the follower loop
      - the margin is taken in the closed loop, at the worst of every unity crossing, where the current buffer's pole pair and the network's pole count
    * - compensation capacitor
      - from the rule
@@ -617,7 +750,7 @@ The op-amps follow the two-stage current-buffer design of Kakoty 2011 ("Design o
      - the cascode is already there, so CC returns to its source and no extra branch or bias is needed
    * - CMRR
      - 39 dB
-     - 77.0 dB or more for the whole amplifier over the three corners and 10 samples, trimmed and with 6 mV of correction either way
+     - 74.7 dB or more for the whole amplifier over the three corners and 10 samples, trimmed and with 6 mV of correction either way
      - a cascoded load and a well tied to the pair's source
 
 The measured margins, crossovers and settling figures above are from the loop and settle benches of the whole run.

@@ -253,58 +253,34 @@ above. The drivers draw only leakage from VDDD because the code is static.
 Supply rejection
 ----------------
 
-A trimmed amplifier rejects VDD much less than one at code 0, because the
-correction (OUT - REF)/10 = (2c + 1) Iu/gm1 follows the supply. We measure
-it with ``benches/psrr.sp`` on the whole amplifier: REF and both inputs come
-from sources to ground, and the code is stepped with ``alter`` on VCODE in one
-ngspice process. At each code (0, +33, -33, +63, -64) it runs AC from VDD and
-from VDDD, 20 points a decade from 10 Hz to 10 MHz, and two DC sweeps of VDD
-out from the corner's supply to 0.3 V either side. The post
-(``spottrim/post.py``, ``psrr``) refers the output to the input through the
-nominal gain of 10 and writes the curves for the datasheet
-(``psrr_curve_vdd.txt`` and ``psrr_curve_vddd.txt``, one column a code).
+A trimmed amplifier rejects VDD as well as the correction (OUT - REF)/10 =
+(2c + 1) Iu/gm1 holds its ratio to the offset it cancels. The psrr bench
+(``benches/psrr.sp``) measures it on the whole amplifier at codes 0, +33, -33,
++63 and -64, with AC from VDD and from VDDD from 10 Hz to 10 MHz and a DC
+slope over the corner's supply +-0.3 V, and the datasheet gives the figures of
+the whole run (Trim over temperature, bias and supply).
 
-Input-referred PSRR in dB, worst of the five codes unless a code is given,
-from ``signoff sim signoff/spottrim_ina.toml psrr --corner CORNER -j 2``
-on the extracted DAC and input op-amp:
+With the first bias block the end codes read 72.7 to 72.8 dB at 10 Hz at every
+corner, against 114 dB at code 0 (the psrr bench on commit a48b130). The cause
+was not in this block:
 
-======================= ======= ======= ======= =======
-From VDD                10 Hz   1 kHz   100 kHz 1 MHz
-======================= ======= ======= ======= =======
-tt, code 0              114.6   113.4   79.3    55.2
-tt                      72.8    72.8    66.8    50.7
-slow_cold               72.7    72.7    67.3    51.9
-fast_hot                72.8    72.8    66.2    49.5
-======================= ======= ======= ======= =======
-
-The worst code is +63 or -64 at every corner, and codes +33 and -33 read
-78.3 to 78.7 dB at 10 Hz. The DC sweeps agree with the 10 Hz figure to within
-0.75 dB at every code and corner, the largest gap being at slow_cold and code 0
-(113.5 dB against 114.3 dB). The DC figure is the slope over the whole 0.6 V, so it also takes in the curvature. From VDDD
-the worst is 158.6 dB at 10 Hz and 79.4 dB at 1 MHz (fast_hot), since VDDD
-reaches only the switch gates.
-
-The row ``psrr_dc`` (at least 90 dB at 10 Hz) is not met and stands in
-signoff/pending. The cause is not in this block:
-
-* Each unit carries 10 nA at l = 40 um in weak inversion, so its own
+* Each unit carries about 10 nA at l = 40 um in weak inversion, so its own
   output conductance moves Iu by less than 0.05 %/V of VDD, although its
   drain is held near 1.3 V by the switches.
-* VBDAC's reference current moves by 0.74 %/V (the NMOS sink XMND in
-  ina_bias has VBDAC on its drain), and Iu follows it.
-* A1's tail current moves by 3.9 %/V and gm1 by 2.8 %/V (the tail source XM0
-  sees VDD on its source and a fixed tail voltage, and VBP's sink XMN1 has
-  VBP on its drain).
+* VBDAC's reference current moved by 0.74 %/V (the NMOS sink in the bias
+  block had VBDAC on its drain), and Iu followed it.
+* A1's tail current moves by 3.9 %/V and gm1 by 2.8 %/V (the tail source
+  sees VDD on its source and a fixed tail voltage, and VBP's sink had VBP on
+  its drain).
 
-The net, about -2 %/V of the correction, gives 2.3 mV/V at OUT at full code.
-With the two sinks replaced by ideal sources and A1's tail cascoded (a run
-outside the benches, at tt, code +63), the correction moved by 21 uV/V at OUT,
-or 113.6 dB. With the sinks ideal and the tail as drawn it read 79.6 dB, so the
-sinks and the tail each account for about half.
+The bias block now takes VBDAC from a replica of A1's input stage, fed from
+VBP like A1's own tail, so Iu moves with VDD as gm1 does. The end codes then
+read 109.6 to 123.7 dB at 10 Hz, and the row psrr_dc (at least 90 dB) is met
+with this block as drawn.
 
 A PMOS cascode on each bit's common node, biased two ``|VGS|`` below VDD by a
-unit-and-cascode diode stack inside the block, was tried on the schematic. It
-holds every unit's drain within 10 mV of VBDAC at any supply, but the 10 Hz
-figure went from 72.75 dB to 72.60 dB at tt, and the figures at 100 kHz and
-1 MHz fell by 1 to 1.5 dB from the bias line's coupling to VDD. It was not
-kept.
+unit-and-cascode diode stack inside the block, was tried first on the
+schematic. It held every unit's drain within 10 mV of VBDAC at any supply,
+but the 10 Hz figure went from 72.75 dB to 72.60 dB at tt, and the figures at
+100 kHz and 1 MHz fell by 1 to 1.5 dB from the bias line's coupling to VDD. It
+was not kept.
