@@ -161,7 +161,7 @@ The drift row read 0.38 to 17.4 uV/C over its 5 samples at tt, growing with the 
 DAC reference: a mirror of another length and a lost difference current (attempt 2 of the drift row)
 ----------------------------------------------------------------------------------------------------
 
-The string is now fed by one finger of the input diode itself (2u/2u, 5 uA), and a 210 ohm rhigh in series cancels rppd's +170 ppm/K. The first difference mirror was not cascoded, and the 110 mV between the two mirror rows' drains cost 40 % of ID1 - ID2, so both rows are now cascoded from VCASN. The correction at code +31 then moves -0.31 uV/C below 27 C and +0.27 uV/C above it, and the drift bench reads 0.08 to 1.63 uV/C over its 5 samples. Its worst sample (code -11) is the amplifier's own offset drift, and the correction gives about 0.1 uV/C of it. The whole run's figure is in the datasheet.
+The string is now fed by one finger of the input diode itself (2u/2u, 5 uA), and a 210 ohm rhigh in series cancels rppd's +170 ppm/K. The first difference mirror was not cascoded, and the 110 mV between the two mirror rows' drains cost 40 % of ID1 - ID2, so both rows are now cascoded from VCASN. The correction at code +31 then moves -0.31 uV/C below 27 C and +0.27 uV/C above it, and the drift bench reads 0.08 to 1.63 uV/C over its 5 samples. Its worst sample (code -11) is the amplifier's own offset drift, and the correction gives about 0.1 uV/C of it. The whole run on commit bdd83c7, with the DAC redrawn, read 0.08 to 1.64 uV/C, so the row is met after this second attempt.
 
 DAC reference: a start-up kick that overshot at fast_hot
 --------------------------------------------------------
