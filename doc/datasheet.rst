@@ -660,7 +660,7 @@ The model's trim-yield and drift sweeps, also outside CI, are recorded under Tri
 Corners at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each block's shortest bench was run once at the corners where the specification's ranges cross, beyond the three locked ones. The configurations are in signoff/crossings and `make crossings` runs them. The figures below are from those three commands on commit 5428ef5 (the op-amp's on ab7ac92, with the same op-amp), all on the extracted op-amp and DAC. The DAC bench ran two mismatch samples at each corner. Every block works and meets its row at every crossing, so no crossing became a row of its own.
+Each block's shortest bench was run once at the corners where the specification's ranges cross, beyond the three locked ones. The configurations are in signoff/crossings and `make crossings` runs them. The figures below are from `make crossings` on commit 4df0f16, with this revision's bias block and the redrawn DAC, all on the extracted op-amp and DAC. The DAC bench ran two mismatch samples at each corner. Every block works and meets its row at every crossing, so no crossing became a row of its own.
 
 .. list-table::
    :header-rows: 1
@@ -672,41 +672,41 @@ Each block's shortest bench was run once at the corners where the specification'
      - DAC's smallest step (nA, at least 0)
    * - ss_3v0_105c
      - ss, 3.0 V, 105 C, typical
-     - 1.65
-     - 74.9
-     - 18.9
+     - 1.55
+     - 75.0
+     - 16.6
    * - ff_3v0_105c
      - ff, 3.0 V, 105 C, typical
-     - 1.58
-     - 75.1
-     - 19.1
+     - 1.51
+     - 75.2
+     - 17.4
    * - ff_3v6_m40c
      - ff, 3.6 V, -40 C, typical
-     - 0.95
+     - 1.27
      - 74.1
-     - 17.1
+     - 25.0
    * - sf_typical
      - sf, 3.3 V, 27 C, typical
-     - 1.23
-     - 74.5
-     - 18.0
+     - 1.36
+     - 74.6
+     - 20.6
    * - fs_typical
      - fs, 3.3 V, 27 C, typical
-     - 1.24
-     - 75.0
-     - 18.1
+     - 1.35
+     - 75.1
+     - 20.3
    * - ss_3v0_m40c_rc_bcs
      - ss, 3.0 V, -40 C, res and cap bcs
-     - 1.06
-     - 72.4
-     - 16.7
+     - 1.24
+     - 72.5
+     - 20.9
    * - ff_3v6_105c_rc_wcs
      - ff, 3.6 V, 105 C, res and cap wcs
-     - 1.46
-     - 76.5
-     - 19.2
+     - 1.50
+     - 76.6
+     - 19.5
 
-The largest gate voltages on an HV device over the staircases at the crossings are 1.59 V gate to source and 2.65 V gate to drain (ff_3v6_105c_rc_wcs).
+The largest gate voltage on an HV device over the staircases at the crossings is 2.71 V, gate to source and gate to drain alike (the bias block's XMKNC at ff_3v6_m40c).
 
 Against the published op-amp
 ----------------------------
