@@ -273,9 +273,10 @@ def psrr(folder):
         for label, code in PSRR_CODES.items():
             data = read_table(folder / f"psrr_{supply}_{code}.txt")
             frequencies, responses = data["frequency"], data["response"]
-            curves[supply, label] = (frequencies, [rejection_db(value) for value in responses])
+            rejections = [rejection_db(value) for value in responses]
+            curves[supply, label] = (frequencies, rejections)
             for point, frequency in PSRR_POINTS_HZ.items():
-                value = rejection_db(at_frequency(frequencies, responses, frequency))
+                value = at_frequency(frequencies, rejections, frequency)
                 figure(f"psrr_{supply}_{point}_{label}_db", value)
                 worst[point] = min(worst.get(point, value), value)
         for point, value in worst.items():
