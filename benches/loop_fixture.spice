@@ -16,8 +16,12 @@ XA2 vdd 0 inn a2inn_amp a2out vbp vcasn a2trimp a2trimn ina_opamp_in
 XA3 vdd 0 a3inp a3inn_amp out vbp vcasn ina_opamp_out
 XNET a1out a1inn a2inn a2out a3inn a3inp out ref 0 ina_resistors
 XDAC vdd vddd 0 vbdac 0 0 0 0 0 0 0 a1trimp a1trimn ina_trim_dac
+XCA2P a2trimp 0 cap_cmim w=5.66u l=5.66u
+XCA2N a2trimn 0 cap_cmim w=5.66u l=5.66u
 XCP1 a1trimp 0 cparasitic c=60f
 XCP2 a1trimn 0 cparasitic c=60f
+XCP5 a2trimp 0 cparasitic c=60f
+XCP6 a2trimn 0 cparasitic c=60f
 XCP3 vbp 0 cparasitic c=80f
 XCP4 vcasn 0 cparasitic c=80f
 XLOAD out 0 cap_cmim w=57.7u l=57.7u  ; 5 pF
