@@ -165,8 +165,8 @@ The review of the drawn core, with every binding row met on the extracted core, 
    * - 21
      - A2 carries no DAC load, so the common-mode gain rises 20 dB a decade above about 200 kHz (about 66 dB CMRR near 1 MHz)
      - low
-     - none yet: A2's trim nodes get a copy of the DAC's load when the remaining blocks are drawn
-     - not covered yet
+     - A2's trim nodes carry a 49 fF MIM each, the capacitance that the extracted DAC puts on A1's at code 0 (an AC reading of the extracted DAC alone at tt with its outputs held at 0.584 and 0.586 V), and the same 60 fF bus estimate as A1's. Under a common-mode input at 1 MHz, A1OUT - A2OUT fell from -55.2 to -67.9 dB of the input at tt on the nominal part, while the output's common-mode gain moved only from -51.7 to -53.4 dB: above 200 kHz it is now set by A3's own input error (A3INP - A3INN at -59.4 dB), not by the input op-amps' imbalance
+     - cmrr_ac bench, which reads the CMRR from AC at 100 kHz and 1 MHz beside 50 Hz and 1 kHz over 10 samples (figures cmrr_100khz_db and cmrr_1mhz_db, in the datasheet); the figures here are from `signoff sim signoff/spottrim_ina.toml cmrr_ac --corner tt --samples 0` on commit 83d14be and on the same tree without the two capacitors
    * - 22
      - Supply rejection fell with the trim code: 114 dB at DC at code 0 but 72.7 to 78.7 dB at codes +-33, +63 and -64 at every corner, and 49.5 dB at 1 MHz at code -64
      - medium
