@@ -1,3 +1,31 @@
+# DEVICE SIZES
+# Finger width and length in um. The floorplan, rails, rings and outline follow from these.
+set pair_w 7                    ;# M1, M2
+set pair_l 1.4
+set pair_units 4                ;# units of two fingers a device, even
+set source_w 4                  ;# M6 and M0, split over two rows
+set source_l 1
+set m6_fingers 40               ;# multiple of 4
+set m0_fingers 6                ;# even
+set cascode_w 5                 ;# M3C, M4C
+set cascode_l 0.5
+set cascode_fingers 4           ;# a device, even
+set load_w 2.8                  ;# M3, M4
+set load_l 5
+set load_fingers 2              ;# a device
+set load_columns 2              ;# fingers a row: 2 cross-coupled, 1 stacked ABBA
+set m5_w 5
+set m5_l 1
+set m5_fingers 2
+set cc_w 25.8
+set cc_l 25.8
+set c1_w 23
+set c1_l 23
+# rppd under M3 and M4, drawn only when both are set. Rows of two load fingers share their
+# source stripe, so degeneration needs load_columns 1.
+set degeneration_w ""
+set degeneration_l ""
+
 # HELPERS
 
 proc grid {value} {
@@ -21,10 +49,16 @@ proc via2 {x y0 y1} { via via2 metal2 metal3 [expr {$x - 0.145}] $y0 [expr {$x +
 proc via3 {x y0 y1} { via via3 metal3 metal4 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y1 }
 proc via4 {x y0 y1} { via via4 metal4 metal5 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y1 }
 
-# Generator cell centred on (x, y)
-proc device {generator name x y args} {
+# Generator cell at the origin; returns the width and height of its abutment box
+proc generate {generator name args} {
     box 0um 0um 0um 0um
     magic::gencell sg13g2::$generator $name {*}$args
+    lassign [instance list abutment $name] x0 y0 x1 y1
+    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
+}
+
+# Moves a cell so that its abutment box is centred on (x, y)
+proc place {name x y} {
     lassign [instance list abutment $name] x0 y0 x1 y1
     select cell $name
     set dx [grid [expr {$x - ($x0 + $x1) / 2.0}]]
@@ -32,6 +66,11 @@ proc device {generator name x y args} {
     if {$dx > 0} { move e ${dx}um } elseif {$dx < 0} { move w [expr {-$dx}]um }
     if {$dy > 0} { move n ${dy}um } elseif {$dy < 0} { move s [expr {-$dy}]um }
     select clear
+}
+
+proc device {generator name x y args} {
+    generate $generator $name {*}$args
+    place $name $x $y
 }
 
 # Tap ring of diffusion, contacts and Metal1, 0.36 um wide, outer edge given
@@ -59,6 +98,12 @@ proc pin {name layer x0 y0 x1 y1 index} {
 proc stripe {x nf pitch j} { return [expr {$x + ($j - $nf / 2.0) * $pitch}] }
 proc gate {x nf pitch i} { return [expr {$x + ($i - ($nf - 1) / 2.0) * $pitch}] }
 
+# Generated MOS rows: abutment width, and half the width of a tap ring around a row
+proc row_width {nf pitch} { return [expr {$nf * $pitch + 0.3}] }
+proc ring_half {nf pitch} { return [expr {$nf * $pitch / 2.0 + 1.01}] }
+
+proc max {args} { return [tcl::mathfunc::max {*}$args] }
+
 cellname create ina_opamp_in
 load ina_opamp_in
 box 0um 0um 0um 0um
@@ -67,56 +112,124 @@ box 0um 0um 0um 0um
 set bare {viasrc 0 viadrn 0 viagate 0 guard 0}
 
 # FLOORPLAN
-# Left: the input pair in its TAIL well under the VDD well of M6 and M0. Right: the NMOS
-# devices in one substrate ring. C1 sits over the wells and CC over the NMOS devices.
-set cx 17.95
-set pair_y 5.58
-set row_b_y 16.64
-set row_a_y [expr {$row_b_y + 5.0}]
-set n1_y 4.06
-set n2_y 9.9
-set n3_y 13.7
-set m5_y 19.54
+# Left column: the input pair in its TAIL well at the bottom, the VDD well of M6 and M0 above.
+# Right column: one substrate ring with the load rows at the bottom, the optional rppd row,
+# the cascodes and M5. Metal3 risers for OUT1, MIR, TRIMP and TRIMN run between the columns.
+# Both MIMs sit above the TAIL well and the load rows, C1 over the VDD well and CC over the
+# cascodes and M5, so no MIM covers any part of the pair, its dummies or the load.
+set pair_pitch [expr {$pair_l + 0.38}]
+set pair_nf [expr {4 * $pair_units + 2}]
+set pair_ring_x [ring_half $pair_nf $pair_pitch]
+set pair_ring_y [expr {$pair_w / 2.0 + 1.16}]
+
+set source_pitch [expr {$source_l + 0.38}]
+set m6_row [expr {$m6_fingers / 2}]
+set source_nf [expr {$m6_row + $m0_fingers / 2}]
+set source_ring_x [ring_half $source_nf $source_pitch]
+set source_ring_y [expr {$source_w / 2.0 + 1.16}]
+
+set left_half [expr {[max $pair_ring_x $source_ring_x] + 0.62}]
+set cx [expr {0.3 + $left_half}]
+set left_right [expr {$cx + $left_half}]
+set pair_y [expr {0.92 + $pair_ring_y}]
+set pair_well_top [expr {$pair_y + $pair_ring_y + 0.62}]
+set row_b_y [expr {$pair_well_top + 2.0 + 0.62 + $source_ring_y}]
+set row_a_y [expr {$row_b_y + $source_w + 1.0}]
+set source_well_top [expr {$row_a_y + $source_ring_y + 0.62}]
+
+set out1_x $left_right
+set mir_x [expr {$out1_x + 0.8}]
+set trimp_x [expr {$out1_x + 1.6}]
+set trimn_x [expr {$out1_x + 2.4}]
+set ring_x0 [expr {$trimn_x - 0.4}]
+set nmos_x0 [expr {$ring_x0 + 1.0}]
+
+set cascode_pitch [expr {$cascode_l + 0.38}]
+set cascode_half [expr {$cascode_fingers / 2}]
+set cascode_a [row_width $cascode_half $cascode_pitch]
+set cascode_b [row_width $cascode_fingers $cascode_pitch]
+set load_pitch [expr {$load_l + 0.38}]
+set load_rows [expr {2 * $load_fingers / $load_columns}]
+set load_width [row_width $load_columns $load_pitch]
+set m5_pitch [expr {$m5_l + 0.38}]
+set m5_width [row_width $m5_fingers $m5_pitch]
+
+set degenerated [expr {$degeneration_w ne "" && $degeneration_l ne ""}]
+set nmos_width [max [expr {2 * $cascode_a + $cascode_b + 1.4}] $load_width $m5_width]
+if {$degenerated} {
+    lassign [generate rppd xr3 w $degeneration_w l $degeneration_l bar 0 guard 0] resistor_w resistor_h
+    generate rppd xr4 w $degeneration_w l $degeneration_l bar 0 guard 0
+    set s3_x [expr {$nmos_x0 + $load_width + 0.6}]
+    set s4_x [expr {$s3_x + [max 1.0 [expr {$resistor_w + 0.6}]]}]
+    set nmos_width [max $nmos_width [expr {$s4_x + $resistor_w / 2.0 + 0.2 - $nmos_x0}]]
+}
+set ring_x1 [expr {$nmos_x0 + $nmos_width + 1.0}]
+
+set load_y0 [expr {0.66 + $load_w / 2.0 + 1.0}]
+set load_step [expr {$load_w + 1.0}]
+set load_top [expr {$load_y0 + ($load_rows - 1) * $load_step + $load_w / 2.0 + 0.3}]
+set stack_top $load_top
+if {$degenerated} {
+    set resistor_y [expr {$load_top + 1.0 + $resistor_h / 2.0}]
+    set stack_top [expr {$load_top + 1.0 + $resistor_h}]
+}
+# The OUT1 track crosses MIR's riser, so it must clear the pair's MIR rail
+set n1_y [max [expr {$stack_top + 1.0 + $cascode_w / 2.0 + 0.4}] [expr {$pair_y + 2.6}]]
+set m5_y [expr {$n1_y + $cascode_w / 2.0 + 0.55 + 0.8 + $m5_w / 2.0 + 0.74}]
+set ring_y1 [expr {$m5_y + $m5_w / 2.0 + 0.3 + 0.86}]
 
 # INPUT PAIR
-# Units of two fingers sharing a drain, A = M1 (INN, MIR) and B = M2 (INP, OUT1), ABBAABBA
-# between two dummies tied to TAIL
-set pitch 1.78
-set nf 18
-device sg13_hv_pmos xm12 $cx $pair_y w 7 l 1.4 nf $nf {*}$bare
-set units {A B B A A B B A}
-set top [expr {$pair_y + 3.5}]
-set bottom [expr {$pair_y - 3.5}]
-
-rect metal2 [expr {$cx - 17.03}] [expr {$pair_y + 1.5}] [expr {$cx + 17.03}] [expr {$pair_y + 3.0}]
-rect metal2 [expr {[stripe $cx $nf $pitch 2] - 0.3}] [expr {$pair_y - 0.75}] 34.9 [expr {$pair_y + 0.75}]
-rect metal2 [expr {[stripe $cx $nf $pitch 4] - 0.3}] [expr {$pair_y - 3.0}] 34.9 [expr {$pair_y - 2.0}]
-set inn_x [gate $cx $nf $pitch 1]
-set inp_x [gate $cx $nf $pitch 3]
-rect metal2 [expr {$inn_x - 0.68}] [expr {$top + 0.14}] [expr {[gate $cx $nf $pitch 16] + 0.68}] [expr {$top + 1.14}]
-rect metal2 [expr {$inp_x - 0.68}] [expr {$bottom - 1.14}] [expr {[gate $cx $nf $pitch 14] + 0.68}] [expr {$bottom - 0.14}]
-
-foreach j {0 1 3 5 7 9 11 13 15 17 18} {
-    via1 [stripe $cx $nf $pitch $j] [expr {$pair_y + 1.55}] [expr {$pair_y + 2.95}]
+# Units of two fingers sharing a drain, A = M1 (INN, MIR) and B = M2 (INP, OUT1), ABBA
+# repeated, between two dummies tied to TAIL
+device sg13_hv_pmos xm12 $cx $pair_y w $pair_w l $pair_l nf $pair_nf {*}$bare
+set units {}
+for {set unit 0} {$unit < $pair_units} {incr unit} {
+    lappend units {*}[expr {$unit % 2 ? {B A} : {A B}}]
 }
-for {set unit 0} {$unit < 8} {incr unit} {
-    set left [gate $cx $nf $pitch [expr {2 * $unit + 1}]]
-    set right [gate $cx $nf $pitch [expr {2 * $unit + 2}]]
-    set drain [stripe $cx $nf $pitch [expr {2 * $unit + 2}]]
+set top [expr {$pair_y + $pair_w / 2.0}]
+set bottom [expr {$pair_y - $pair_w / 2.0}]
+set reach [expr {$pair_l / 2.0 - 0.02}]
+set a_gates {}
+set b_gates {}
+for {set unit 0} {$unit < 2 * $pair_units} {incr unit} {
+    lappend [expr {[lindex $units $unit] eq "A" ? "a_gates" : "b_gates"}] \
+        [gate $cx $pair_nf $pair_pitch [expr {2 * $unit + 1}]] \
+        [gate $cx $pair_nf $pair_pitch [expr {2 * $unit + 2}]]
+}
+set inn_x [lindex $a_gates 0]
+set inp_x [lindex $b_gates 0]
+
+rect metal2 [expr {$cx - $pair_ring_x}] [expr {$pair_y + 1.5}] [expr {$cx + $pair_ring_x}] [expr {$pair_y + 3.0}]
+rect metal2 [expr {[stripe $cx $pair_nf $pair_pitch 2] - 0.3}] [expr {$pair_y - 0.75}] \
+    [expr {$mir_x + 0.2}] [expr {$pair_y + 0.75}]
+rect metal2 [expr {[stripe $cx $pair_nf $pair_pitch 4] - 0.3}] [expr {$pair_y - 3.0}] \
+    [expr {$out1_x + 0.2}] [expr {$pair_y - 2.0}]
+rect metal2 [expr {$inn_x - $reach}] [expr {$top + 0.14}] [expr {[lindex $a_gates end] + $reach}] [expr {$top + 1.14}]
+rect metal2 [expr {$inp_x - $reach}] [expr {$bottom - 1.14}] [expr {[lindex $b_gates end] + $reach}] [expr {$bottom - 0.14}]
+
+for {set j 0} {$j <= $pair_nf} {incr j} {
+    if {$j % 2 || $j == 0 || $j == $pair_nf} {
+        via1 [stripe $cx $pair_nf $pair_pitch $j] [expr {$pair_y + 1.55}] [expr {$pair_y + 2.95}]
+    }
+}
+for {set unit 0} {$unit < 2 * $pair_units} {incr unit} {
+    set left [gate $cx $pair_nf $pair_pitch [expr {2 * $unit + 1}]]
+    set right [gate $cx $pair_nf $pair_pitch [expr {2 * $unit + 2}]]
+    set drain [stripe $cx $pair_nf $pair_pitch [expr {2 * $unit + 2}]]
     if {[lindex $units $unit] eq "A"} {
         via1 $drain [expr {$pair_y - 0.7}] [expr {$pair_y + 0.7}]
-        rect metal1 [expr {$left - 0.68}] [expr {$top + 0.14}] [expr {$right + 0.68}] [expr {$top + 0.3}]
+        rect metal1 [expr {$left - $reach}] [expr {$top + 0.14}] [expr {$right + $reach}] [expr {$top + 0.3}]
         via1 $left [expr {$top + 0.2}] [expr {$top + 0.49}]
         via1 $right [expr {$top + 0.2}] [expr {$top + 0.49}]
     } else {
         via1 $drain [expr {$pair_y - 2.95}] [expr {$pair_y - 2.05}]
-        rect metal1 [expr {$left - 0.68}] [expr {$bottom - 0.3}] [expr {$right + 0.68}] [expr {$bottom - 0.14}]
+        rect metal1 [expr {$left - $reach}] [expr {$bottom - 0.3}] [expr {$right + $reach}] [expr {$bottom - 0.14}]
         via1 $left [expr {$bottom - 0.49}] [expr {$bottom - 0.2}]
         via1 $right [expr {$bottom - 0.49}] [expr {$bottom - 0.2}]
     }
 }
-foreach i {0 17} {
-    set x [gate $cx $nf $pitch $i]
+foreach i [list 0 [expr {$pair_nf - 1}]] {
+    set x [gate $cx $pair_nf $pair_pitch $i]
     via1 $x [expr {$top + 0.2}] [expr {$top + 0.49}]
     rect metal2 [expr {$x - 0.2}] [expr {$pair_y + 2.5}] [expr {$x + 0.2}] [expr {$top + 0.55}]
 }
@@ -128,209 +241,322 @@ rect metal3 0.3 [expr {$bottom - 0.98}] [expr {$inp_x + 0.2}] [expr {$bottom - 0
 via2 $inp_x [expr {$bottom - 0.93}] [expr {$bottom - 0.35}]
 
 # TAIL well and its tap ring
-ring hvnsubdiff hvnsubdiffcont [expr {$cx - 17.03}] [expr {$pair_y - 4.66}] \
-    [expr {$cx + 17.03}] [expr {$pair_y + 4.66}]
-rect nwell [expr {$cx - 17.65}] [expr {$pair_y - 5.28}] [expr {$cx + 17.65}] [expr {$pair_y + 5.28}]
-foreach x [list [expr {$cx - 16.85}] [expr {$cx + 16.85}]] {
+ring hvnsubdiff hvnsubdiffcont [expr {$cx - $pair_ring_x}] [expr {$pair_y - $pair_ring_y}] \
+    [expr {$cx + $pair_ring_x}] [expr {$pair_y + $pair_ring_y}]
+rect nwell [expr {$cx - $pair_ring_x - 0.62}] [expr {$pair_y - $pair_ring_y - 0.62}] \
+    [expr {$cx + $pair_ring_x + 0.62}] $pair_well_top
+foreach x [list [expr {$cx - $pair_ring_x + 0.18}] [expr {$cx + $pair_ring_x - 0.18}]] {
     via1 $x [expr {$pair_y + 1.55}] [expr {$pair_y + 2.95}]
 }
 
 # M6 AND M0
-# Two rows of 23 fingers of 4u/1u: 20 of M6 (VDD, OUT alternating) then 3 of M0 (TAIL, VDD,
-# TAIL). The gate bar between the rows carries VBP.
-set pitch 1.38
-set nf 23
+# Two rows, each with half of M6 (VDD, OUT alternating) then half of M0 (TAIL drains).
+# The gate bar between the rows carries VBP.
+set source_rail [expr {$source_w / 2.0 - 0.2}]
+set tail_stripes {}
+for {set j [expr {$m6_row + 1}]} {$j <= $source_nf} {incr j 2} {
+    lappend tail_stripes $j
+}
 foreach name {xrowa xrowb} y [list $row_a_y $row_b_y] {
-    device sg13_hv_pmos $name $cx $y w 4 l 1 nf $nf {*}$bare
-    rect metal2 [expr {$cx - 16.88}] [expr {$y + 0.3}] [expr {$cx + 16.88}] [expr {$y + 1.8}]
-    rect metal2 [expr {[stripe $cx $nf $pitch 1] - 0.3}] [expr {$y - 1.8}] \
-        [expr {[stripe $cx $nf $pitch 19] + 0.3}] [expr {$y - 0.3}]
-    rect metal2 [expr {[stripe $cx $nf $pitch 21] - 0.3}] [expr {$y - 1.8}] \
-        [expr {[stripe $cx $nf $pitch 23] + 0.3}] [expr {$y - 0.3}]
-    for {set j 0} {$j <= $nf} {incr j} {
-        set x [stripe $cx $nf $pitch $j]
-        if {$j % 2 == 0 && $j != 23} {
-            via1 $x [expr {$y + 0.35}] [expr {$y + 1.75}]
+    device sg13_hv_pmos $name $cx $y w $source_w l $source_l nf $source_nf {*}$bare
+    rect metal2 [expr {$cx - $source_ring_x}] [expr {$y + 0.3}] [expr {$cx + $source_ring_x}] [expr {$y + $source_rail}]
+    rect metal2 [expr {[stripe $cx $source_nf $source_pitch 1] - 0.3}] [expr {$y - $source_rail}] \
+        [expr {[stripe $cx $source_nf $source_pitch [expr {$m6_row - 1}]] + 0.3}] [expr {$y - 0.3}]
+    rect metal2 [expr {[stripe $cx $source_nf $source_pitch [lindex $tail_stripes 0]] - 0.3}] [expr {$y - $source_rail}] \
+        [expr {[stripe $cx $source_nf $source_pitch [lindex $tail_stripes end]] + 0.3}] [expr {$y - 0.3}]
+    for {set j 0} {$j <= $source_nf} {incr j} {
+        set x [stripe $cx $source_nf $source_pitch $j]
+        if {$j % 2 == 0} {
+            via1 $x [expr {$y + 0.35}] [expr {$y + $source_rail - 0.05}]
         } else {
-            via1 $x [expr {$y - 1.75}] [expr {$y - 0.35}]
+            via1 $x [expr {$y - $source_rail + 0.05}] [expr {$y - 0.35}]
         }
     }
-    foreach x [list [expr {$cx - 16.7}] [expr {$cx + 16.7}]] {
-        via1 $x [expr {$y + 0.35}] [expr {$y + 1.75}]
+    foreach x [list [expr {$cx - $source_ring_x + 0.18}] [expr {$cx + $source_ring_x - 0.18}]] {
+        via1 $x [expr {$y + 0.35}] [expr {$y + $source_rail - 0.05}]
     }
 }
-rect metal1 [expr {[gate $cx $nf $pitch 0] - 0.48}] [expr {$row_b_y + 2.14}] \
-    [expr {[gate $cx $nf $pitch 22] + 0.48}] [expr {$row_a_y - 2.14}]
-set vbp_x [expr {[gate $cx $nf $pitch 0] - 0.1}]
-via1 $vbp_x [expr {$row_b_y + 2.36}] [expr {$row_b_y + 2.65}]
+set reach [expr {$source_l / 2.0 - 0.02}]
+rect metal1 [expr {[gate $cx $source_nf $source_pitch 0] - $reach}] [expr {$row_b_y + $source_w / 2.0 + 0.14}] \
+    [expr {[gate $cx $source_nf $source_pitch [expr {$source_nf - 1}]] + $reach}] [expr {$row_a_y - $source_w / 2.0 - 0.14}]
+set vbp_x [gate $cx $source_nf $source_pitch 0]
+set vbp_y [expr {$row_b_y + $source_w / 2.0 + 0.36}]
+via1 $vbp_x $vbp_y [expr {$vbp_y + 0.29}]
 
 # VDD well and its tap ring
-ring hvnsubdiff hvnsubdiffcont [expr {$cx - 16.88}] [expr {$row_b_y - 3.16}] \
-    [expr {$cx + 16.88}] [expr {$row_a_y + 3.16}]
-rect nwell [expr {$cx - 17.5}] [expr {$row_b_y - 3.78}] [expr {$cx + 17.5}] [expr {$row_a_y + 3.78}]
+ring hvnsubdiff hvnsubdiffcont [expr {$cx - $source_ring_x}] [expr {$row_b_y - $source_ring_y}] \
+    [expr {$cx + $source_ring_x}] [expr {$row_a_y + $source_ring_y}]
+rect nwell [expr {$cx - $source_ring_x - 0.62}] [expr {$row_b_y - $source_ring_y - 0.62}] \
+    [expr {$cx + $source_ring_x + 0.62}] $source_well_top
 
-# TAIL from M0 down to the pair
-set tail_x [stripe $cx $nf $pitch 22]
-rect metal3 [expr {$tail_x - 0.2}] [expr {$pair_y + 1.5}] [expr {$tail_x + 0.2}] [expr {$row_a_y - 0.3}]
-foreach y0 [list [expr {$pair_y + 1.55}] [expr {$row_b_y - 1.75}] [expr {$row_a_y - 1.75}]] {
-    via2 $tail_x $y0 [expr {$y0 + 1.4}]
+# TAIL from M0 down to the pair, with a jog in the gap between the wells when M0 lies
+# beyond the end of the pair's rail
+set tail_x [expr {([stripe $cx $source_nf $source_pitch [lindex $tail_stripes 0]] + \
+    [stripe $cx $source_nf $source_pitch [lindex $tail_stripes end]]) / 2.0}]
+set pair_tail_x [expr {min($tail_x, $cx + $pair_ring_x - 0.5)}]
+set gap_y [expr {$pair_well_top + 1.0}]
+rect metal3 [expr {$tail_x - 0.2}] [expr {$gap_y - 0.2}] [expr {$tail_x + 0.2}] [expr {$row_a_y - 0.3}]
+rect metal3 [expr {$pair_tail_x - 0.2}] [expr {$gap_y - 0.2}] [expr {$tail_x + 0.2}] [expr {$gap_y + 0.2}]
+rect metal3 [expr {$pair_tail_x - 0.2}] [expr {$pair_y + 1.5}] [expr {$pair_tail_x + 0.2}] [expr {$gap_y + 0.2}]
+via2 $pair_tail_x [expr {$pair_y + 1.55}] [expr {$pair_y + 2.95}]
+foreach y [list $row_b_y $row_a_y] {
+    via2 $tail_x [expr {$y - $source_rail + 0.05}] [expr {$y - 0.35}]
 }
 
-# OUT between the rows and on to M5
-set out_x [stripe $cx $nf $pitch 19]
-rect metal3 [expr {$out_x - 0.2}] [expr {$row_b_y - 1.8}] [expr {$out_x + 0.2}] 26.95
-via2 $out_x [expr {$row_b_y - 1.75}] [expr {$row_b_y - 0.35}]
-via2 $out_x [expr {$row_a_y - 1.75}] [expr {$row_a_y - 0.35}]
-via3 $out_x [expr {$m5_y + 1.31}] [expr {$m5_y + 2.01}]
+# OUT from both rows, up to CC's top plate and across to M5
+set out_x [stripe $cx $source_nf $source_pitch [expr {$m6_row - 1}]]
+foreach y [list $row_b_y $row_a_y] {
+    via2 $out_x [expr {$y - $source_rail + 0.05}] [expr {$y - 0.35}]
+}
+
+# LOAD MIRROR M3 AND M4
+# Two fingers a row are cross-coupled (TRIMP VSS TRIMN over TRIMN VSS TRIMP), one finger a row
+# is stacked M3 M4 M4 M3. Gate bars between the rows carry MIR.
+set load_x [expr {$nmos_x0 + $load_width / 2.0}]
+set reach [expr {$load_l / 2.0 - 0.02}]
+set riser(TRIMP) $trimp_x
+set riser(TRIMN) $trimn_x
+set source_net(TRIMP) S3
+set source_net(TRIMN) S4
+set load_vias(TRIMP) {}
+set load_vias(TRIMN) {}
+set load_vias(S3) {}
+set load_vias(S4) {}
+for {set row 0} {$row < $load_rows} {incr row} {
+    set y [expr {$load_y0 + $row * $load_step}]
+    device sg13_hv_nmos xload$row $load_x $y w $load_w l $load_l nf $load_columns {*}$bare
+    if {$load_columns == 2} {
+        set drains [expr {$row % 2 ? {TRIMN TRIMP} : {TRIMP TRIMN}}]
+    } else {
+        set drains [expr {$row % 4 == 0 || $row % 4 == 3 ? "TRIMP" : "TRIMN"}]
+    }
+    foreach net $drains j [lrange {0 2} 0 [llength $drains]-1] offset {-1.3 0.7} {
+        if {$net eq ""} {
+            break
+        }
+        set x [stripe $load_x $load_columns $load_pitch $j]
+        via1 $x [expr {$y + $offset + 0.05}] [expr {$y + $offset + 0.55}]
+        rect metal2 [expr {$riser($net) - 0.2}] [expr {$y + $offset}] [expr {$x + 0.3}] [expr {$y + $offset + 0.6}]
+        lappend load_vias($net) [expr {$y + $offset}]
+    }
+    set x [stripe $load_x $load_columns $load_pitch 1]
+    via1 $x [expr {$y - 0.25}] [expr {$y + 0.25}]
+    if {$degenerated} {
+        set net $source_net([lindex $drains 0])
+        set end [expr {($net eq "S3" ? $s3_x : $s4_x) + 0.2}]
+        lappend load_vias($net) [expr {$y - 0.3}]
+    } else {
+        set end $ring_x1
+        via1 [expr {$ring_x1 - 0.18}] [expr {$y - 0.25}] [expr {$y + 0.25}]
+    }
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] $end [expr {$y + 0.3}]
+    if {$row > 0} {
+        set last [expr {$load_columns - 1}]
+        rect metal1 [expr {[gate $load_x $load_columns $load_pitch 0] - $reach}] [expr {$y - $load_step + $load_w / 2.0 + 0.14}] \
+            [expr {[gate $load_x $load_columns $load_pitch $last] + $reach}] [expr {$y - $load_w / 2.0 - 0.14}]
+    }
+}
+set mir_bar_y [expr {$load_y0 + $load_step / 2.0}]
+set mir_via_x [expr {[stripe $load_x $load_columns $load_pitch 0] + 0.5}]
+via1 $mir_via_x [expr {$mir_bar_y - 0.145}] [expr {$mir_bar_y + 0.145}]
+rect metal2 [expr {$mir_x - 0.2}] [expr {$mir_bar_y - 0.205}] [expr {$mir_via_x + 0.2}] [expr {$mir_bar_y + 0.205}]
+
+# DEGENERATION RESISTORS
+# R3 above S3's riser and R4 above S4's; their upper heads go to the ring on Metal1
+if {$degenerated} {
+    place xr3 $s3_x $resistor_y
+    place xr4 $s4_x $resistor_y
+    set head [expr {$resistor_y - $resistor_h / 2.0}]
+    foreach net {S3 S4} x [list $s3_x $s4_x] {
+        set low [lindex [lsort -real $load_vias($net)] 0]
+        rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] [expr {$head + 0.375}]
+        foreach y $load_vias($net) {
+            via2 $x [expr {$y + 0.05}] [expr {$y + 0.55}]
+        }
+        via2 $x [expr {$head + 0.06}] [expr {$head + 0.32}]
+        rect metal1 [expr {$x - $resistor_w / 2.0 + 0.02}] [expr {$head + $resistor_h - 0.335}] $ring_x1 \
+            [expr {$head + $resistor_h - 0.045}]
+    }
+    # Magic writes no EXTBlock over rppd, so the mask hint draws it over each body and head
+    set hints {}
+    foreach x [list $s3_x $s4_x] {
+        foreach value [list [expr {$x - $resistor_w / 2.0 - 0.18}] [expr {$head - 0.18}] \
+            [expr {$x + $resistor_w / 2.0 + 0.18}] [expr {$head + $resistor_h + 0.18}]] {
+            lappend hints [expr {round($value * 200)}]
+        }
+    }
+    property MASKHINTS_EXTBLOCK $hints
+}
 
 # CASCODES M3C AND M4C
-# ABBA of 5u/0.5u fingers: two of M3C (TRIMP, MIR, TRIMP), four of M4C (TRIMN, OUT1, ...),
-# two of M3C. Tracks from the bottom: TRIMN, OUT1, MIR, TRIMP.
-set pitch 0.88
-device sg13_hv_nmos xm3ca 38.43 $n1_y w 5 l 0.5 nf 2 {*}$bare
-device sg13_hv_nmos xm4c 42.07 $n1_y w 5 l 0.5 nf 4 {*}$bare
-device sg13_hv_nmos xm3cb 45.71 $n1_y w 5 l 0.5 nf 2 {*}$bare
-set trimn_track {1.65 2.28}
-set out1_track {2.58 3.58}
-set mir_track {4.83 5.63}
-set trimp_track {5.93 6.45}
-foreach x {38.43 45.71} {
-    via1 [stripe $x 2 $pitch 0] [expr {[lindex $trimp_track 0] + 0.05}] [expr {[lindex $trimp_track 1] - 0.05}]
-    via1 [stripe $x 2 $pitch 1] [expr {[lindex $mir_track 0] + 0.05}] [expr {[lindex $mir_track 1] - 0.05}]
-    via1 [stripe $x 2 $pitch 2] [expr {[lindex $trimp_track 0] + 0.05}] [expr {[lindex $trimp_track 1] - 0.05}]
+# ABBA: half of M3C (TRIMP, MIR), M4C (TRIMN, OUT1), the other half of M3C.
+# Tracks from the bottom: TRIMN, OUT1, MIR, TRIMP.
+set xa [expr {$nmos_x0 + $cascode_a / 2.0}]
+set xb [expr {$xa + $cascode_a / 2.0 + 0.7 + $cascode_b / 2.0}]
+set xc [expr {$xb + $cascode_b / 2.0 + 0.7 + $cascode_a / 2.0}]
+device sg13_hv_nmos xm3ca $xa $n1_y w $cascode_w l $cascode_l nf $cascode_half {*}$bare
+device sg13_hv_nmos xm4c $xb $n1_y w $cascode_w l $cascode_l nf $cascode_fingers {*}$bare
+device sg13_hv_nmos xm3cb $xc $n1_y w $cascode_w l $cascode_l nf $cascode_half {*}$bare
+set track(TRIMN) [list [expr {$n1_y - 2.41}] [expr {$n1_y - 1.78}]]
+set track(OUT1) [list [expr {$n1_y - 1.48}] [expr {$n1_y - 0.48}]]
+set track(MIR) [list [expr {$n1_y + 0.77}] [expr {$n1_y + 1.57}]]
+set track(TRIMP) [list [expr {$n1_y + 1.87}] [expr {$n1_y + 2.39}]]
+set track_end(TRIMN) 0
+set track_end(OUT1) 0
+set track_end(MIR) 0
+set track_end(TRIMP) 0
+foreach x [list $xa $xb $xc] nf [list $cascode_half $cascode_fingers $cascode_half] nets {{TRIMP MIR} {TRIMN OUT1} {TRIMP MIR}} {
+    for {set j 0} {$j <= $nf} {incr j} {
+        set net [lindex $nets [expr {$j % 2}]]
+        set s [stripe $x $nf $cascode_pitch $j]
+        via1 $s [expr {[lindex $track($net) 0] + 0.05}] [expr {[lindex $track($net) 1] - 0.05}]
+        set track_end($net) [max $track_end($net) [expr {$s + 0.3}]]
+    }
 }
-foreach j {0 2 4} {
-    via1 [stripe 42.07 4 $pitch $j] [expr {[lindex $trimn_track 0] + 0.05}] [expr {[lindex $trimn_track 1] - 0.05}]
+foreach net {TRIMN OUT1 MIR TRIMP} x [list $trimn_x $out1_x $mir_x $trimp_x] {
+    rect metal2 [expr {$x - 0.2}] [lindex $track($net) 0] $track_end($net) [lindex $track($net) 1]
 }
-foreach j {1 3} {
-    via1 [stripe 42.07 4 $pitch $j] [expr {[lindex $out1_track 0] + 0.05}] [expr {[lindex $out1_track 1] - 0.05}]
-}
-rect metal2 35.8 [lindex $trimp_track 0] 46.9 [lindex $trimp_track 1]
-rect metal2 34.9 [lindex $mir_track 0] 48.0 [lindex $mir_track 1]
-rect metal2 34.9 [lindex $out1_track 0] 43.2 [lindex $out1_track 1]
-rect metal2 36.6 [lindex $trimn_track 0] 44.1 [lindex $trimn_track 1]
 
-# The unused bottom gate contacts of 0.5 um fingers are below the Metal1 minimum area
-foreach {x nf} {38.43 2 42.07 4 45.71 2} {
+# The unused bottom gate contacts of short fingers are below the Metal1 minimum area
+set reach [expr {$cascode_l / 2.0 - 0.02}]
+foreach x [list $xa $xb $xc] nf [list $cascode_half $cascode_fingers $cascode_half] {
     for {set i 0} {$i < $nf} {incr i} {
-        set g [gate $x $nf $pitch $i]
-        rect metal1 [expr {$g - 0.23}] [expr {$n1_y - 2.9}] [expr {$g + 0.23}] [expr {$n1_y - 2.64}]
+        set g [gate $x $nf $cascode_pitch $i]
+        rect metal1 [expr {$g - $reach}] [expr {$n1_y - $cascode_w / 2.0 - 0.4}] \
+            [expr {$g + $reach}] [expr {$n1_y - $cascode_w / 2.0 - 0.14}]
     }
 }
 
 # VCASN bar over the top gate contacts
-rect metal1 37.76 [expr {$n1_y + 2.64}] 46.38 [expr {$n1_y + 2.8}]
-via1 38.0 [expr {$n1_y + 2.7}] [expr {$n1_y + 2.99}]
-
-# LOAD MIRROR M3 AND M4
-# Two rows of two 2.8u/5u fingers, cross-coupled: TRIMP VSS TRIMN over TRIMN VSS TRIMP.
-# One gate bar between the rows carries MIR.
-set pitch 5.38
-device sg13_hv_nmos xm34a 42.93 $n2_y w 2.8 l 5 nf 2 {*}$bare
-device sg13_hv_nmos xm34b 42.93 $n3_y w 2.8 l 5 nf 2 {*}$bare
-foreach y [list $n2_y $n3_y] first {TRIMP TRIMN} {
-    set low [expr {$y - 1.3}]
-    set middle [expr {$y - 0.3}]
-    set high [expr {$y + 0.7}]
-    if {$first eq "TRIMP"} {
-        set trimp $low
-        set trimn $high
-    } else {
-        set trimn $low
-        set trimp $high
-    }
-    set left [stripe 42.93 2 $pitch 0]
-    set right [stripe 42.93 2 $pitch 2]
-    via1 $left [expr {$low + 0.05}] [expr {$low + 0.55}]
-    via1 42.93 [expr {$middle + 0.05}] [expr {$middle + 0.55}]
-    via1 $right [expr {$high + 0.05}] [expr {$high + 0.55}]
-    rect metal2 42.63 $middle 49.32 [expr {$middle + 0.6}]
-    via1 49.14 [expr {$middle + 0.05}] [expr {$middle + 0.55}]
-    rect metal2 35.8 $trimp [expr {($first eq "TRIMP" ? $left : $right) + 0.3}] [expr {$trimp + 0.6}]
-    rect metal2 36.6 $trimn [expr {($first eq "TRIMP" ? $right : $left) + 0.3}] [expr {$trimn + 0.6}]
-}
-rect metal1 37.76 [expr {$n2_y + 1.54}] 48.1 [expr {$n3_y - 1.54}]
-via1 47.8 [expr {$n2_y + 1.6}] [expr {$n2_y + 2.2}]
+set vcasn_x [gate $xa $cascode_half $cascode_pitch 0]
+set vcasn_y [expr {$n1_y + $cascode_w / 2.0 + 0.2}]
+rect metal1 [expr {$vcasn_x - $reach}] [expr {$n1_y + $cascode_w / 2.0 + 0.14}] \
+    [expr {[gate $xc $cascode_half $cascode_pitch [expr {$cascode_half - 1}]] + $reach}] \
+    [expr {$n1_y + $cascode_w / 2.0 + 0.3}]
+via1 $vcasn_x $vcasn_y [expr {$vcasn_y + 0.29}]
 
 # SECOND STAGE M5
-# Two 5u/1u fingers VSS OUT VSS, gate OUT1 from below
-set pitch 1.38
-device sg13_hv_nmos xm5 46.93 $m5_y w 5 l 1 nf 2 {*}$bare
-via1 [stripe 46.93 2 $pitch 0] [expr {$m5_y - 2.1}] [expr {$m5_y + 0.7}]
-via1 [stripe 46.93 2 $pitch 2] [expr {$m5_y - 2.1}] [expr {$m5_y + 0.7}]
-rect metal2 [expr {[stripe 46.93 2 $pitch 0] - 0.3}] [expr {$m5_y - 2.14}] 49.32 [expr {$m5_y + 0.76}]
-via1 49.14 [expr {$m5_y - 2.1}] [expr {$m5_y + 0.7}]
-via1 46.93 [expr {$m5_y + 1.31}] [expr {$m5_y + 2.01}]
-via2 46.93 [expr {$m5_y + 1.31}] [expr {$m5_y + 2.01}]
-via3 46.93 [expr {$m5_y + 1.31}] [expr {$m5_y + 2.01}]
-rect metal4 [expr {$out_x - 0.2}] [expr {$m5_y + 1.26}] 47.2 [expr {$m5_y + 2.06}]
-rect metal1 45.76 [expr {$m5_y - 2.8}] 48.1 [expr {$m5_y - 2.64}]
-via1 46.2 [expr {$m5_y - 2.99}] [expr {$m5_y - 2.7}]
-rect metal2 35.0 [expr {$m5_y - 3.24}] 46.4 [expr {$m5_y - 2.84}]
+# VSS on the even stripes, OUT on the odd ones, gate OUT1 from below
+set m5_x [expr {$nmos_x0 + $m5_width / 2.0}]
+set m5_rail [expr {$m5_w / 2.0 - 0.2}]
+device sg13_hv_nmos xm5 $m5_x $m5_y w $m5_w l $m5_l nf $m5_fingers {*}$bare
+for {set j 0} {$j <= $m5_fingers} {incr j} {
+    set x [stripe $m5_x $m5_fingers $m5_pitch $j]
+    if {$j % 2 == 0} {
+        via1 $x [expr {$m5_y - $m5_rail + 0.05}] [expr {$m5_y - 0.35}]
+    } else {
+        via1 $x [expr {$m5_y + 0.35}] [expr {$m5_y + $m5_rail - 0.05}]
+    }
+}
+rect metal2 [expr {[stripe $m5_x $m5_fingers $m5_pitch 0] - 0.3}] [expr {$m5_y - $m5_rail}] $ring_x1 [expr {$m5_y - 0.3}]
+via1 [expr {$ring_x1 - 0.18}] [expr {$m5_y - $m5_rail + 0.05}] [expr {$m5_y - 0.35}]
+set last_odd [expr {$m5_fingers % 2 ? $m5_fingers : $m5_fingers - 1}]
+set m5_out_x [stripe $m5_x $m5_fingers $m5_pitch 1]
+rect metal2 [expr {$m5_out_x - 0.3}] [expr {$m5_y + 0.3}] \
+    [expr {[stripe $m5_x $m5_fingers $m5_pitch $last_odd] + 0.3}] [expr {$m5_y + $m5_rail}]
+set m5_out_y [expr {$m5_y + $m5_rail}]
+via2 $m5_out_x [expr {$m5_y + 0.35}] [expr {$m5_y + $m5_rail - 0.05}]
+via3 $m5_out_x [expr {$m5_y + 0.35}] [expr {$m5_y + $m5_rail - 0.05}]
+via3 $out_x [expr {$m5_y + 0.35}] [expr {$m5_y + $m5_rail - 0.05}]
+rect metal4 [expr {$out_x - 0.2}] [expr {$m5_y + 0.29}] [expr {$m5_out_x + 0.2}] [expr {$m5_y + $m5_rail + 0.01}]
+
+set reach [expr {$m5_l / 2.0 - 0.02}]
+set g [gate $m5_x $m5_fingers $m5_pitch 0]
+set m5_gate_y [expr {$m5_y - $m5_w / 2.0}]
+rect metal1 [expr {$g - $reach}] [expr {$m5_gate_y - 0.3}] \
+    [expr {[gate $m5_x $m5_fingers $m5_pitch [expr {$m5_fingers - 1}]] + $reach}] [expr {$m5_gate_y - 0.14}]
+via1 $g [expr {$m5_gate_y - 0.49}] [expr {$m5_gate_y - 0.2}]
+rect metal2 [expr {$out1_x - 0.2}] [expr {$m5_gate_y - 0.74}] [expr {$g + 0.2}] [expr {$m5_gate_y - 0.34}]
+via2 $out1_x [expr {$m5_gate_y - 0.69}] [expr {$m5_gate_y - 0.39}]
 
 # Substrate ring around the NMOS devices
-ring hvpsubdiff hvpsubdiffcont 36.4 0.3 49.32 23.3
-
-# VERTICAL WIRES BESIDE THE NMOS DEVICES
-# OUT1 (Metal3 at 35.2), TRIMP (36.0), TRIMN (36.8); MIR rises at 47.8
-rect metal3 35.0 [lindex $out1_track 0] 35.4 25.9
-via2 35.2 [expr {[lindex $out1_track 0] + 0.05}] [expr {[lindex $out1_track 1] - 0.05}]
-via2 35.2 [expr {$m5_y - 3.19}] [expr {$m5_y - 2.89}]
-rect metal3 35.8 [lindex $trimp_track 0] 36.2 [expr {$n3_y + 1.3}]
-via2 36.0 [expr {[lindex $trimp_track 0] + 0.05}] [expr {[lindex $trimp_track 1] - 0.05}]
-via2 36.0 [expr {$n2_y - 1.25}] [expr {$n2_y - 0.75}]
-via2 36.0 [expr {$n3_y + 0.75}] [expr {$n3_y + 1.25}]
-rect metal3 36.6 [lindex $trimn_track 0] 37.0 [expr {$n3_y - 0.7}]
-via2 36.8 [expr {[lindex $trimn_track 0] + 0.05}] [expr {[lindex $trimn_track 1] - 0.05}]
-via2 36.8 [expr {$n2_y + 0.75}] [expr {$n2_y + 1.25}]
-via2 36.8 [expr {$n3_y - 1.25}] [expr {$n3_y - 0.75}]
-rect metal3 47.6 [lindex $mir_track 0] 48.0 [expr {$n2_y + 2.25}]
-via2 47.8 [expr {[lindex $mir_track 0] + 0.05}] [expr {[lindex $mir_track 1] - 0.05}]
-via2 47.8 [expr {$n2_y + 1.6}] [expr {$n2_y + 2.2}]
+ring hvpsubdiff hvpsubdiffcont $ring_x0 0.3 $ring_x1 $ring_y1
 
 # COMPENSATION CAPACITORS
-# C1 (OUT1 to VSS) over the wells, CC (OUT to TRIMN) over the NMOS devices. The top plates
-# reach their Metal5 islands on TopMetal1, in the band above C1 that CC leaves free.
-device cap_cmim xc1 12.4 12.4 w 23 l 23
-device cap_cmim xcc 38.8 13.8 w 25.8 l 25.8
+# Top edges aligned, with a band above them for the top plates' Metal5 islands
+lassign [generate cap_cmim xc1 w $c1_w l $c1_l] c1_width c1_height
+lassign [generate cap_cmim xcc w $cc_w l $cc_l] cc_width cc_height
+set mim_y0 [expr {[max $pair_well_top $load_top] + 1.0}]
+set mim_top [expr {$mim_y0 + [max $c1_height $cc_height]}]
+set c1_x0 0.3
+set cc_x0 [max [expr {$c1_x0 + $c1_width + 1.0}] [expr {$trimn_x + 1.5 - $cc_width}]]
+if {$cc_x0 > $trimn_x - 1.0} {
+    error "CC no longer covers the TRIMN riser"
+}
+place xc1 [expr {$c1_x0 + $c1_width / 2.0}] [expr {$mim_top - $c1_height / 2.0}]
+place xcc [expr {$cc_x0 + $cc_width / 2.0}] [expr {$mim_top - $cc_height / 2.0}]
+set c1_y0 [expr {$mim_top - $c1_height}]
+set cc_y0 [expr {$mim_top - $cc_height}]
 
-# C1 top plate to OUT1
-rect metal6 17.6 23.0 19.6 27.3
-rect metal5 17.6 25.1 19.6 27.3
-rect via5 18.0 26.0 19.2 27.2
-via4 18.1 25.4 25.85
-rect metal4 17.9 25.35 35.4 25.9
-via3 35.2 25.4 25.85
+# Top plates leave on TopMetal1 to a Metal5 island in the band, then on Metal4: C1 to
+# OUT1 on the lower track, CC to OUT on the upper one
+set lower [list [expr {$mim_top + 0.85}] [expr {$mim_top + 1.4}]]
+set upper [list [expr {$mim_top + 1.9}] [expr {$mim_top + 2.45}]]
+foreach island [list [expr {$c1_x0 + $c1_width / 2.0}] [expr {$cc_x0 + 1.0}]] \
+    band [list $lower $upper] target [list $out1_x $out_x] {
+    rect metal6 $island [expr {$mim_top - 1.5}] [expr {$island + 2.0}] [expr {$mim_top + 2.8}]
+    rect metal5 $island [expr {$mim_top + 0.6}] [expr {$island + 3.4}] [expr {$mim_top + 2.8}]
+    rect via5 [expr {$island + 0.4}] [expr {$mim_top + 1.5}] [expr {$island + 1.6}] [expr {$mim_top + 2.7}]
+    lassign $band y0 y1
+    via4 [expr {$island + 2.7}] [expr {$y0 + 0.05}] [expr {$y1 - 0.05}]
+    via3 $target [expr {$y0 + 0.05}] [expr {$y1 - 0.05}]
+    rect metal4 [expr {min($target, $island + 2.7) - 0.2}] $y0 [expr {max($target, $island + 2.7) + 0.2}] $y1
+}
 
-# CC top plate to OUT
-rect metal6 21.6 25.4 27.5 27.3
-rect metal5 21.6 25.1 24.2 27.3
-rect via5 21.9 25.7 23.1 26.9
-via4 23.7 26.3 26.9
-rect metal4 23.5 26.25 [expr {$out_x + 0.2}] 26.95
-via3 $out_x 26.3 26.9
+# CC bottom plate to TRIMN, above M5's OUT route
+set trimn_y [expr {$cc_y0 + 1.0}]
+if {$trimn_y > $m5_y - 0.5 && $trimn_y < $m5_out_y + 0.6} {
+    set trimn_y [expr {$m5_out_y + 0.6}]
+}
+via3 $trimn_x [expr {$trimn_y - 0.25}] [expr {$trimn_y + 0.25}]
+via4 $trimn_x [expr {$trimn_y - 0.25}] [expr {$trimn_y + 0.25}]
 
-# C1 bottom plate to VSS, from the NMOS ring
-via1 38.4 0.335 0.625
-via2 38.4 0.335 0.625
-via3 38.4 0.335 0.625
-rect metal4 22.6 0.275 38.61 0.9
-via4 23.0 0.4 0.85
+# C1 bottom plate to VSS, from the top of the NMOS ring on Metal4
+set vss_x [expr {$ring_x0 + 3.0}]
+set ring_y [expr {$ring_y1 - 0.18}]
+set vss_y [max $ring_y [expr {$c1_y0 + 1.0}]]
+if {abs($vss_y - $trimn_y) < 1.2} {
+    set vss_y [expr {$trimn_y + 1.2}]
+}
+via1 $vss_x [expr {$ring_y - 0.145}] [expr {$ring_y + 0.145}]
+via2 $vss_x [expr {$ring_y - 0.145}] [expr {$ring_y + 0.145}]
+via3 $vss_x [expr {$ring_y - 0.145}] [expr {$ring_y + 0.145}]
+rect metal4 [expr {$vss_x - 0.3}] [expr {$ring_y - 0.3}] [expr {$vss_x + 0.3}] [expr {$vss_y + 0.3}]
+set c1_vss_x [expr {$c1_x0 + $c1_width - 1.5}]
+rect metal4 [expr {$c1_vss_x - 0.3}] [expr {$vss_y - 0.3}] [expr {$vss_x + 0.3}] [expr {$vss_y + 0.3}]
+via4 $c1_vss_x [expr {$vss_y - 0.25}] [expr {$vss_y + 0.25}]
 
-# CC bottom plate to TRIMN
-via3 36.8 7.55 8.25
-via4 36.8 7.55 8.25
+# VERTICAL WIRES BETWEEN THE COLUMNS
+set spans(OUT1) [list [expr {$pair_y - 3.0}] [lindex $lower 1]]
+set spans(MIR) [list [expr {min($pair_y, $mir_bar_y) - 0.75}] [lindex $track(MIR) 1]]
+set spans(TRIMP) [list [tcl::mathfunc::min {*}$load_vias(TRIMP)] [lindex $track(TRIMP) 1]]
+set spans(TRIMN) [list [tcl::mathfunc::min {*}$load_vias(TRIMN)] [expr {$trimn_y + 0.31}]]
+foreach net {OUT1 MIR TRIMP TRIMN} x [list $out1_x $mir_x $trimp_x $trimn_x] {
+    rect metal3 [expr {$x - 0.2}] [lindex $spans($net) 0] [expr {$x + 0.2}] [lindex $spans($net) 1]
+    via2 $x [expr {[lindex $track($net) 0] + 0.05}] [expr {[lindex $track($net) 1] - 0.05}]
+}
+via2 $out1_x [expr {$pair_y - 2.95}] [expr {$pair_y - 2.05}]
+via2 $mir_x [expr {$pair_y - 0.7}] [expr {$pair_y + 0.7}]
+via2 $mir_x [expr {$mir_bar_y - 0.145}] [expr {$mir_bar_y + 0.145}]
+foreach net {TRIMP TRIMN} {
+    foreach y $load_vias($net) {
+        via2 $riser($net) [expr {$y + 0.05}] [expr {$y + 0.55}]
+    }
+}
+rect metal3 [expr {$out_x - 0.2}] [expr {$row_b_y - $source_rail - 0.05}] [expr {$out_x + 0.2}] [lindex $upper 1]
 
 # PORTS
-pin VDD metal1 [expr {$cx - 5}] [expr {$row_a_y + 2.8}] [expr {$cx + 5}] [expr {$row_a_y + 3.16}] 1
-pin VSS metal1 40.0 22.94 46.0 23.3 2
+set vdd_y [expr {$row_a_y + $source_ring_y}]
+set vss_mid [expr {($ring_x0 + $ring_x1) / 2.0}]
+pin VDD metal1 [expr {$cx - 5}] [expr {$vdd_y - 0.36}] [expr {$cx + 5}] $vdd_y 1
+pin VSS metal1 [expr {$vss_mid - 2}] [expr {$ring_y1 - 0.36}] [expr {$vss_mid + 2}] $ring_y1 2
 pin INP metal3 0.3 [expr {$bottom - 0.98}] 1.3 [expr {$bottom - 0.3}] 3
 pin INN metal3 0.3 [expr {$top + 0.3}] 1.3 [expr {$top + 0.98}] 4
-pin OUT metal3 [expr {$out_x - 0.2}] [expr {$row_b_y + 1.0}] [expr {$out_x + 0.2}] [expr {$row_b_y + 3.0}] 5
-pin VBP metal2 [expr {$vbp_x - 0.2}] [expr {$row_b_y + 2.3}] [expr {$vbp_x + 0.2}] [expr {$row_b_y + 2.7}] 6
-pin VCASN metal2 37.8 [expr {$n1_y + 2.7}] 38.2 [expr {$n1_y + 2.99}] 7
-pin TRIMP metal3 35.8 [expr {$n2_y - 1.0}] 36.2 [expr {$n2_y + 1.0}] 8
-pin TRIMN metal3 36.6 [expr {$n2_y - 1.0}] 37.0 [expr {$n2_y + 1.0}] 9
+pin OUT metal3 [expr {$out_x - 0.2}] $row_b_y [expr {$out_x + 0.2}] $row_a_y 5
+pin VBP metal2 [expr {$vbp_x - 0.2}] $vbp_y [expr {$vbp_x + 0.2}] [expr {$vbp_y + 0.29}] 6
+pin VCASN metal2 [expr {$vcasn_x - 0.2}] $vcasn_y [expr {$vcasn_x + 0.2}] [expr {$vcasn_y + 0.29}] 7
+pin TRIMP metal3 [expr {$trimp_x - 0.2}] [lindex $track(TRIMP) 0] [expr {$trimp_x + 0.2}] [lindex $track(TRIMP) 1] 8
+pin TRIMN metal3 [expr {$trimn_x - 0.2}] [lindex $track(TRIMN) 0] [expr {$trimn_x + 0.2}] [lindex $track(TRIMN) 1] 9
 
 select top cell
 gds write ina_opamp_in
