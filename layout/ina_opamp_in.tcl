@@ -2,18 +2,18 @@
 # Finger width and length in um. The floorplan, rails, rings and outline follow from these.
 set pair_w 7                    ;# M1, M2
 set pair_l 1.4
-set pair_units 4                ;# units of two fingers a device, even
+set pair_units 4                ;# units of two fingers per device, even
 set source_w 4                  ;# M6 and M0, split over two rows
 set source_l 1
 set m6_fingers 40               ;# multiple of 4
 set m0_fingers 6                ;# even
 set cascode_w 5                 ;# M3C, M4C
 set cascode_l 0.5
-set cascode_fingers 4           ;# a device, even
+set cascode_fingers 4           ;# per device, even
 set load_w 2.8                  ;# M3, M4
 set load_l 5
-set load_fingers 2              ;# a device
-set load_columns 2              ;# fingers a row: 2 cross-coupled, 1 stacked ABBA
+set load_fingers 2              ;# per device
+set load_columns 2              ;# fingers per row: 2 cross-coupled, 1 stacked ABBA
 set m5_w 5
 set m5_l 1
 set m5_fingers 2
@@ -49,9 +49,11 @@ proc via2 {x y0 y1} { via via2 metal2 metal3 [expr {$x - 0.145}] $y0 [expr {$x +
 proc via3 {x y0 y1} { via via3 metal3 metal4 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y1 }
 proc via4 {x y0 y1} { via via4 metal4 metal5 [expr {$x - 0.145}] $y0 [expr {$x + 0.145}] $y1 }
 
-# Generator cell at the origin; returns the width and height of its abutment box
+# Generator cell, parked below the layout until placed; returns the width and height of
+# its abutment box. Magic refuses a second cell drawn exactly on top of an identical one.
 proc generate {generator name args} {
-    box 0um 0um 0um 0um
+    set y [expr {-100 * [incr ::parked]}]
+    box 0um ${y}um 0um ${y}um
     magic::gencell sg13g2::$generator $name {*}$args
     lassign [instance list abutment $name] x0 y0 x1 y1
     return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
@@ -104,19 +106,32 @@ proc ring_half {nf pitch} { return [expr {$nf * $pitch / 2.0 + 1.01}] }
 
 proc max {args} { return [tcl::mathfunc::max {*}$args] }
 
+# Raises a Metal4 crossing until it stays 1 um clear of the others
+proc clear {y args} {
+    foreach other [lsort -real $args] {
+        if {abs($y - $other) < 1.0} {
+            set y [expr {$other + 1.0}]
+        }
+    }
+    return $y
+}
+
 cellname create ina_opamp_in
 load ina_opamp_in
 box 0um 0um 0um 0um
 
 # Generated rows come without vias or guard rings; the wiring below places its own
 set bare {viasrc 0 viadrn 0 viagate 0 guard 0}
+set parked 0
 
 # FLOORPLAN
 # Left column: the input pair in its TAIL well at the bottom, the VDD well of M6 and M0 above.
 # Right column: one substrate ring with the load rows at the bottom, the optional rppd row,
 # the cascodes and M5. Metal3 risers for OUT1, MIR, TRIMP and TRIMN run between the columns.
-# Both MIMs sit above the TAIL well and the load rows, C1 over the VDD well and CC over the
-# cascodes and M5, so no MIM covers any part of the pair, its dummies or the load.
+# Both MIMs lie above the TAIL well and the load rows, so no MIM covers the pair, its
+# dummies or the load. C1 covers the left two thirds of the VDD well. CC covers the rest of
+# it, M5 and the upper part of the cascode fingers, with its lower edge across every cascode
+# finger at the same height.
 set pair_pitch [expr {$pair_l + 0.38}]
 set pair_nf [expr {4 * $pair_units + 2}]
 set pair_ring_x [ring_half $pair_nf $pair_pitch]
@@ -310,8 +325,8 @@ foreach y [list $row_b_y $row_a_y] {
 }
 
 # LOAD MIRROR M3 AND M4
-# Two fingers a row are cross-coupled (TRIMP VSS TRIMN over TRIMN VSS TRIMP), one finger a row
-# is stacked M3 M4 M4 M3. Gate bars between the rows carry MIR.
+# Rows of two fingers are cross-coupled (TRIMP VSS TRIMN over TRIMN VSS TRIMP), rows of one
+# finger are stacked M3 M4 M4 M3. Gate bars between the rows carry MIR.
 set load_x [expr {$nmos_x0 + $load_width / 2.0}]
 set reach [expr {$load_l / 2.0 - 0.02}]
 set riser(TRIMP) $trimp_x
@@ -362,7 +377,7 @@ via1 $mir_via_x [expr {$mir_bar_y - 0.145}] [expr {$mir_bar_y + 0.145}]
 rect metal2 [expr {$mir_x - 0.2}] [expr {$mir_bar_y - 0.205}] [expr {$mir_via_x + 0.2}] [expr {$mir_bar_y + 0.205}]
 
 # DEGENERATION RESISTORS
-# R3 above S3's riser and R4 above S4's; their upper heads go to the ring on Metal1
+# R3 and R4 stand on the S3 and S4 risers. Their upper heads reach the ring on Metal1.
 if {$degenerated} {
     place xr3 $s3_x $resistor_y
     place xr4 $s4_x $resistor_y
@@ -377,15 +392,16 @@ if {$degenerated} {
         rect metal1 [expr {$x - $resistor_w / 2.0 + 0.02}] [expr {$head + $resistor_h - 0.335}] $ring_x1 \
             [expr {$head + $resistor_h - 0.045}]
     }
-    # Magic writes no EXTBlock over rppd, so the mask hint draws it over each body and head
+    # Magic writes no EXTBlock over rppd, so a mask hint draws one block over both resistors
     set hints {}
-    foreach x [list $s3_x $s4_x] {
-        foreach value [list [expr {$x - $resistor_w / 2.0 - 0.18}] [expr {$head - 0.18}] \
-            [expr {$x + $resistor_w / 2.0 + 0.18}] [expr {$head + $resistor_h + 0.18}]] {
-            lappend hints [expr {round($value * 200)}]
-        }
+    foreach value [list [expr {$s3_x - $resistor_w / 2.0 - 0.18}] [expr {$head - 0.18}] \
+        [expr {$s4_x + $resistor_w / 2.0 + 0.18}] [expr {$head + $resistor_h + 0.18}]] {
+        lappend hints [grid $value]
     }
+    set saved [units]
+    units microns
     property MASKHINTS_EXTBLOCK $hints
+    units {*}$saved
 }
 
 # CASCODES M3C AND M4C
@@ -454,11 +470,15 @@ set last_odd [expr {$m5_fingers % 2 ? $m5_fingers : $m5_fingers - 1}]
 set m5_out_x [stripe $m5_x $m5_fingers $m5_pitch 1]
 rect metal2 [expr {$m5_out_x - 0.3}] [expr {$m5_y + 0.3}] \
     [expr {[stripe $m5_x $m5_fingers $m5_pitch $last_odd] + 0.3}] [expr {$m5_y + $m5_rail}]
-set m5_out_y [expr {$m5_y + $m5_rail}]
 via2 $m5_out_x [expr {$m5_y + 0.35}] [expr {$m5_y + $m5_rail - 0.05}]
-via3 $m5_out_x [expr {$m5_y + 0.35}] [expr {$m5_y + $m5_rail - 0.05}]
-via3 $out_x [expr {$m5_y + 0.35}] [expr {$m5_y + $m5_rail - 0.05}]
-rect metal4 [expr {$out_x - 0.2}] [expr {$m5_y + 0.29}] [expr {$m5_out_x + 0.2}] [expr {$m5_y + $m5_rail + 0.01}]
+
+# OUT crosses to its riser on Metal4, no lower than row B so that it never runs over the pair
+set out_y [max [expr {$m5_y + ($m5_rail + 0.3) / 2.0}] $row_b_y]
+rect metal3 [expr {$m5_out_x - 0.2}] [expr {$m5_y + 0.3}] [expr {$m5_out_x + 0.2}] [expr {$out_y + 0.31}]
+foreach x [list $m5_out_x $out_x] {
+    via3 $x [expr {$out_y - 0.25}] [expr {$out_y + 0.25}]
+}
+rect metal4 [expr {$out_x - 0.205}] [expr {$out_y - 0.31}] [expr {$m5_out_x + 0.205}] [expr {$out_y + 0.31}]
 
 set reach [expr {$m5_l / 2.0 - 0.02}]
 set g [gate $m5_x $m5_fingers $m5_pitch 0]
@@ -500,24 +520,19 @@ foreach island [list [expr {$c1_x0 + $c1_width / 2.0}] [expr {$cc_x0 + 1.0}]] \
     lassign $band y0 y1
     via4 [expr {$island + 2.7}] [expr {$y0 + 0.05}] [expr {$y1 - 0.05}]
     via3 $target [expr {$y0 + 0.05}] [expr {$y1 - 0.05}]
-    rect metal4 [expr {min($target, $island + 2.7) - 0.2}] $y0 [expr {max($target, $island + 2.7) + 0.2}] $y1
+    rect metal4 [expr {min($target, $island + 2.7) - 0.205}] [expr {$y0 - 0.01}] \
+        [expr {max($target, $island + 2.7) + 0.205}] [expr {$y1 + 0.01}]
 }
 
-# CC bottom plate to TRIMN, above M5's OUT route
-set trimn_y [expr {$cc_y0 + 1.0}]
-if {$trimn_y > $m5_y - 0.5 && $trimn_y < $m5_out_y + 0.6} {
-    set trimn_y [expr {$m5_out_y + 0.6}]
-}
+# CC bottom plate to TRIMN
+set trimn_y [clear [expr {$cc_y0 + 1.0}] $out_y]
 via3 $trimn_x [expr {$trimn_y - 0.25}] [expr {$trimn_y + 0.25}]
 via4 $trimn_x [expr {$trimn_y - 0.25}] [expr {$trimn_y + 0.25}]
 
 # C1 bottom plate to VSS, from the top of the NMOS ring on Metal4
-set vss_x [expr {$ring_x0 + 3.0}]
+set vss_x [max [expr {$ring_x0 + 3.0}] [expr {$m5_out_x + 1.0}]]
 set ring_y [expr {$ring_y1 - 0.18}]
-set vss_y [max $ring_y [expr {$c1_y0 + 1.0}]]
-if {abs($vss_y - $trimn_y) < 1.2} {
-    set vss_y [expr {$trimn_y + 1.2}]
-}
+set vss_y [clear [max $ring_y [expr {$c1_y0 + 1.0}]] $out_y $trimn_y]
 via1 $vss_x [expr {$ring_y - 0.145}] [expr {$ring_y + 0.145}]
 via2 $vss_x [expr {$ring_y - 0.145}] [expr {$ring_y + 0.145}]
 via3 $vss_x [expr {$ring_y - 0.145}] [expr {$ring_y + 0.145}]
