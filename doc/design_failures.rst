@@ -197,3 +197,23 @@ range_down_mv               13.541 and 14.364  13.530 and 14.367
 =========================== ================== ==================
 
 An iteration now costs 13.7 ms instead of 26.6 ms. The extracted devices are numbered anew, so each unit takes another mismatch draw, and the smallest step moves within its spread while the LSB and the ranges stay within 0.1 %.
+
+Input op-amp layout: a failed script left the old cell in place
+---------------------------------------------------------------
+
+Magic exits with status 0 when a layout script stops on a Tcl error, and the Makefile's `test -s` then passes on the GDS of the previous build. While the script was being restructured, DRC and LVS passed on the old cell after the new script had stopped on a variable name clash. We now remove build/gds/ina_opamp_in.gds before each build and read Magic's output for "Error parsing".
+
+Input op-amp layout: Magic refused a second identical generator cell
+--------------------------------------------------------------------
+
+The script generates every device at one spot and moves it afterwards. The second rppd of the degeneration pair, identical to the first, stopped the script with "Can't place a cell on an exact copy of itself". Each generated cell is now parked at its own spot below the layout until it is placed.
+
+Input op-amp layout: M5 left off OUT at ten times the pair area
+---------------------------------------------------------------
+
+With the pair at 35u/2.8u fingers the TAIL well reaches higher than the whole NMOS column, so M5 sat below the bottom of the OUT riser, and LVS found M5's drain on a net of its own. OUT now crosses from M5 on Metal4 no lower than the lower M6 row, on a Metal3 stub from M5, so the crossing never runs over the pair. The same cell had a Metal4 notch (M4.b) where a track in the MIM band ended 5 nm inside its via's pad, and the tracks now take the pad's extent.
+
+Input op-amp layout: rppd without EXTBlock
+------------------------------------------
+
+The degeneration resistors came out of Magic without EXTBlock (111/0), and LVS found no rppd in the layout. The script now sets the mask hint MASKHINTS_EXTBLOCK in microns over the resistors. One block for each resistor left 0.24 um between the blocks against EXTB.b's 0.31 um, so one block now covers both.

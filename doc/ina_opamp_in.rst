@@ -241,9 +241,54 @@ At fast_hot (3.6 V), over the differential deck with OUT at 0.5, 1.8 and 3.1 V a
 Layout
 ------
 
-The cell is drawn by layout/ina_opamp_in.tcl, which places the kit's sg13_hv_pmos, sg13_hv_nmos and cap_cmim generators and draws every wire by hand; `make layout` writes build/gds/ina_opamp_in.gds. On the left the input pair sits in its own n-well on TAIL: units of two fingers sharing a drain, M1 (INN, MIR) and M2 (INP, OUT1) in ABBAABBA, with a dummy at each end whose gate, source and drain are tied to TAIL. Above it, M6 and M0 share the VDD well in two rows of 4u/1u fingers with the VBP gate bar between them. On the right the NMOS devices stand in one substrate ring: the cascodes M3C and M4C interdigitated ABBA in 5u/0.5u fingers, the load mirror M3 and M4 cross-coupled in two rows of 2.8u/5u fingers, and M5. C1 lies over the wells and CC over the NMOS devices, both as drawn MIMs. Every port is labelled on metal in the top cell.
+The cell is drawn by layout/ina_opamp_in.tcl, which places the kit's sg13_hv_pmos, sg13_hv_nmos and cap_cmim generators and draws every wire by hand; `make layout` writes build/gds/ina_opamp_in.gds. Every device size (finger width and length, fingers, pair units) and both MIM sizes are set once at the top of the script. The placement, wells, tap rings, Metal3 channels and outline are computed from them, so a new sizing is drawn by editing those lines.
 
-The configuration signoff/ina_opamp_in.toml runs DRC and LVS on the drawn cell and its one bench, opamp_in_loop: the extracted op-amp alone in its follower loop, loaded by RF, RG/2 and R3 of the gain network in the kit's rppd with CF as cap_cmim, as in the amplifier, with the worst phase margin over every unity crossing to 1 GHz in the common mode (printed as pm_deg) and the differential mode beside it. In `signoff run signoff/ina_opamp_in.toml` within .ci/run on a clean clone of commit d0f32b6 (SIGNOFF PASS, with DRC, LVS and the planted layout fault caught, the same as on commit 9e291f8): area 1,418 um2, 203 fF of extracted wiring capacitance in 63 capacitors, and pm_deg from 73.4 deg (fast_hot) to 75.3 deg (slow_cold) on the extracted cell. The schematic gave 75.3 deg at tt (`signoff sim signoff/ina_opamp_in.toml opamp_in_loop --corner tt --schematic`, on commit 5428ef5). The crossings are in the datasheet. In the amplifier every bench simulates this extracted netlist for A1 and A2.
+The left column holds the input pair at the bottom, in its own n-well on TAIL: units of two fingers sharing a drain, M1 (INN, MIR) and M2 (INP, OUT1) in ABBAABBA, with a dummy at each end whose gate, source and drain are tied to TAIL. Above it, M6 and M0 share the VDD well in two rows of 4u/1u fingers with the VBP gate bar between them. The right column is one substrate ring holding, from the bottom, the load mirror M3 and M4 cross-coupled in two rows of 2.8u/5u fingers, the cascodes M3C and M4C interdigitated ABBA in 5u/0.5u fingers, and M5. OUT1, MIR, TRIMP and TRIMN rise on Metal3 between the columns. Every port is labelled on metal in the top cell.
+
+Both MIMs lie above the pair's TAIL well and the load rows, with their top edges aligned and their top-plate islands in a band above them. No MIM covers the pair, its dummies or the load mirror, so neither the MIMs' stress nor their hydrogen shadow falls unevenly on the matched devices. C1 (OUT1 to VSS) covers the left two thirds of the VDD well. CC (OUT to TRIMN) covers the rest of the VDD well, M5 and the upper part of the cascode fingers, and its lower edge crosses every cascode finger at the same height. This floorplan costs area: the cell is 52.2 um by 41.4 um (2,173 um2) where it was 1,418 um2 with the MIMs over the pair.
+
+A pair of rppd degeneration resistors under M3 and M4 is drawn between the load rows and the cascodes once its width and length are set in the script. It needs the load in rows of one finger (stacked M3 M4 M4 M3), because a row of two fingers shares its source stripe. Magic writes rppd without EXTBlock, so the script adds one EXTBlock over both resistors through a mask hint. The committed cell has no degeneration.
+
+The configuration signoff/ina_opamp_in.toml runs DRC (the kit's main and extra decks), LVS against cells/ina_opamp_in.spice, extraction and its one bench, opamp_in_loop: the extracted op-amp alone in its follower loop, loaded by RF, RG/2 and R3 of the gain network in the kit's rppd with CF as cap_cmim, as in the amplifier, with the worst phase margin over every unity crossing to 1 GHz in the common mode (printed as pm_deg) and the differential mode beside it. It also plants the layout fault tests/faults/pair_well_on_vdd.patch (the pair's n-well drawn onto the VDD well), which LVS must refuse. `signoff run signoff/ina_opamp_in.toml` on commit bc07df6 gave SIGNOFF PASS with the fault caught:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (extracted cell)
+     - fast_hot
+     - tt
+     - slow_cold
+   * - pm_deg
+     - 73.45 deg
+     - 74.81 deg
+     - 75.36 deg
+   * - differential-mode margin
+     - 120.4 deg
+     - 130.7 deg
+     - 133.3 deg
+
+The extracted wiring is 199 fF in 60 capacitors. The inputs' coupling to TRIMN and VSS came mostly from the MIM plates over the pair, and it dropped with them (`signoff extract signoff/ina_opamp_in.toml` on commit eb6a508 and on commit bc07df6):
+
+.. list-table::
+   :header-rows: 1
+
+   * - coupling
+     - MIMs over the pair
+     - MIMs off the pair
+   * - INN to TRIMN
+     - 300 aF
+     - 80 aF
+   * - INP to TRIMN
+     - 173 aF
+     - 12 aF
+   * - INN to VSS
+     - 1,825 aF
+     - 726 aF
+   * - INP to VSS
+     - 2,199 aF
+     - 1,126 aF
+
+The schematic gave 75.3 deg at tt (`signoff sim signoff/ina_opamp_in.toml opamp_in_loop --corner tt --schematic`, on commit 5428ef5). The crossings are in the datasheet. In the amplifier every bench simulates this extracted netlist for A1 and A2.
 
 Open points
 -----------
