@@ -20,9 +20,11 @@ cells/ina_trim_dac.spice: cells/gen_ina_trim_dac.py
 
 cells: $(GENERATED)
 
-# Magic runs each layout script inside build/gds, where it writes CELL.gds
+# Magic runs each layout script inside build/gds, where it writes CELL.gds. It exits 0 when a
+# script stops on a Tcl error, so the old GDS goes first and a script that stops leaves none.
 build/gds/%.gds: layout/%.tcl
 	mkdir -p build/gds
+	rm -f $@
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	test -s $@
 
