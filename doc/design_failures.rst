@@ -201,7 +201,7 @@ An iteration now costs 13.7 ms instead of 26.6 ms. The extracted devices are num
 Input op-amp layout: a failed script left the old cell in place
 ---------------------------------------------------------------
 
-Magic exits with status 0 when a layout script stops on a Tcl error, and the Makefile's `test -s` then passes on the GDS of the previous build. While the script was being restructured, DRC passed on the old cell after the new script had stopped on a variable name clash. We now remove build/gds/ina_opamp_in.gds before each build and read Magic's output for "Error parsing".
+Magic exits with status 0 when a layout script stops on a Tcl error, and the Makefile's `test -s` then passes on the GDS of the previous build. While the script was being restructured, DRC passed on the old cell after the new script had stopped on a variable name clash. The Makefile now removes the old GDS before Magic runs, and a script that stops writes none, so `test -s` fails.
 
 Input op-amp layout: Magic refused a second identical generator cell
 --------------------------------------------------------------------
