@@ -29,10 +29,10 @@ XMNC VCASN VCASN VSS VSS sg13_hv_nmos w=0.6u l=6u
 * follows IBIAS R. The tail comes from VBP and the gates sit at a fixed voltage, as in A1, so the
 * replica's gm also follows A1's with VDD and the correction holds against the supply even though
 * the current into XMPD moves by about 2 %/V.
-XMRT NRT VBP VDD VDD sg13_hv_pmos w=24u l=1u ng=6      ; as A1's tail, 15 uA
-XMRTC RTAIL VL NRT NRT sg13_hv_pmos w=24u l=1u ng=6    ; in triode, keeps XMRT's drain up without IBIAS
-XMR1 RD1 RG1 RTAIL RTAIL sg13_hv_pmos w=56u l=1.4u ng=8 ; as A1's M1, well on the common source
-XMR2 RD2 RG2 RTAIL RTAIL sg13_hv_pmos w=56u l=1.4u ng=8 ; as M1
+XMRT NRT VBP VDD VDD sg13_hv_pmos w=32u l=1u ng=8      ; as A1's tail, 20 uA
+XMRTC RTAIL VL NRT NRT sg13_hv_pmos w=32u l=1u ng=8    ; in triode, keeps XMRT's drain up without IBIAS
+XMR1 RD1 RG1 RTAIL RTAIL sg13_hv_pmos w=640u l=2u ng=80 ; as A1's M1, well on the common source
+XMR2 RD2 RG2 RTAIL RTAIL sg13_hv_pmos w=640u l=2u ng=80 ; as M1
 XMRP NRP VBP VDD VDD sg13_hv_pmos w=12u l=1u ng=3      ; 7.5 uA feeds the gate string
 XMRPC RG2 VL NRP VDD sg13_hv_pmos w=12u l=1u ng=3      ; guard, as XMPCC
 XMRB RG2 RG2 VSS VSS sg13_hv_nmos w=0.6u l=6u          ; takes the 2.5 uA left over, RG2 near 1.36 V as VCASN

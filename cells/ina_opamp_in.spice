@@ -1,23 +1,36 @@
 .subckt ina_opamp_in VDD VSS INP INN OUT VBP VCASN TRIMP TRIMN
 
 * TAIL AND INPUT PAIR
-XM0 TAIL VBP VDD VDD sg13_hv_pmos w=24u l=1u ng=6        ; 6 x 2.5 uA = 15 uA
+XM0 TAIL VBP VDD VDD sg13_hv_pmos w=32u l=1u ng=8        ; 8 x 2.5 uA = 20 uA
 * Wells on the common source, so the pair keeps its threshold at the top of the common-mode range
-XM1 MIR INN TAIL TAIL sg13_hv_pmos w=56u l=1.4u ng=8     ; 78 um2 for offset, gm near 100 uS at 7.5 uA
-XM2 OUT1 INP TAIL TAIL sg13_hv_pmos w=56u l=1.4u ng=8    ; as M1
+XM1 MIR INN TAIL TAIL sg13_hv_pmos w=640u l=2u ng=80     ; 1280 um2 for flicker noise, gm near 210 uS
+XM2 OUT1 INP TAIL TAIL sg13_hv_pmos w=640u l=2u ng=80    ; as M1
 
-* CASCODED LOAD
-XM3 TRIMP MIR VSS VSS sg13_hv_nmos w=5.6u l=5u           ; 28 um2 at 0.4 V overdrive, keeps the load's offset below the pair's
-XM4 TRIMN MIR VSS VSS sg13_hv_nmos w=5.6u l=5u           ; as M3
-XM3C MIR VCASN TRIMP VSS sg13_hv_nmos w=20u l=0.5u ng=4  ; wide for gmc, near weak inversion
-XM4C OUT1 VCASN TRIMN VSS sg13_hv_nmos w=20u l=0.5u ng=4 ; as M3C
+* DEGENERATED LOAD
+* Each bottom device stands on 20 kohm of rppd, so its gm is divided by about 3.4 and so is its
+* flicker noise at the input. That drop leaves M3 and M4 only about 0.1 V out of triode at
+* slow_cold under the shared VCASN.
+XM3C MIR VCASN TRIMP VSS sg13_hv_nmos w=40u l=0.5u ng=8  ; near weak inversion, gmc near 280 uS
+XM4C OUT1 VCASN TRIMN VSS sg13_hv_nmos w=40u l=0.5u ng=8 ; as M3C
+XM3 TRIMP MIR S3 VSS sg13_hv_nmos w=80u l=10u ng=16
+XM4 TRIMN MIR S4 VSS sg13_hv_nmos w=80u l=10u ng=16      ; as M3
+XR3A S3 R3A VSS rppd w=2u l=38.42u                       ; four units of the gain network
+XR3B R3A R3B VSS rppd w=2u l=38.42u
+XR3C R3B R3C VSS rppd w=2u l=38.42u
+XR3D R3C VSS VSS rppd w=2u l=38.42u
+XR4A S4 R4A VSS rppd w=2u l=38.42u                       ; as R3
+XR4B R4A R4B VSS rppd w=2u l=38.42u
+XR4C R4B R4C VSS rppd w=2u l=38.42u
+XR4D R4C VSS VSS rppd w=2u l=38.42u
 
 * SECOND STAGE
-XM5 OUT OUT1 VSS VSS sg13_hv_nmos w=10u l=1u ng=2        ; 0.48 mS, holds OUT1 about 0.3 V above TRIMN
-XM6 OUT VBP VDD VDD sg13_hv_pmos w=160u l=1u ng=40       ; 40 x 2.5 uA = 100 uA
+XM5 OUT OUT1 VSS VSS sg13_hv_nmos w=12u l=1u ng=4        ; holds OUT1 about 0.3 V above TRIMN
+XM6 OUT VBP VDD VDD sg13_hv_pmos w=48u l=1u ng=12        ; 12 x 2.5 uA = 30 uA
 
 * COMPENSATION
-XCC OUT TRIMN cap_cmim w=25.8u l=25.8u                   ; 1.0 pF, crossover near 12 MHz in the follower loop
-* Damps the pole pair of the current buffer, which alone would sit near zeta = 0.3
-XC1 OUT1 VSS cap_cmim w=23u l=23u                        ; 0.8 pF
+XCC OUT CCZ cap_cmim w=36.5u l=36.5u                     ; 2.0 pF
+* The 5 kohm in series with CC puts a zero near 5 MHz that recovers the phase lost to the pair's
+* gate capacitance at INN and to the slow load mirror. More than one unit lifts the loop gain
+* back above unity near 40 MHz at slow_cold.
+XRZ CCZ TRIMN VSS rppd w=2u l=38.42u
 .ends
