@@ -33,4 +33,7 @@ XCC OUT CCZ cap_cmim w=36.5u l=36.5u                     ; 2.0 pF
 * gate capacitance at INN and to the slow load mirror. More than one unit lifts the loop gain
 * back above unity near 40 MHz at slow_cold.
 XRZ CCZ TRIMN VSS rppd w=2u l=38.42u
+* Holds OUT1 down while VDD ramps without IBIAS. Left to the pair's drain capacitance, OUT1 kept
+* about 1 V, M5 pulled OUT to VSS and M6 saw 3.19 V from gate to drain at 3.6 V.
+XC1 OUT1 VSS cap_cmim w=14.1u l=14.1u                    ; 0.3 pF
 .ends
