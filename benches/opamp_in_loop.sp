@@ -15,9 +15,9 @@ RINP inp_src inp 1k
 XDUT vdd 0 inp inn_amp out vbp vcasn trimp trimn ina_opamp_in
 
 * DAC AT CODE 0
-* About 64 units of 10 nA into each trim node, with the output bus capacitance
-ITRIMP vdd trimp 0.64u
-ITRIMN vdd trimn 0.64u
+* About 64 units of 23 nA into each trim node, with the output bus capacitance
+ITRIMP vdd trimp 1.45u
+ITRIMN vdd trimn 1.45u
 XCTP trimp 0 cparasitic c=60f
 XCTN trimn 0 cparasitic c=60f
 
@@ -52,7 +52,7 @@ XR37 r36 r37 0 unit_pair
 XR38 r37 r38 0 unit_pair
 XR39 r38 r39 0 unit_pair
 XR310 r39 a3inp 0 unit_pair
-XCF out inn cap_cmim w=25.8u l=25.8u
+XCF out inn cap_cmim w=31.6u l=31.6u
 XCPN inn 0 cparasitic c=25f
 XCPO out 0 cparasitic c=40f
 
