@@ -52,7 +52,7 @@ XR37 r36 r37 0 unit_pair
 XR38 r37 r38 0 unit_pair
 XR39 r38 r39 0 unit_pair
 XR310 r39 a3inp 0 unit_pair
-XCF out inn cap_cmim w=31.6u l=31.6u
+XCF out inn cap_cmim w=40.8u l=40.8u
 XCPN inn 0 cparasitic c=25f
 XCPO out 0 cparasitic c=40f
 

@@ -4,7 +4,7 @@
 import pathlib
 
 UNIT = "rppd w=2u l=38.42u"  # 5 kohm at tt, head and contacts included
-FEEDFORWARD_RF = "cap_cmim w=31.6u l=31.6u"  # 1.5 pF across each RF
+FEEDFORWARD_RF = "cap_cmim w=40.8u l=40.8u"  # 2.5 pF across each RF
 FEEDFORWARD_A3 = "cap_cmim w=20u l=20u"  # 0.6 pF across R2 and R4
 
 # name, from, to, units, reason
@@ -19,7 +19,7 @@ STRINGS = [
 ]
 
 CAPACITORS = [
-    ("CF1", "A1OUT", "A1INN", FEEDFORWARD_RF, "holds A1's feedback factor near 0.5 at high frequency"),
+    ("CF1", "A1OUT", "A1INN", FEEDFORWARD_RF, "holds A1's feedback factor near 0.65 at high frequency"),
     ("CF2", "A2OUT", "A2INN", FEEDFORWARD_RF, "matched to CF1"),
     ("CF4", "A3INP", "REF", FEEDFORWARD_A3, "matched to CF3, keeps the two dividers equal at high frequency"),
     ("CF3", "OUT", "A3INN", FEEDFORWARD_A3, "cancels the pole of R2 with A3's input capacitance"),

@@ -28,11 +28,7 @@ XM5 OUT OUT1 VSS VSS sg13_hv_nmos w=12u l=1u ng=4        ; holds OUT1 about 0.3 
 XM6 OUT VBP VDD VDD sg13_hv_pmos w=48u l=1u ng=12        ; 12 x 2.5 uA = 30 uA
 
 * COMPENSATION
-XCC OUT CCZ cap_cmim w=36.5u l=36.5u                     ; 2.0 pF
-* The 5 kohm in series with CC puts a zero near 5 MHz that recovers the phase lost to the pair's
-* gate capacitance at INN and to the slow load mirror. More than one unit lifts the loop gain
-* back above unity near 40 MHz at slow_cold.
-XRZ CCZ TRIMN VSS rppd w=2u l=38.42u
+XCC OUT TRIMN cap_cmim w=36.5u l=36.5u                   ; 2.0 pF
 * Holds OUT1 down while VDD ramps without IBIAS. Left to the pair's drain capacitance, OUT1 kept
 * about 1 V, M5 pulled OUT to VSS and M6 saw 3.19 V from gate to drain at 3.6 V.
 XC1 OUT1 VSS cap_cmim w=14.1u l=14.1u                    ; 0.3 pF
