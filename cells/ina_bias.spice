@@ -49,9 +49,9 @@ XMB NB RD2 VSS VSS sg13_hv_nmos w=11.2u l=10u ng=2     ; 112 um2 a device, misma
 XMBMC RD1 VCASN NBM VSS sg13_hv_nmos w=11.2u l=1u ng=2
 XMBM NBM RD2 VSS VSS sg13_hv_nmos w=11.2u l=10u ng=2   ; as XMB
 XMCC RD1 VCASN NC VSS sg13_hv_nmos w=4u l=1u ng=2
-XMC NC RD1 VSS VSS sg13_hv_nmos w=4u l=10u ng=5        ; ID1 - ID2, about 2.9 uA
-XMD ND1 RD1 VSS VSS sg13_hv_nmos w=4.8u l=10u ng=6     ; 1.2 times XMC, the 3.5 uA of the DAC reference
-XMDC1 ND2 VCASN ND1 VSS sg13_hv_nmos w=4.8u l=1u ng=2    ; as XMCC, so ND1 sits at NC
+XMC NC RD1 VSS VSS sg13_hv_nmos w=4u l=10u ng=4        ; ID1 - ID2, about 2.9 uA
+XMD ND1 RD1 VSS VSS sg13_hv_nmos w=5u l=10u ng=5       ; 1.25 times XMC, the 3.6 uA of the DAC reference
+XMDC1 ND2 VCASN ND1 VSS sg13_hv_nmos w=5u l=1u ng=2    ; as XMCC, so ND1 sits at NC
 XMDC2 VBDAC VH ND2 VSS sg13_hv_nmos w=6u l=1u ng=2     ; shields XMDC1 while VCASN is absent
 
 * DAC REFERENCE
@@ -60,7 +60,7 @@ XMDC2 VBDAC VH ND2 VSS sg13_hv_nmos w=6u l=1u ng=2     ; shields XMDC1 while VCA
 XMPD VBDAC VBDAC VDD VDD sg13_hv_pmos w=128u l=40u ng=256 ; 256 units side by side
 
 * DAC REFERENCE START-UP
-* The replica leg compares 8 units against 1/30 of XMC's current, so VPULL stays low, and the
+* The replica leg compares 8 units against 1/28.8 of XMC's current, so VPULL stays low, and the
 * pull-down runs, until the units carry about 84 % of their final current at every corner. The
 * pull-down is held to a quarter of IBIAS: with 10 uA it released early while IBIAS ramped, came
 * back near the end of the ramp and overshot VBDAC by 100 mV, and VBDAC took 5.4 us to settle at
@@ -70,10 +70,10 @@ XMPD VBDAC VBDAC VDD VDD sg13_hv_pmos w=128u l=40u ng=256 ; 256 units side by si
 XMKR VPULL VBDAC VDD VDD sg13_hv_pmos w=4u l=40u ng=8    ; 8 units
 XMKF VDD VM VPULL VSS sg13_hv_nmos w=1u l=1u             ; clamp, stronger than the stack
 XMKS0 VPULL VM NKS0 VSS sg13_hv_nmos w=1u l=1u           ; guard for the stack
-XMKS1 NKS0 RD1 NKS1 VSS sg13_hv_nmos w=1.2u l=22.5u      ; four in series, 1/30 of XMC's W/L, 27 um2 each
-XMKS2 NKS1 RD1 NKS2 VSS sg13_hv_nmos w=1.2u l=22.5u
-XMKS3 NKS2 RD1 NKS3 VSS sg13_hv_nmos w=1.2u l=22.5u
-XMKS4 NKS3 RD1 VSS VSS sg13_hv_nmos w=1.2u l=22.5u
+XMKS1 NKS0 RD1 NKS1 VSS sg13_hv_nmos w=1.25u l=22.5u      ; four in series, 1/28.8 of XMC's W/L, 28 um2 each
+XMKS2 NKS1 RD1 NKS2 VSS sg13_hv_nmos w=1.25u l=22.5u
+XMKS3 NKS2 RD1 NKS3 VSS sg13_hv_nmos w=1.25u l=22.5u
+XMKS4 NKS3 RD1 VSS VSS sg13_hv_nmos w=1.25u l=22.5u
 XMKP NKP VPULL VBDAC VDD sg13_hv_pmos w=1u l=0.5u        ; off once VPULL rises to VDD
 XMKC NKICK VL NKP VDD sg13_hv_pmos w=4u l=0.5u           ; wide, so it still conducts as VBDAC nears its final value cold
 XMKNC NKN VH NKICK VSS sg13_hv_nmos w=4u l=1u            ; guard for XMKN

@@ -197,3 +197,43 @@ range_down_mv               13.541 and 14.364  13.530 and 14.367
 =========================== ================== ==================
 
 An iteration now costs 13.7 ms instead of 26.6 ms. The extracted devices are numbered anew, so each unit takes another mismatch draw, and the smallest step moves within its spread while the LSB and the ranges stay within 0.1 %.
+
+Input op-amp: first low-noise cut missed the noise row at fast_hot (attempt 1 of the noise row)
+-----------------------------------------------------------------------------------------------
+
+The first cut for the input_noise row kept the op-amp's topology and changed its sizes: a 448u/1.4u pair (ng=64, 627 um2 a device) on a 20 uA tail, bottom devices of 40u/10u on 30 kohm of rppd each, a 30 uA second stage, and the gm replica of the bias block resized to match. The noise bench read 46.7, 41.8 and 52.6 nV/rtHz at tt, slow_cold and fast_hot (`signoff sim signoff/spottrim_ina.toml noise --corner CORNER --schematic`, on an uncommitted tree above commit eb6a508). At fast_hot each pair device still gave 20.5 nV/rtHz at the input, 17.8 of it flicker, against 4.9 for each bottom device, so the pair area was doubled.
+
+Input op-amp: the degenerated load sat in triode at slow_cold (attempt 2 of the noise row)
+-----------------------------------------------------------------------------------------
+
+With the pair at 640u/2u (1280 um2 a device) and the same load, the noise bench read 40.2 nV/rtHz at tt and 45.8 at fast_hot (same command and tree). The row was met, but at slow_cold the 30 kohm drop left 0.147 V across M3 and M4 against a saturation voltage of 0.234 V, because the shared VCASN holds TRIMP near 0.53 V there. The degeneration went down to 20 kohm (four units) and the bottom devices to 80u/10u with ng=16, which keeps them about 0.1 V out of triode at slow_cold. That is the design in the op-amp note, and it reads 40.4, 35.4 and 46.0 nV/rtHz at tt, slow_cold and fast_hot (`signoff sim signoff/spottrim_ina.toml noise --corner CORNER --schematic`, commit 5cf75ff).
+
+Input op-amp: the larger pair cost 20 deg of phase margin
+---------------------------------------------------------
+
+The 1280 um2 pair puts about 1.3 pF on INN and a drain capacitance of some tenths of a pF on the mirror node, whose degenerated bottom devices present only about 30 uS. With CF at 1 pF and CC at 1.5 pF the follower loop read 53.7 deg at tt, and shrinking CC to raise the crossover did not help, because the current buffer's pole pair, now fed by a 30 uA second stage, lies in the way. Between 0.3 and 3 MHz the loop lost about 25 deg to the feedback factor stepping from 1 to CF/(CF + CINN) and about 10 deg to the mirror's pole and zero. CF went to 2.5 pF on both sides, which moves that lag below the crossover, and CC to 2 pF. The loop bench reads 69.3, 72.2 and 60.9 deg at tt, slow_cold and fast_hot, and the 1 V step settles in 1.89 to 2.40 us against 3 us.
+
+Input op-amp: a zero in series with CC broke the amplifier's model
+------------------------------------------------------------------
+
+A 5 kohm rppd unit in series with CC gave 82 to 89 deg of loop margin with CF at 1.5 pF, and two units in parallel gave 65 deg at fast_hot with CF at 2 pF. In both cases the op-amp's own phase at its unity crossing, under the gain network with INN held at AC ground, rose above -90 deg at some corner (94.4 deg of own margin at tt with 2.5 kohm), and the model bench stopped with "an op-amp's own phase margin ... leaves no second pole below its crossover", so model_residual went unmeasured. The model represents each op-amp as an integrator with one further pole. The zero was removed, and the phase is recovered through CF instead (above).
+
+Bias block: the supply rejection fell to 91 dB at slow_cold with the larger replica
+-----------------------------------------------------------------------------------
+
+With the replica resized to the new pair and tail, its difference current rose from 1.3 to 2.9 uA. XMC and XMD, both 10 um long, then ran at about 0.45 V of overdrive with 0.47 V across them, and psrr_dc read 91.3 dB at code -64 at slow_cold against 109.7 dB before. XMC, XMD and their cascodes were widened to hold the old current density, and the start-up stack was scaled with XMC. The row reads 109.7 dB at slow_cold and 113.6 and 117.5 dB at tt and fast_hot.
+
+Bias block: the model missed the trimmed offset at negative codes
+----------------------------------------------------------------
+
+model_residual read -61.9 uV at tt. The transistor search found the same codes as the model, but every negative code sat about 60 uV above the model's prediction. The pair runs in weak inversion, where the input difference that balances a current imbalance grows as atanh of the imbalance over the tail current, and the DAC's full scale (127 units of 22.6 nA) was 14 % of the 20 uA tail. The model sums single-bit weights, and the cubic term of that atanh makes code 63 come out 63.6 uV larger than the sum of its bits. The DAC reference now takes 1.2 times the difference current instead of twice it, so the trim step fell from 215 to 128 uV at tt, and the residual reads -13.0, -25.7 and -6.4 uV at tt, slow_cold and fast_hot.
+
+Input op-amp: late bias left M6 with 3.19 V from gate to drain
+---------------------------------------------------------------
+
+In the start-up bench's late-bias case (VDD at 3.6 V, IBIAS 20 us later) the stress figure rose from 2.87 V to 3.19 V at tt, on A2's M6. Without C1 the ramp left OUT1 near 1 V, where nothing pulls it down while VCASN is low, so M5 held OUT at VSS while VBP sat near VDD. A 0.3 pF MIM from OUT1 to VSS keeps OUT1 near ground during the ramp, and the figure is back to 2.87 V at every corner.
+
+Benches: the degenerated loads needed their first-stage outputs in the nodesets
+-------------------------------------------------------------------------------
+
+With the new op-amp the first operating point at tt took about 1,770 iterations of gmin stepping from the hand-written nodesets, although every node that they set was within 10 mV of the solution. OUT1 of A1 and A2 alone brought it back to 21 iterations, so the nodesets now set them.

@@ -1,7 +1,9 @@
 ina_opamp_in: input op-amp (A1, A2)
 ===================================
 
-A1 and A2 are the same two-stage op-amp. A PMOS pair with its well on its common source drives a cascoded NMOS load, and an NMOS common-source stage with a PMOS current-source load drives the output. The compensation capacitor CC returns from OUT to the source of the output-side cascode M4C (current-buffer, or Ahuja, compensation), so the right-half-plane zero of plain Miller compensation is gone without a nulling resistor. The two cascode sources are brought out as TRIMP and TRIMN, where the trim DAC of A1 injects its current.
+A1 and A2 are the same two-stage op-amp, sized for low flicker noise. A PMOS pair with its well on its common source drives a cascoded NMOS load whose bottom devices stand on rppd resistors, and an NMOS common-source stage with a PMOS current-source load drives the output. The compensation capacitor CC returns from OUT to the source of the output-side cascode M4C (current-buffer, or Ahuja, compensation), so the right-half-plane zero of plain Miller compensation is gone without a nulling resistor. The two cascode sources are brought out as TRIMP and TRIMN, where the trim DAC of A1 injects its current.
+
+The pair is large (1280 um2 a device) because its flicker noise sets the amplifier's noise floor, and the load's gm is divided by source degeneration so that the kit's noisier NMOS adds little. The second stage is sized to its real load, the RF string with its capacitor and the R3 or R1 string, about 47 kohm and 1 pF.
 
 Ports
 -----
@@ -37,91 +39,116 @@ Devices
      - current (tt)
      - reason
    * - M0 tail
-     - 24u/1u, 6 fingers
-     - 15.7 uA
-     - six bias fingers
+     - 32u/1u, 8 fingers
+     - 20.4 uA
+     - eight bias fingers, the pair's thermal noise
    * - M1, M2 pair
-     - 56u/1.4u, 8 fingers (78 um2)
-     - 7.9 uA each
-     - gm1 = 104 uS for the trim LSB, 0.72 mV offset sigma
-   * - M3, M4 load
-     - 5.6u/5u (28 um2)
-     - 8.5 uA each
-     - 0.42 V overdrive, offset share below the pair's
+     - 640u/2u, 80 fingers (1280 um2)
+     - 10.2 uA each
+     - flicker noise, gm1 = 210 uS near weak inversion
    * - M3C, M4C cascodes
-     - 20u/0.5u, 4 fingers
-     - 7.9 uA each
-     - gmc = 170 uS near weak inversion
+     - 40u/0.5u, 8 fingers
+     - 10.2 uA each
+     - gmc = 285 uS, near weak inversion so that TRIMP and TRIMN sit as high as VCASN allows
+   * - M3, M4 load
+     - 80u/10u, 16 fingers (800 um2)
+     - 11.1 uA (A1), 10.2 uA (A2)
+     - flicker noise, low saturation voltage above the degeneration
+   * - R3, R4 degeneration
+     - four rppd units of the gain network (2u/38.42u) in series, 20 kohm
+     -
+     - divides the load's gm by about 3.4
    * - M5 second stage
-     - 10u/1u, 2 fingers
-     - 106 uA
-     - gmII = 482 uS, OUT1 sits about 0.3 V above TRIMN
+     - 12u/1u, 4 fingers
+     - 30.8 uA
+     - gmII = 257 uS, holds OUT1 about 0.24 V above TRIMN
    * - M6 load
-     - 160u/1u, 40 fingers
-     - 106 uA
-     - forty bias fingers
+     - 48u/1u, 12 fingers
+     - 30.8 uA
+     - twelve bias fingers, three times the largest load current
    * - CC
-     - cap_cmim 25.8u x 25.8u
+     - cap_cmim 36.5u x 36.5u
      -
-     - 1.0 pF, OUT to TRIMN
+     - 2.0 pF, OUT to TRIMN
    * - C1
-     - cap_cmim 23u x 23u
+     - cap_cmim 14.1u x 14.1u
      -
-     - 0.8 pF, first-stage output to VSS, damps the pole pair
+     - 0.3 pF, OUT1 to VSS, holds OUT1 low while the bias is absent
 
-The DAC's 0.6 uA into each TRIM node flows through M3 and M4 on top of the pair's current, which is why the bottom devices carry 0.6 uA more than the cascodes. Junction areas are computed by the PDK from w and ng (M6 has as = 31.6 um2 and ad = 30.4 um2 in the operating-point listing).
+The DAC's current (about 0.9 uA into each TRIM node at code 0) flows through M3 and M4 of A1 on top of the pair's current. The gm replica in ina_bias copies M0, M1 and M2, so any change to the pair or the tail must be made there too.
 
-Compensation
-------------
+Noise
+-----
 
-We start from the two-pole rule with K = tan(65 deg) = 2.14, gm1 = 104 uS, gmII = 482 uS and a load of about CL = 0.5 pF (M6's drain, CF in series with the capacitance at INN, the near ends of the RF and R3 strings, wiring):
+The degenerated load passes its drain current noise to the output divided by 1 + gm3 R, about 3.4, while each resistor adds sqrt(4kT/R) times gm3 R/(1 + gm3 R). Referred to the input, a bottom device then gives 3.6 nV/rtHz against 13.9 for a pair device. A plain mirror of the same area at the same current would have given about 12 nV/rtHz a device, and the drop across 20 kohm (0.22 V) is what the shared VCASN leaves below TRIMP at slow_cold.
 
-* CC = (gm1/2gmII) K CL = 0.115 pF, so WGBW = gm1/CC = 2 pi x 143 MHz and Wp2 = K WGBW.
-
-That crossover would sit on top of the load mirror's pole (gm3 over about 0.21 pF at the mirror node, near 32 MHz) and of the current buffer's pole pair, and the rule cannot see either. We therefore set the crossover of the follower loop, where the high-frequency feedback factor is beta = CF/(CF + CINN), about 0.8, near 13 MHz:
-
-* CC = beta gm1/(2 pi fc) = 0.8 x 104 uS/(2 pi x 13 MHz) = 1.0 pF.
-
-The three-pole expression, A(s) = (gm1/sCC)(1 + s CC/gmc)/(1 + s C1 (CL + CC)/(gmII CC) + s^2 C1 CL/(gmII gmc)), then gives, with gmc = 170 uS:
+The contributions below are from `.noise` at 1 kHz at tt, with the gain of 10 divided out, on the schematic (`signoff sim signoff/spottrim_ina.toml noise --corner tt --schematic` on commit 5cf75ff, rerun with a points-per-summary argument). Contributions add as squares.
 
 .. list-table::
    :header-rows: 1
 
-   * - check
-     - rule
-     - without C1 (C1 = 0.1 pF)
-     - with 0.8 pF MIM (C1 = 0.9 pF)
-   * - gmc against 2 beta gm1
-     - gmc >= 166 uS
-     - 170 uS
-     - 170 uS
-   * - zeta = ((CL + CC)/2CC) sqrt(gmc C1/(gmII CL))
-     - >= 0.5
-     - 0.28
-     - 0.60
-   * - w0 = sqrt(gmII gmc/(C1 CL))
-     - >= 2 x 12 MHz
-     - 2 pi x 204 MHz
-     - 2 pi x 68 MHz
+   * - generator
+     - nV/rtHz at the input
+     - of which
+   * - M1, M2 (each)
+     - 13.9
+     - flicker 11.3, channel thermal 6.9, induced gate 4.3
+   * - M3, M4 (each)
+     - 3.6
+     - flicker 3.3, channel thermal 1.3
+   * - R3, R4 (each string of four)
+     - 3.3
+     - thermal
+   * - M0, M3C, M4C, M5, M6
+     - 0.15 at most
+     -
+   * - A1 in all
+     - 20.9
+     -
+   * - A2 in all
+     - 20.9
+     -
+   * - A3
+     - 18.9
+     -
+   * - RG
+     - 16.4
+     -
+   * - rest of the gain network
+     - 9.8
+     -
+   * - the two 1 kohm sources
+     - 5.8
+     -
+   * - DAC and bias block
+     - 2.2
+     -
+   * - amplifier
+     - 40.4
+     -
 
-The rule gmc >= 2 beta gm1 holds at every corner, but only just at fast_hot (144 uS against 143 uS) and slow_cold (200 uS against 192 uS). The left-half-plane zero gmc/CC sits near 27 MHz and adds phase at the crossover. Without C1 the loop deck shows the pole pair as a rise of the loop gain back to -8.9 dB near 200 MHz (gain margin 11.9 dB, tt), and with C1 the phase stays above -180 deg up to 1 GHz in both loops (lowest -176 deg, near 400 MHz at fast_hot, where the loop gain is -43 dB).
+The noise bench reads 40.4, 35.4 and 46.0 nV/rtHz at tt, slow_cold and fast_hot. At fast_hot each pair device gives 16.0 nV/rtHz (12.2 of it flicker), each bottom device 9.4 and A1 as a whole 27.0.
 
-The DC gain is gm1 (1/gds2 || gmc ro4c ro4) = 104 uS x 15.2 Mohm (64.0 dB) for the first stage and gmII/(gds5 + gds6 + 1/67 kohm) = 23.7 (27.5 dB) for the second, 91.5 dB in all, against 91.6 dB simulated.
+The floor is set by what this block does not hold. A3, RG and the rest of the network give 26.6 nV/rtHz at tt and about 30 at fast_hot, and the pair's flicker noise falls only as the square root of its area while its gate capacitance loads INN in proportion. Doubling the pair again would take about 4 nV/rtHz off the fast_hot figure for another 1.3 pF on INN.
 
-Testbench
----------
+Compensation
+------------
 
-Every deck contains ina_bias fed with 10 uA, A1 as the device under test, the trim DAC replaced by two 0.6 uA sources from VDD with 0.2 pF on TRIMP and 0.3 pF on TRIMN, an 18-unit rppd string (90 kohm) from OUT to INN with a 1 pF cap_cmim across it and 0.1 pF of wiring at INN, and the R3 and R4 strings (20 units each) from OUT to REF (VDD/2 through 50 ohm) with 0.2 pF at their midpoint. INP is driven through 1 kohm.
+The pair puts about 1.3 pF on INN when the loop is broken there (its 2.6 pF of gate capacitance goes to TAIL, which moves half as much as INN), and the degenerated mirror node sees about 30 uS against the pair's drain and the bottom devices' gates. Two lags follow that the two-pole rule cannot see:
 
-* Follower deck: INN sees only RF and CF, because RG carries no current when A1 and A2 move together (common-mode loop).
-* Differential deck: INN also sees 10 kohm (two units) to a source at VCM, beta = 0.1 at DC (gain 10).
+* In the follower (common-mode) loop the feedback factor steps from 1 at DC to CF/(CF + CINN) above 1/(2 pi RF CF). With CF at 1 pF that step cost about 25 deg between 0.3 and 3 MHz, where the crossover was.
+* The mirror's pole and zero near 3 and 6 MHz cost about 10 deg.
 
-The loop is broken at INN by Middlebrook's double injection, a zero-volt source between the network and the INN pin and a current source into the pin, each driven in its own AC run. The loop gain is T = (Tv Ti - 1)/(Tv + Ti + 2) with Tv = -v(network)/v(INN) and Ti the ratio of the current into the network to the current into the pin. The DC loop stays closed, so the operating point is the real one. The phase margin is the worst over every unity crossing from 1 Hz to 1 GHz. The open-loop gain under load is the differential deck's DC loop gain plus 20 dB. DC decks run with reltol = 1e-6.
+We therefore raised CF to 2.5 pF on both sides (cells/gen_ina_resistors.py), which puts the step below 1 MHz and the high-frequency feedback factor near 0.65, and set CC to 2.0 pF for a follower crossover of 4 to 5 MHz. For the pole pair of the current buffer, with gmc = 285 uS, gmII = 257 uS, C1 = 0.3 pF plus about 0.4 pF of device capacitance at OUT1, and CL near 1.2 pF, w0 = sqrt(gmII gmc/(C1 CL)) is about 2 pi x 60 MHz and zeta about 1.1, so the pair stays far above the crossover.
+
+A zero in series with CC (2.5 to 5 kohm of rppd) recovered the phase better, but it lifted the op-amp's own phase above -90 deg at its unity crossing, which the amplifier's model does not represent (Design failures). C1 is not needed for the loop. It holds OUT1 near ground while VDD ramps without IBIAS, so that M5 does not pull OUT to VSS under M6's gate at VBP.
+
+The DC gain under the differential load is about 89 dB at tt.
 
 Results
 -------
 
-Corners as defined for the project (tt 3.3 V 27 C, slow_cold 3.0 V -40 C, fast_hot 3.6 V 105 C), schematic with estimated wire loads.
+Corners as defined for the project (tt 3.3 V 27 C, slow_cold 3.0 V -40 C, fast_hot 3.6 V 105 C), schematic with estimated wire loads, from `signoff sim signoff/spottrim_ina.toml BENCH --corner CORNER --schematic` (with `--samples` where given) and `signoff sim signoff/ina_opamp_in.toml opamp_in_loop --corner CORNER --schematic`, on commit 7e0d6a2.
 
 .. list-table::
    :header-rows: 1
@@ -130,124 +157,67 @@ Corners as defined for the project (tt 3.3 V 27 C, slow_cold 3.0 V -40 C, fast_h
      - tt
      - slow_cold
      - fast_hot
-     - deck
+     - bench
    * - gm1
-     - 104.0 uS
-     - 119.7 uS
-     - 89.3 uS
-     - differential, operating point
-   * - supply current (bias excluded)
-     - 121.4 uA
-     - 119.9 uA
-     - 122.8 uA
-     - differential, operating point
-   * - phase margin, follower loop
-     - 75.8 deg at 11.7 MHz
-     - 76.5 deg at 12.5 MHz
-     - 74.2 deg at 10.8 MHz
-     - follower, AC
-   * - phase margin, differential loop
-     - 130.9 deg at 2.9 MHz
-     - 131.0 deg at 5.5 MHz
-     - 121.1 deg at 2.0 MHz
-     - differential, AC
-   * - unity crossings up to 1 GHz
-     - one in each loop
-     - one in each loop
-     - one in each loop
-     - both, AC
-   * - open-loop DC gain, differential load
-     - 91.6 dB
-     - 93.1 dB
-     - 89.5 dB
-     - differential, AC
-   * - open-loop DC gain, follower load
-     - 97.4 dB
-     - 98.5 dB
-     - 95.8 dB
-     - follower, AC
-   * - systematic offset, input-referred
-     - +43 uV
-     - +31 uV
-     - +60 uV
-     - differential, operating point
-   * - TRIMP, TRIMN at mid code
-     - 0.584 V, 0.586 V
-     - 0.529 V, 0.530 V
-     - 0.659 V, 0.661 V
-     - differential, operating point
-   * - TRIMP, TRIMN with all 127 x 9 nA on one side
-     - 0.582 to 0.587 V, 0.583 to 0.589 V
-     - 0.527 to 0.531 V, 0.528 to 0.532 V
-     - 0.656 to 0.663 V, 0.658 to 0.665 V
-     - differential, operating point
-   * - offset per nA of IP - IN
-     - +9.60 uV/nA
-     - +8.35 uV/nA
-     - +11.19 uV/nA
-     - differential, operating points
-   * - LSB = 2 Iu x slope (Iu 9.1, 8.4, 9.8 nA)
-     - 175 uV
-     - 140 uV
-     - 219 uV
-     - from the row above
-   * - offset at IP - IN = -1143 and +1143 nA
-     - -10.94, +11.03 mV
-     - -9.52, +9.58 mV
-     - -12.74, +12.86 mV
-     - differential, operating points
-   * - 10 mV step at INP (100 mV at OUT), 1 % and 0.1 %
-     - 826 ns, 1238 ns
-     - 882 ns, 1324 ns
-     - 781 ns, 1169 ns
-     - differential, transient
+     - 210 uS
+     - 255 uS
+     - 172 uS
+     - operating point
+   * - supply current of one op-amp
+     - 51.2 uA
+     - 50.5 uA
+     - 51.9 uA
+     - operating point
+   * - phase margin, follower loop in the amplifier
+     - 69.3 deg at 4.8 MHz
+     - 72.2 deg at 5.3 MHz
+     - 60.9 deg at 4.3 MHz
+     - loop
+   * - phase margin, differential loop in the amplifier
+     - 103.6 deg at 3.4 MHz
+     - 99.8 deg at 4.3 MHz
+     - 103.2 deg at 2.5 MHz
+     - loop
+   * - worst phase margin, op-amp alone in its loop
+     - OPL_TT
+     - OPL_SC
+     - OPL_FH
+     - opamp_in_loop
+   * - input noise at 1 kHz
+     - 40.4 nV/rtHz
+     - 35.4 nV/rtHz
+     - 46.0 nV/rtHz
+     - noise
+   * - 1 V output step to within 1 mV
+     - 2.12 us
+     - 2.40 us
+     - 1.89 us
+     - settle
+   * - input offset before trim, sigma of 20 samples
+     - UNTRIM_TT
+     - UNTRIM_SC
+     - UNTRIM_FH
+     - trim
 
-The offset rises with the current into TRIMP and falls with the current into TRIMN, and its slope is 1/gm1 within 0.2 % over the whole DAC range, so the DAC designer can use IOUTP on TRIMP as planned. The differential step has no overshoot but settles more slowly than the 90 ns pole of RF CF alone would (0.62 us to 0.1 %), because the loop gain stays within 4 dB of unity from 2 to 10 MHz, where CF lifts the feedback factor. In the follower deck a 10 mV step overshoots by 16 % and decays with RF CF, without ringing. That bump is the feedback factor stepping from 1 to CF/(CF + CINN), and the loop's own margin plays no part in it.
+The untrimmed offset of the whole amplifier fell from 1.41 mV to about 0.36 mV sigma with the larger pair and load, so the trim range needs less room than before. The follower loop at fast_hot is below the 65 deg we aim for on the schematic. The differential step settles more slowly than before (2.40 us against 1.48 us at slow_cold) because of the 2.5 pF across RF.
 
 Headroom
 --------
 
-.. list-table::
-   :header-rows: 1
-
-   * - case (follower or differential deck, VDD = 3.0 V)
-     - slow_cold
-     - fast_hot
-   * - input common mode 1.1 V
-     - 96.0 dB, 76.6 deg
-     - 90.5 dB, 74.2 deg
-   * - input common mode 1.8 V
-     - 99.5 dB, 76.4 deg
-     - 95.6 dB, 74.1 deg
-   * - OUT = 0.75 V, open-loop gain
-     - 91.6 dB
-     - 85.4 dB
-   * - OUT = 2.25 V, open-loop gain
-     - 93.0 dB
-     - 88.1 dB
-
-At slow_cold with the input at 1.8 V the tail keeps 0.35 V across it against a saturation voltage near 0.16 V. At 1.1 V M1 still has 0.89 V across it against \|VGS\| - \|VT\| = 0.06 V. At tt and VDD = 3.0 V the gain is 89.0 dB at OUT = 0.75 V and 90.9 dB at 2.25 V. VCASN from ina_bias suits the load at every corner, with M3 at least 0.13 V out of triode at slow_cold.
-
-Offset over mismatch
---------------------
-
-Ten mismatch samples at tt (seeds 1 to 10, differential deck, offset = (OUT - VCM)/10) give a mean of -0.29 mV and a sigma of 1.12 mV, from -2.01 to +1.90 mV. The per-device coefficients predict 0.72 mV for the pair and 1.87 mV x gm3/gm1 = 0.75 mV for the load, 1.04 mV in all. With the 14 um2 load of the first cut the same seeds gave 1.41 mV, and the follower loop lost only 4 deg when the load was doubled, so we kept 28 um2. The trim range at slow_cold (127 units of 8.4 nA, +-8.9 mV) then covers A1 and A2 together (1.6 mV) at about 5.6 sigma.
+At slow_cold the degeneration leaves M3 and M4 about 0.1 V out of triode (0.27 V across each against a saturation voltage of 0.17 V), and M4C has 0.36 V against 0.09 V. HEADROOM_TEXT
 
 Device stress
 -------------
 
-At fast_hot (3.6 V), over the differential deck with OUT at 0.5, 1.8 and 3.1 V and the follower deck with the input at 1.1 and 2.05 V, the largest \|VGS\| is 1.09 V (M5, OUT at 0.5 V) and the largest \|VGD\| is 2.39 V (M6, OUT at 0.5 V), both inside the 3.3 V rating. M5 sees 2.16 V from drain to gate with OUT at 3.1 V. These are DC points, and the start-up transient is left to the amplifier's own benches.
+The fast_hot transients of the function bench put at most 2.70 V between gate and source or drain on any HV device, and the start-up bench's late-bias case (IBIAS 20 us after VDD at 3.6 V) at most 2.88 V, both inside the kit's 3.3 V.
 
 Layout
 ------
 
-The cell is drawn by layout/ina_opamp_in.tcl, which places the kit's sg13_hv_pmos, sg13_hv_nmos and cap_cmim generators and draws every wire by hand; `make layout` writes build/gds/ina_opamp_in.gds. On the left the input pair sits in its own n-well on TAIL: units of two fingers sharing a drain, M1 (INN, MIR) and M2 (INP, OUT1) in ABBAABBA, with a dummy at each end whose gate, source and drain are tied to TAIL. Above it, M6 and M0 share the VDD well in two rows of 4u/1u fingers with the VBP gate bar between them. On the right the NMOS devices stand in one substrate ring: the cascodes M3C and M4C interdigitated ABBA in 5u/0.5u fingers, the load mirror M3 and M4 cross-coupled in two rows of 2.8u/5u fingers, and M5. C1 lies over the wells and CC over the NMOS devices, both as drawn MIMs. Every port is labelled on metal in the top cell.
+The drawn cell (layout/ina_opamp_in.tcl) is still the previous op-amp, so every figure above is from the schematic. The arrangement intended for these sizes:
 
-The configuration signoff/ina_opamp_in.toml runs DRC and LVS on the drawn cell and its one bench, opamp_in_loop: the extracted op-amp alone in its follower loop, loaded by RF, RG/2 and R3 of the gain network in the kit's rppd with CF as cap_cmim, as in the amplifier, with the worst phase margin over every unity crossing to 1 GHz in the common mode (printed as pm_deg) and the differential mode beside it. In `signoff run signoff/ina_opamp_in.toml` within .ci/run on a clean clone of commit d0f32b6 (SIGNOFF PASS, with DRC, LVS and the planted layout fault caught, the same as on commit 9e291f8): area 1,418 um2, 203 fF of extracted wiring capacitance in 63 capacitors, and pm_deg from 73.4 deg (fast_hot) to 75.3 deg (slow_cold) on the extracted cell. The schematic gave 75.3 deg at tt (`signoff sim signoff/ina_opamp_in.toml opamp_in_loop --corner tt --schematic`, on commit 5428ef5). The crossings are in the datasheet. In the amplifier every bench simulates this extracted netlist for A1 and A2.
-
-Open points
------------
-
-* The supply current is 121 uA at tt against the planned 115 uA. M6 copies the bias diode at 0.83 V but sits at 1.65 V, so it carries 106 uA rather than 100 uA.
-* The follower crossover is 11 to 12.5 MHz against the planned 8 to 10 MHz. We lowered CC from 1.5 pF to 1.0 pF, which cost 6 deg (85.6 to 79.6 deg at tt with the 14 um2 load) and cut the 0.1 % settling of the differential step from 1.57 us to 1.24 us at tt.
-* The offset sigma (1.12 mV over ten samples) sits at the top of the planned 0.9 to 1.1 mV.
+* M1 and M2 as 16 units of 10 fingers (8u/2u), eight a device, in a common-centroid ABBA row pattern in their own n-well on TAIL, with a dummy unit at each end.
+* M3 and M4 as eight units of four fingers (5u/10u), four a device, cross-coupled in two rows, with their rppd strings interdigitated beside them (ABAB, dummies at both ends).
+* M3C and M4C as four units of four fingers (5u/0.5u), ABBA.
+* M0 and M6 in 4u/1u fingers in one row beside VBP's bar, M5 as four 3u/1u fingers.
+* CC, C1 and both CF off the pair (CF belongs to the gain network's cell).
