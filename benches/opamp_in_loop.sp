@@ -15,9 +15,9 @@ RINP inp_src inp 1k
 XDUT vdd 0 inp inn_amp out vbp vcasn trimp trimn ina_opamp_in
 
 * DAC AT CODE 0
-* About 64 units of 23 nA into each trim node, with the output bus capacitance
-ITRIMP vdd trimp 1.45u
-ITRIMN vdd trimn 1.45u
+* About 64 units of 14 nA into each trim node, with the output bus capacitance
+ITRIMP vdd trimp 0.90u
+ITRIMN vdd trimn 0.90u
 XCTP trimp 0 cparasitic c=60f
 XCTN trimn 0 cparasitic c=60f
 

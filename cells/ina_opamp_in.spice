@@ -24,7 +24,7 @@ XR4C R4B R4C VSS rppd w=2u l=38.42u
 XR4D R4C VSS VSS rppd w=2u l=38.42u
 
 * SECOND STAGE
-XM5 OUT OUT1 VSS VSS sg13_hv_nmos w=12u l=1u ng=4        ; holds OUT1 about 0.3 V above TRIMN
+XM5 OUT OUT1 VSS VSS sg13_hv_nmos w=6u l=1.5u ng=2       ; holds OUT1 about 0.3 V above TRIMN
 XM6 OUT VBP VDD VDD sg13_hv_pmos w=48u l=1u ng=12        ; 12 x 2.5 uA = 30 uA
 
 * COMPENSATION
