@@ -7,7 +7,7 @@ XM1 MIR INN TAIL TAIL sg13_hv_pmos w=640u l=2u ng=80     ; 1280 um2 for flicker 
 XM2 OUT1 INP TAIL TAIL sg13_hv_pmos w=640u l=2u ng=80    ; as M1
 
 * DEGENERATED LOAD
-* Each bottom device stands on 20 kohm of rppd, so its gm is divided by about 3.4 and so is its
+* Each bottom device stands on 20 kohm of rppd, so its gm is divided by about 3.1 and so is its
 * flicker noise at the input. That drop leaves M3 and M4 only about 0.1 V out of triode at
 * slow_cold under the shared VCASN.
 XM3C MIR VCASN TRIMP VSS sg13_hv_nmos w=40u l=0.5u ng=8  ; near weak inversion, gmc near 280 uS

@@ -206,7 +206,7 @@ The first cut for the input_noise row kept the op-amp's topology and changed its
 Input op-amp: the degenerated load sat in triode at slow_cold (attempt 2 of the noise row)
 -----------------------------------------------------------------------------------------
 
-With the pair at 640u/2u (1280 um2 a device) and the same load, the noise bench read 40.2 nV/rtHz at tt and 45.8 at fast_hot (same command and tree). The row was met, but at slow_cold the 30 kohm drop left 0.147 V across M3 and M4 against a saturation voltage of 0.234 V, because the shared VCASN holds TRIMP near 0.53 V there. The degeneration went down to 20 kohm (four units) and the bottom devices to 80u/10u with ng=16, which keeps them about 0.1 V out of triode at slow_cold. That is the design in the op-amp note, and it reads 40.4, 35.4 and 46.0 nV/rtHz at tt, slow_cold and fast_hot (`signoff sim signoff/spottrim_ina.toml noise --corner CORNER --schematic`, commit 5cf75ff).
+With the pair at 640u/2u (1280 um2 a device) and the same load, the noise bench read 40.2 nV/rtHz at tt and 45.8 at fast_hot (same command and tree). The row was met, but at slow_cold the 30 kohm drop left 0.147 V across M3 and M4 against a saturation voltage of 0.234 V, because the shared VCASN holds TRIMP near 0.53 V there. The degeneration went down to 20 kohm (four units) and the bottom devices to 80u/10u with ng=16, which keeps them about 0.1 V out of triode at slow_cold. That is the design in the op-amp note, and it reads 40.4, 35.4 and 46.0 nV/rtHz at tt, slow_cold and fast_hot (`signoff sim signoff/spottrim_ina.toml noise --corner CORNER --schematic`, commit 01c9bcc).
 
 Input op-amp: the larger pair cost 20 deg of phase margin
 ---------------------------------------------------------
@@ -226,7 +226,7 @@ With the replica resized to the new pair and tail, its difference current rose f
 Bias block: the model missed the trimmed offset at negative codes
 ----------------------------------------------------------------
 
-model_residual read -61.9 uV at tt. The transistor search found the same codes as the model, but every negative code sat about 60 uV above the model's prediction. The pair runs in weak inversion, where the input difference that balances a current imbalance grows as atanh of the imbalance over the tail current, and the DAC's full scale (127 units of 22.6 nA) was 14 % of the 20 uA tail. The model sums single-bit weights, and the cubic term of that atanh makes code 63 come out 63.6 uV larger than the sum of its bits. The DAC reference now takes 1.2 times the difference current instead of twice it, so the trim step fell from 215 to 128 uV at tt, and the residual reads -13.0, -25.7 and -6.4 uV at tt, slow_cold and fast_hot.
+model_residual read -61.9 uV at tt. The transistor search found the same codes as the model, but every negative code sat about 60 uV above the model's prediction. The pair runs in weak inversion, where the input difference that balances a current imbalance grows as atanh of the imbalance over the tail current, and the DAC's full scale (127 units of 22.6 nA) was 14 % of the 20 uA tail. The model sums single-bit weights, and the cubic term of that atanh makes code 63 come out 63.6 uV larger than the sum of its bits. At 1.2 times the difference current instead of twice it the residual read -13.0, -25.7 and -6.4 uV at tt, slow_cold and fast_hot, but the step came within 10 % of its 100 uV floor at fast_hot over ten samples (109.5 uV). The DAC reference now takes 1.25 times the difference current, which gives a step of 114 to 157 uV over the corners and ten samples and a residual within 30 uV.
 
 Input op-amp: late bias left M6 with 3.19 V from gate to drain
 ---------------------------------------------------------------
@@ -237,3 +237,8 @@ Benches: the degenerated loads needed their first-stage outputs in the nodesets
 -------------------------------------------------------------------------------
 
 With the new op-amp the first operating point at tt took about 1,770 iterations of gmin stepping from the hand-written nodesets, although every node that they set was within 10 mV of the solution. OUT1 of A1 and A2 alone brought it back to 21 iterations, so the nodesets now set them.
+
+Input op-amp: M4C left saturation at fast_hot
+---------------------------------------------
+
+With M5 at 12u/1u the 30 uA second stage held OUT1 only 0.08 V above TRIMN at fast_hot, against a saturation voltage of 0.14 V for M4C, so the first stage lost the cascode's output resistance at that corner although every row was met. M5 is now 6u/1.5u, which holds OUT1 0.26 V above TRIMN at fast_hot. With the inputs at VDD/2 + 0.25 V and the output that swings up at its highest (2.55 V), M4C still comes 12 mV into triode at fast_hot, because the network then takes about 10 uA of M5's current and lowers OUT1. The narrower M5 cost 5 deg of loop margin at tt and slow_cold, and the loop bench now reads 64.5, 67.3 and 61.1 deg at tt, slow_cold and fast_hot (`signoff sim signoff/spottrim_ina.toml loop --corner CORNER --schematic`, commit 01c9bcc).

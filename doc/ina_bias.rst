@@ -15,17 +15,17 @@ IBIAS and A1's pair near weak inversion, the correction grew with absolute
 temperature, about 3.1 uV/C for each mV. We now take the DAC reference from a
 replica of A1's input stage whose gates sit a small voltage apart:
 
-* The replica is A1's stage again (tail of six 4u/1u fingers from VBP, pair of
-  56u/1.4u with ng=8 and the wells on the common source), with a PMOS in
+* The replica is A1's stage again (tail of eight 4u/1u fingers from VBP, pair
+  of 640u/2u with ng=80 and the wells on the common source), with a PMOS in
   triode between tail and pair that keeps the tail's drain up while IBIAS is
-  absent.
+  absent. Any change to A1's pair or tail is made here too.
 * The gate difference is 5 uA from one finger of the IBIAS input diode through
   two 5 kohm rppd units of the gain network in parallel and a 210 ohm rhigh,
   about 14 mV at tt. The rhigh's negative coefficient cancels rppd's
   +170 ppm/K.
 * Cascoded NMOS mirrors take the difference of the replica's drain currents,
-  gm1 times IBIAS R (about 1.3 uA), and XMD sinks twice that from the diode of
-  256 DAC units (XMPD), about 10 nA a unit.
+  gm1 times IBIAS R (about 2.9 uA), and XMD sinks 1.25 times that from the
+  diode of 256 DAC units (XMPD), about 14 nA a unit.
 
 The correction is then N (gm_rep / gm1) IBIAS R times a mirror ratio. The
 replica's gm follows gm1 over temperature, process and supply, because its
@@ -60,8 +60,8 @@ Start-up
 --------
 
 VBDAC hangs on the gates of about 10 pF of unit array. A replica of 8 units
-is compared with a share of the replica's difference current (four 1u/23u
-NMOS in series, 1/18 of XMC's W/L). Until the 8 units carry about 84 % of
+is compared with a share of the replica's difference current (four 1.25u/22.5u
+NMOS in series, 1/28.8 of XMC's W/L). Until the 8 units carry about 84 % of
 their final current, VPULL stays low and a pull-down of 2.5 uA (a quarter of
 IBIAS) draws VBDAC down. A clamp (XMKF) holds VPULL's low level near VM less a
 threshold, so the switch XMKP never sees the whole supply.
@@ -70,27 +70,31 @@ The release point follows the DAC's current at every corner, because both
 come from the replica. A threshold taken from IBIAS directly would have
 released between 46 % and 91 % of the final current across the corners.
 
+Mirror ratio
+------------
+
+The low-noise A1 has about twice the gm of the first one, so the replica's difference current doubled with it. XMC, XMD and their cascodes keep the current density of XMB, which holds them in saturation at slow_cold. With the full difference current into XMD (twice XMC, as before) the trim step rose to 215 uV, and the DAC's full scale reached 14 % of A1's 20 uA tail. A1's pair, near weak inversion, then bends the correction as atanh of that share, so the sum of single-bit weights that the model uses fell 64 uV short of code 63. XMD is therefore 1.25 times XMC. The step is 114 to 157 uV over the corners and ten samples, the range at least 7.2 mV each way, and the model's residual stays within 30 uV. VBDAC settles more slowly with the smaller unit current, 3.4 us at fast_hot against the 5 us row.
+
 Figures
 -------
 
 The drift, supply-rejection, start-up and supply-current figures of the
 amplifier are in the datasheet, from the whole run. The figures below are
-from runs outside the project's benches, on the nominal part, from the same
-netlists.
+from operating points of the nominal part in the noise bench's deck
+(`signoff sim signoff/spottrim_ina.toml noise --corner CORNER --schematic`,
+on commit 5f4c9c5).
 
 =============================================== ==================================
 Figure                                          Value
 =============================================== ==================================
-correction at code +31 (6.66 mV), tt            -0.31 uV/C from 27 to -40 C,
-                                                +0.27 uV/C from 27 to 105 C
-correction at IBIAS +-5 %, tt                   +-4.94 %
-current into XMPD against VDD +-0.3 V           +2.09, +2.78, +1.69 %/V
+replica difference current (XMC)                2.89, 3.87, 2.13 uA
                                                 (tt, slow_cold, fast_hot)
-current into XMPD                               2.81, 3.58, 2.16 uA
+current into XMPD                               3.61, 4.84, 2.67 uA
                                                 (tt, slow_cold, fast_hot)
 VBP's current                                   10.17 uA at tt
-block supply current                            40 uA at tt
+block supply current                            46 uA at tt
 =============================================== ==================================
 
-The cascode on VBP's sink lowers VBP's current from 10.47 uA to 10.17 uA, so
-every op-amp runs about 3 % below its former current.
+The drift bench reads 0.04 to 0.89 uV/C over its five samples at tt with the
+new replica (`signoff sim signoff/spottrim_ina.toml drift --corner tt
+--samples 5 --schematic`).

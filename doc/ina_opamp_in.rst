@@ -49,7 +49,7 @@ Devices
    * - M3C, M4C cascodes
      - 40u/0.5u, 8 fingers
      - 10.2 uA each
-     - gmc = 285 uS, near weak inversion so that TRIMP and TRIMN sit as high as VCASN allows
+     - gmc = 240 uS, near weak inversion so that TRIMP and TRIMN sit as high as VCASN allows
    * - M3, M4 load
      - 80u/10u, 16 fingers (800 um2)
      - 11.1 uA (A1), 10.2 uA (A2)
@@ -57,11 +57,11 @@ Devices
    * - R3, R4 degeneration
      - four rppd units of the gain network (2u/38.42u) in series, 20 kohm
      -
-     - divides the load's gm by about 3.4
+     - divides the load's gm by about 3.1
    * - M5 second stage
-     - 12u/1u, 4 fingers
+     - 6u/1.5u, 2 fingers
      - 30.8 uA
-     - gmII = 257 uS, holds OUT1 about 0.24 V above TRIMN
+     - holds OUT1 high enough above TRIMN to keep M4C saturated at fast_hot
    * - M6 load
      - 48u/1u, 12 fingers
      - 30.8 uA
@@ -80,9 +80,9 @@ The DAC's current (about 0.9 uA into each TRIM node at code 0) flows through M3 
 Noise
 -----
 
-The degenerated load passes its drain current noise to the output divided by 1 + gm3 R, about 3.4, while each resistor adds sqrt(4kT/R) times gm3 R/(1 + gm3 R). Referred to the input, a bottom device then gives 3.6 nV/rtHz against 13.9 for a pair device. A plain mirror of the same area at the same current would have given about 12 nV/rtHz a device, and the drop across 20 kohm (0.22 V) is what the shared VCASN leaves below TRIMP at slow_cold.
+The degenerated load passes its drain current noise to the output divided by 1 + gm3 R, about 3.1, while each resistor adds sqrt(4kT/R) times gm3 R/(1 + gm3 R). Referred to the input, a bottom device then gives 3.6 nV/rtHz against 13.9 for a pair device. Without the resistors the same devices would give about 11 nV/rtHz each, and the drop across 20 kohm (0.22 V) is what the shared VCASN leaves below TRIMP at slow_cold.
 
-The contributions below are from `.noise` at 1 kHz at tt, with the gain of 10 divided out, on the schematic (`signoff sim signoff/spottrim_ina.toml noise --corner tt --schematic` on commit 5cf75ff, rerun with a points-per-summary argument). Contributions add as squares.
+The contributions below are from `.noise` at 1 kHz at tt, with the gain of 10 divided out, on the schematic (`signoff sim signoff/spottrim_ina.toml noise --corner tt --schematic` on commit 01c9bcc, rerun with a points-per-summary argument). Contributions add as squares.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +92,7 @@ The contributions below are from `.noise` at 1 kHz at tt, with the gain of 10 di
      - of which
    * - M1, M2 (each)
      - 13.9
-     - flicker 11.3, channel thermal 6.9, induced gate 4.3
+     - flicker 11.3, channel thermal 6.9, the model's gate term 4.3
    * - M3, M4 (each)
      - 3.6
      - flicker 3.3, channel thermal 1.3
@@ -127,9 +127,9 @@ The contributions below are from `.noise` at 1 kHz at tt, with the gain of 10 di
      - 40.4
      -
 
-The noise bench reads 40.4, 35.4 and 46.0 nV/rtHz at tt, slow_cold and fast_hot. At fast_hot each pair device gives 16.0 nV/rtHz (12.2 of it flicker), each bottom device 9.4 and A1 as a whole 27.0.
+The noise bench reads 40.4, 35.4 and 46.0 nV/rtHz at tt, slow_cold and fast_hot. At fast_hot each pair device gives 16.0 nV/rtHz (12.2 of it flicker), each bottom device 5.1 and A1 as a whole 24.5.
 
-The floor is set by what this block does not hold. A3, RG and the rest of the network give 26.6 nV/rtHz at tt and about 30 at fast_hot, and the pair's flicker noise falls only as the square root of its area while its gate capacitance loads INN in proportion. Doubling the pair again would take about 4 nV/rtHz off the fast_hot figure for another 1.3 pF on INN.
+The floor is set by what this block does not hold. A3, the gain network and the two sources give 27.5 nV/rtHz at tt and about 30 at fast_hot. The pair's flicker noise falls only as the square root of its area while its gate capacitance loads INN in proportion, so doubling the pair again would take about 3.5 nV/rtHz off the fast_hot figure for another 1.3 pF on INN.
 
 Compensation
 ------------
@@ -139,16 +139,15 @@ The pair puts about 1.3 pF on INN when the loop is broken there (its 2.6 pF of g
 * In the follower (common-mode) loop the feedback factor steps from 1 at DC to CF/(CF + CINN) above 1/(2 pi RF CF). With CF at 1 pF that step cost about 25 deg between 0.3 and 3 MHz, where the crossover was.
 * The mirror's pole and zero near 3 and 6 MHz cost about 10 deg.
 
-We therefore raised CF to 2.5 pF on both sides (cells/gen_ina_resistors.py), which puts the step below 1 MHz and the high-frequency feedback factor near 0.65, and set CC to 2.0 pF for a follower crossover of 4 to 5 MHz. For the pole pair of the current buffer, with gmc = 285 uS, gmII = 257 uS, C1 = 0.3 pF plus about 0.4 pF of device capacitance at OUT1, and CL near 1.2 pF, w0 = sqrt(gmII gmc/(C1 CL)) is about 2 pi x 60 MHz and zeta about 1.1, so the pair stays far above the crossover.
+We therefore raised CF to 2.5 pF on both sides (cells/gen_ina_resistors.py), which puts the step below 1 MHz and the high-frequency feedback factor near 0.65, and set CC to 2.0 pF for a follower crossover of 4 to 5 MHz. The current buffer's pole pair stays well above that crossover: every loop of the amplifier crosses unity once up to 1 GHz, with at least 27.8 dB of gain margin.
 
 A zero in series with CC (2.5 to 5 kohm of rppd) recovered the phase better, but it lifted the op-amp's own phase above -90 deg at its unity crossing, which the amplifier's model does not represent (Design failures). C1 is not needed for the loop. It holds OUT1 near ground while VDD ramps without IBIAS, so that M5 does not pull OUT to VSS under M6's gate at VBP.
 
-The DC gain under the differential load is about 89 dB at tt.
 
 Results
 -------
 
-Corners as defined for the project (tt 3.3 V 27 C, slow_cold 3.0 V -40 C, fast_hot 3.6 V 105 C), schematic with estimated wire loads, from `signoff sim signoff/spottrim_ina.toml BENCH --corner CORNER --schematic` (with `--samples` where given) and `signoff sim signoff/ina_opamp_in.toml opamp_in_loop --corner CORNER --schematic`, on commit 7e0d6a2.
+Corners as defined for the project (tt 3.3 V 27 C, slow_cold 3.0 V -40 C, fast_hot 3.6 V 105 C), schematic with estimated wire loads, from `signoff sim signoff/spottrim_ina.toml BENCH --corner CORNER --schematic` (with `--samples` where given) and `signoff sim signoff/ina_opamp_in.toml opamp_in_loop --corner CORNER --schematic`, on commit 01c9bcc.
 
 .. list-table::
    :header-rows: 1
@@ -166,22 +165,22 @@ Corners as defined for the project (tt 3.3 V 27 C, slow_cold 3.0 V -40 C, fast_h
    * - supply current of one op-amp
      - 51.2 uA
      - 50.5 uA
-     - 51.9 uA
+     - 51.7 uA
      - operating point
    * - phase margin, follower loop in the amplifier
-     - 69.3 deg at 4.8 MHz
-     - 72.2 deg at 5.3 MHz
-     - 60.9 deg at 4.3 MHz
+     - 64.5 deg at 4.8 MHz
+     - 67.3 deg at 5.3 MHz
+     - 61.1 deg at 4.3 MHz
      - loop
    * - phase margin, differential loop in the amplifier
-     - 103.6 deg at 3.4 MHz
-     - 99.8 deg at 4.3 MHz
-     - 103.2 deg at 2.5 MHz
+     - 100.6 deg at 3.3 MHz
+     - 96.4 deg at 4.2 MHz
+     - 103.3 deg at 2.5 MHz
      - loop
    * - worst phase margin, op-amp alone in its loop
-     - OPL_TT
-     - OPL_SC
-     - OPL_FH
+     - 64.3 deg
+     - 66.8 deg
+     - 61.1 deg
      - opamp_in_loop
    * - input noise at 1 kHz
      - 40.4 nV/rtHz
@@ -189,14 +188,14 @@ Corners as defined for the project (tt 3.3 V 27 C, slow_cold 3.0 V -40 C, fast_h
      - 46.0 nV/rtHz
      - noise
    * - 1 V output step to within 1 mV
-     - 2.12 us
+     - 2.13 us
      - 2.40 us
-     - 1.89 us
+     - 1.88 us
      - settle
    * - input offset before trim, sigma of 20 samples
-     - UNTRIM_TT
-     - UNTRIM_SC
-     - UNTRIM_FH
+     - 357 uV
+     - 337 uV
+     - 383 uV
      - trim
 
 The untrimmed offset of the whole amplifier fell from 1.41 mV to about 0.36 mV sigma with the larger pair and load, so the trim range needs less room than before. The follower loop at fast_hot is below the 65 deg we aim for on the schematic. The differential step settles more slowly than before (2.40 us against 1.48 us at slow_cold) because of the 2.5 pF across RF.
@@ -204,7 +203,33 @@ The untrimmed offset of the whole amplifier fell from 1.41 mV to about 0.36 mV s
 Headroom
 --------
 
-At slow_cold the degeneration leaves M3 and M4 about 0.1 V out of triode (0.27 V across each against a saturation voltage of 0.17 V), and M4C has 0.36 V against 0.09 V. HEADROOM_TEXT
+The degeneration drops 0.22 V at tt, and the levels of the load sit under VCASN, which ina_bias shares with A3. Operating points of the nominal part at VDD/2 +- 0.25 V common mode with Vd = +-100 mV (the noise bench's deck at each corner, commit 01c9bcc) give the smallest margins of saturation below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - device, margin above its saturation voltage
+     - tt (3.3 V)
+     - slow_cold (3.0 V)
+     - fast_hot (3.6 V)
+   * - M3, M4 at VDD/2
+     - 0.18 V
+     - 0.12 V
+     - 0.25 V
+   * - M4C at VDD/2
+     - 0.29 V
+     - 0.43 V
+     - 0.12 V
+   * - least margin over the four extremes
+     - 0.18 V (M3, M4)
+     - 0.12 V (M3, M4)
+     - -0.012 V (M4C of the op-amp whose output is at 2.55 V)
+   * - output error against 10 Vd + REF at the extremes
+     - 1.06 mV
+     - 0.97 mV
+     - 1.21 mV
+
+M4C's drain is OUT1, which M5's gate voltage sets, and its source is TRIMN, which VCASN sets. At fast_hot TRIMN sits highest (about 0.66 V) while M5 needs the least gate voltage, and when the output swings up the network takes about 10 uA of M5's current. M4C then comes 12 mV into triode at the top of the output range, where the amplifier's error is still 1.2 mV against the 10 mV row. At slow_cold and VDD = 3.0 V the tail keeps 0.44 V across it (0.15 V needed) at the top of the common-mode range.
 
 Device stress
 -------------
