@@ -134,7 +134,7 @@ The floor is set by what this block does not hold. A3, the gain network and the 
 Compensation
 ------------
 
-The pair puts about 1.3 pF on INN when the loop is broken there (its 2.6 pF of gate capacitance goes to TAIL, which moves half as much as INN), and the degenerated mirror node sees about 30 uS against the pair's drain and the bottom devices' gates. Two lags follow that the two-pole rule cannot see:
+The pair puts about 1.3 pF on INN when the loop is broken there (its 2.6 pF of gate capacitance goes to TAIL, which moves half as much as INN), and the degenerated mirror node sees about 34 uS against the pair's drain and the bottom devices' gates. Two lags follow that the two-pole rule cannot see:
 
 * In the follower (common-mode) loop the feedback factor steps from 1 at DC to CF/(CF + CINN) above 1/(2 pi RF CF). With CF at 1 pF that step cost about 25 deg between 0.3 and 3 MHz, where the crossover was.
 * The mirror's pole and zero near 3 and 6 MHz cost about 10 deg.
@@ -142,7 +142,6 @@ The pair puts about 1.3 pF on INN when the loop is broken there (its 2.6 pF of g
 We therefore raised CF to 2.5 pF on both sides (cells/gen_ina_resistors.py), which puts the step below 1 MHz and the high-frequency feedback factor near 0.65, and set CC to 2.0 pF for a follower crossover of 4 to 5 MHz. The current buffer's pole pair stays well above that crossover: every loop of the amplifier crosses unity once up to 1 GHz, with at least 27.8 dB of gain margin.
 
 A zero in series with CC (2.5 to 5 kohm of rppd) recovered the phase better, but it lifted the op-amp's own phase above -90 deg at its unity crossing, which the amplifier's model does not represent (Design failures). C1 is not needed for the loop. It holds OUT1 near ground while VDD ramps without IBIAS, so that M5 does not pull OUT to VSS under M6's gate at VBP.
-
 
 Results
 -------
