@@ -19,6 +19,14 @@ SETTLE_EDGES_S = (1e-6, 6e-6)
 SETTLE_END_S = 11e-6
 SETTLE_BAND_V = 1e-3
 
+# sampling kicks of benches/acquire.sp: each case's switch closing (the control's midpoint) and
+# the end of its window, where OUT must have stopped moving
+ACQUIRE_CASES = {"high": (1.501e-6, 3.99e-6), "low": (7.001e-6, 10e-6)}
+ACQUIRE_BAND_V = 1e-3
+ACQUIRE_STILL_S = 1e-6
+ACQUIRE_STILL_V = 0.1e-3
+ACQUIRE_SWING_MARGIN_V = 0.2
+
 # power-up of benches/startup.sp
 STARTUP_VDD_RISE_S = 10e-6
 STARTUP_BAND_V = 1e-3
@@ -77,6 +85,42 @@ def settle(folder):
     figure("settle_rise_us", results[0] * 1e6)
     figure("settle_fall_us", results[1] * 1e6)
     figure("settle_us", max(results) * 1e6)
+
+
+def acquisition(times, out, vdd, close, end):
+    """Time from the switch closing until OUT stays within the band of its settled value, and
+    how far OUT goes past the swing (0.2 V from either rail) in that window, in volts.
+
+    The settled value is OUT at the end of the window, which must have stopped moving.
+    """
+    final = measure.sample(times, out, end)
+    earlier = measure.sample(times, out, end - ACQUIRE_STILL_S)
+    if abs(final - earlier) > ACQUIRE_STILL_V:
+        raise measure.MeasurementError(
+            f"OUT still moves {abs(final - earlier) * 1e3:.3f} mV over the last "
+            f"{ACQUIRE_STILL_S * 1e6:g} us before {end * 1e6:g} us")
+    window = [index for index, time in enumerate(times) if close <= time <= end]
+    if not window:
+        raise DataError(f"the table holds no point between {close:g} and {end:g} s")
+    low = max(ACQUIRE_SWING_MARGIN_V - out[index] for index in window)
+    high = max(out[index] - (vdd[index] - ACQUIRE_SWING_MARGIN_V) for index in window)
+    inside = window[-1] + 1
+    time = measure.settle_time(times[:inside], out[:inside], final, ACQUIRE_BAND_V, close)
+    return time, max(low, high)
+
+
+def acquire(folder):
+    data = read_table(folder / "acquire.txt")
+    if missing := [name for name in ("time", "v(out)", "v(vdd)") if name not in data]:
+        raise DataError(f"the acquisition table has no column {', '.join(missing)}")
+    times, out, vdd = data["time"], data["v(out)"], data["v(vdd)"]
+    results = {}
+    for name, (close, end) in ACQUIRE_CASES.items():
+        results[name] = acquisition(times, out, vdd, close, end)
+        figure(f"acquire_{name}_us", results[name][0] * 1e6)
+        figure(f"past_swing_{name}_mv", results[name][1] * 1e3)
+    figure("acquire_us", max(time for time, _ in results.values()) * 1e6)
+    figure("past_swing_mv", max(past for _, past in results.values()) * 1e3)
 
 
 def loop_margins(folder, prefix, names):
@@ -302,7 +346,7 @@ def psrr(folder):
         (folder / f"psrr_curve_{supply}.txt").write_text("\n".join(lines) + "\n")
 
 
-POSTS = {"function": function, "settle": settle, "loop": loop, "opamp_in_loop": opamp_in_loop,
+POSTS = {"function": function, "settle": settle, "acquire": acquire, "loop": loop, "opamp_in_loop": opamp_in_loop,
          "startup": startup, "dac_cell": dac_cell, "psrr": psrr}
 
 
