@@ -10,7 +10,7 @@ XM2 FIRST INP TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4       ; matches M1
 * 15 uA, which M1 steers, so the whole 20 uA is free to lift FIRST when OUT must fall.
 XM3C MIRROR VCASN MIRROR_LOW VSS sg13_hv_nmos w=10u l=0.5u ng=2 ; 5 uA
 XM4C FIRST VCASN AHUJA VSS sg13_hv_nmos w=40u l=0.5u ng=8       ; four copies of M3C, gmc about 410 uS
-XM3 MIRROR_LOW MIRROR VSS VSS sg13_hv_nmos w=1.5u l=2.5u       ; 0.34 V overdrive, short so the mirror pole stays near 60 MHz (estimate)
+XM3 MIRROR_LOW MIRROR VSS VSS sg13_hv_nmos w=1.5u l=2.5u       ; 0.34 V overdrive, short so the mirror pole stays near 50 MHz
 XM4 AHUJA MIRROR VSS VSS sg13_hv_nmos w=6u l=2.5u ng=4         ; four copies of M3
 
 * CLASS-AB CONTROL
@@ -37,6 +37,17 @@ XMP OUT GATEP VDD VDD sg13_hv_pmos w=64u l=1u ng=16          ; moderate inversio
 * about 0.9 V lower it feeds GATEP from VDD, which limits MP to a few hundred uA and lets it turn
 * off again before OUT overshoots.
 XMCLAMP VDD PSTACK GATEP VSS sg13_hv_nmos w=8u l=1u ng=2
+
+* FLOOR
+* Before IBIAS arrives every gate of A3 drifts on leakage, and at fast_hot GATEP sinks far enough
+* for MP to lift OUT to VDD while FIRST sits near 0.2 V, which puts 3.4 V across MN's gate and drain.
+* The divider holds FLOOR at VDD/4 from VDD alone, and MFLOOR keeps FIRST near 0.4 V until the bias
+* arrives. Biased, FIRST rests above FLOOR at every corner, so MFLOOR is off.
+XMD1 DIVIDE1 DIVIDE1 VDD VDD sg13_hv_pmos w=0.5u l=20u            ; tens of nA at most
+XMD2 DIVIDE2 DIVIDE2 DIVIDE1 DIVIDE1 sg13_hv_pmos w=0.5u l=20u
+XMD3 FLOOR FLOOR DIVIDE2 DIVIDE2 sg13_hv_pmos w=0.5u l=20u
+XMD4 VSS VSS FLOOR FLOOR sg13_hv_pmos w=0.5u l=20u
+XMFLOOR VDD FLOOR FIRST VSS sg13_hv_nmos w=2u l=1u
 
 * COMPENSATION
 XCC OUT AHUJA cap_cmim w=33.7u l=33.7u                       ; 1.7 pF, crossover 6.4 to 7.2 MHz in the loop
