@@ -10,8 +10,8 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 from spottrim import measure  # noqa: E402
-from spottrim.post import (SETTLE_EDGES_S, STAIRCASE_LEVELS_V, STAIRCASE_STEP_S,  # noqa: E402
-                           SETTLE_END_S)
+from spottrim.post import (ACQUIRE_BAND_V, ACQUIRE_CASES, SETTLE_EDGES_S,  # noqa: E402
+                           STAIRCASE_LEVELS_V, STAIRCASE_STEP_S, SETTLE_END_S)
 from spottrim.waveforms import read_table  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
@@ -134,6 +134,31 @@ def settle_plot(spec, target):
     figure.savefig(target, dpi=90)
 
 
+def acquire_plot(spec, target):
+    figure, axes = plt.subplots(1, 2, figsize=(7, 3.3), sharey=True)
+    for corner in CORNERS:
+        data = read_table(spec / "acquire" / corner / "acquire.txt")
+        for axis, (close, end) in zip(axes, ACQUIRE_CASES.values()):
+            final = measure.sample(data["time"], data["v(out)"], end)
+            points = [(time - close, value) for time, value in zip(data["time"], data["v(out)"])
+                      if close <= time <= end]
+            axis.plot([time * 1e6 for time, _ in points],
+                      [(value - final) * 1e3 for _, value in points], label=corner)
+    titles = ("5 pF from 0 V, OUT at REF + 1 V", "5 pF from VDD, OUT at REF - 1 V")
+    for axis, title in zip(axes, titles):
+        for level in (ACQUIRE_BAND_V, -ACQUIRE_BAND_V):
+            axis.axhline(level * 1e3, color="grey", linewidth=0.5)
+        axis.axvline(0.25, color="grey", linewidth=0.5, linestyle="--")
+        axis.set_ylim(-10, 10)
+        axis.set_xlim(0, 0.5)
+        axis.set_xlabel("time after the switch closes (us)")
+        axis.set_title(title, fontsize=9)
+    axes[0].set_ylabel("OUT from its settled value (mV)")
+    axes[0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 def noise_plot(spec, target):
     figure, axis = plt.subplots(figsize=(6, 3.5))
     for corner in CORNERS:
@@ -178,6 +203,7 @@ def main():
     startup_plot(arguments.spec, arguments.folder / "startup_slow_cold.png")
     model_curve_plot(arguments.spec, arguments.folder / "model_curve.png")
     settle_plot(arguments.spec, arguments.folder / "settle.png")
+    acquire_plot(arguments.spec, arguments.folder / "acquire.png")
     noise_plot(arguments.spec, arguments.folder / "noise.png")
     psrr_plot(arguments.spec, arguments.folder / "psrr.png")
 

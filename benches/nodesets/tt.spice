@@ -15,6 +15,6 @@
 .nodeset v(xdut.xdac.com4)=1.305 v(xdut.xdac.com5)=1.305 v(xdut.xdac.com6)=1.305
 .nodeset v(xdut.xa1.tail)={vdd/2+0.73} v(xdut.xa1.mir)=0.99 v(xdut.a1trimp)=0.584 v(xdut.a1trimn)=0.586
 .nodeset v(xdut.xa2.tail)={vdd/2+0.73} v(xdut.xa2.mir)=0.99 v(xdut.a2trimp)=0.584 v(xdut.a2trimn)=0.586
-.nodeset v(xdut.xa3.tail)={vdd/2+0.740} v(xdut.xa3.mirror)=1.022 v(xdut.xa3.mirror_low)=0.564 v(xdut.xa3.ahuja)=0.562
-.nodeset v(xdut.xa3.gatep)={vdd-0.765} v(xdut.xa3.biasn)=1.836 v(xdut.xa3.nstack)=0.911 v(xdut.xa3.biasp)={vdd-1.916} v(xdut.xa3.pstack)={vdd-0.762}
+.nodeset v(xdut.xa3.tail)={vdd/2+0.719} v(xdut.xa3.mirror)=0.911 v(xdut.xa3.mirror_low)=0.597 v(xdut.xa3.ahuja)=0.598
+.nodeset v(xdut.xa3.gatep)={vdd-0.853} v(xdut.xa3.biasn)=1.836 v(xdut.xa3.nstack)=0.911 v(xdut.xa3.biasp)={vdd-2.012} v(xdut.xa3.pstack)={vdd-0.832}
 .nodeset v(xdut.a1out)={vdd/2} v(xdut.a2out)={vdd/2} v(out)={vdd/2}
