@@ -5,7 +5,7 @@
 * so half of the tail's change with VDD would reach FIRST through the mirror unless MTOP changed by
 * the same share, and both are held still instead.
 XM0 TAIL VBP VDD VDD sg13_hv_pmos w=128u l=8u ng=4         ; 4 fingers, 7.7 uA
-XM1 MIRROR INN TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4      ; near weak inversion, the density of the old 80u pair at 10 uA
+XM1 MIRROR INN TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4      ; near weak inversion for input headroom
 XM2 FIRST INP TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4       ; matches M1
 
 * CASCODED LOAD
@@ -20,12 +20,12 @@ XM4 AHUJA MIRROR VSS VSS sg13_hv_nmos w=3u l=2.5u ng=3         ; three units of 
 * The floating pair carries MTOP's current from GATEP to FIRST and holds the two output gates a
 * translinear step apart, so the output devices' current follows the replica below.
 XMTOP GATEP VBP VDD VDD sg13_hv_pmos w=32u l=8u            ; one finger of M0, a quarter of the tail
-XMABN GATEP BIASN FIRST VSS sg13_hv_nmos w=2u l=1u          ; half of MRNC at half of its current
+XMABN GATEP BIASN FIRST VSS sg13_hv_nmos w=2u l=1u          ; half of MRNC, 0.9 uA
 XMABP FIRST BIASP GATEP VDD sg13_hv_pmos w=2u l=1u          ; half of MRPC
 
 * REPLICA
-* Each stack copies one output device and its half of the floating pair, so MN and MP carry
-* eight times the stack's 2.5 uA at every corner.
+* Each stack copies one output device and its half of the floating pair, so MN and MP carry about
+* ten times the stack's 2.5 uA at every corner.
 XMBN BIASN VBP VDD VDD sg13_hv_pmos w=4u l=1u               ; one finger, 2.5 uA
 XMRNC BIASN BIASN NSTACK VSS sg13_hv_nmos w=4u l=1u          ; as MABN
 XMRN NSTACK NSTACK VSS VSS sg13_hv_nmos w=1u l=2u            ; an eighth of MN

@@ -197,3 +197,28 @@ range_down_mv               13.541 and 14.364  13.530 and 14.367
 =========================== ================== ==================
 
 An iteration now costs 13.7 ms instead of 26.6 ms. The extracted devices are numbered anew, so each unit takes another mismatch draw, and the smallest step moves within its spread while the LSB and the ranges stay within 0.1 %.
+
+Output op-amp: the class-AB cut lost its margin to the load mirror
+------------------------------------------------------------------
+
+The first class-AB A3 sank the class-AB control's current through a load mirror of four to one at L = 5 um. Four fifths of the signal then passed the mirror, whose pole sat near 12 MHz, and the loop bench read 30 deg of phase margin at tt. With the mirror at L = 2.5 um and the pair cut from 80u to 20u (less capacitance on INN and INP) the margin came back to 71 deg.
+
+Output op-amp: the sampling kick left a 60 ns tail on OUT
+---------------------------------------------------------
+
+With a fast class-AB output the acquisition bench still read 0.28 to 0.39 us, because OUT crept back to its value with R2 C2's 60 ns time constant after the amplifier had restored INN. The divider at INN (R1 and R2 with 0.6 pF across R2) was not compensated, since only 0.2 pF of gate and wire loaded INN, so every fast excursion of OUT left a charge on C2. A 0.38 pF MIM from INN to VSS compensates the divider, and the acquisition time fell to 0.14 to 0.19 us at the three corners.
+
+Output op-amp: a four-to-one load mirror broke the supply rejection
+-------------------------------------------------------------------
+
+The cut with the four-to-one mirror met the acquisition row, but the psrr bench read 70.0 to 72.0 dB at DC against the 90 dB row, where the class-A A3 had given 110 dB. The tail current moves with VDD through M0's output conductance, and the mirror returns four times M1's share of that change against M2's single share, while MTOP's current, whose drain follows VDD, does not move at all. The mirror is now two to three, which leaves a quarter of the change, and M0 and MTOP are 8 um long. The psrr bench reads 92 to 95 dB.
+
+Output op-amp: MN saw 3.4 V before IBIAS arrived
+------------------------------------------------
+
+In the start-up bench's late-bias amplifier at fast_hot, GATEP sank on leakage through the floating pair before IBIAS arrived, the 64u output PMOS lifted OUT to 3.6 V, and MN's gate-drain voltage reached 3.40 V with FIRST near 0.2 V. A VDD/4 divider with a follower that held FIRST up cured fast_hot but moved the stress to MP and M4 at tt and slow_cold, so it was taken out again. With MP halved to 32u the late-bias amplifier reads 3.20 V at fast_hot and 3.25 V at tt. At slow_cold the bench still reads 3.40 V on A2's devices, with A2's output at the rail while IBIAS arrives, and that is open.
+
+Benches: the acquisition post took the smaller excursion below 0.2 V
+--------------------------------------------------------------------
+
+The first acquisition post printed -1207 mV for the case with OUT at REF - 1 V, where OUT came within 205 mV of 0.2 V. It took the smallest distance of OUT below 0.2 V over the window instead of the largest. The tests now include excursions past either rail with a known answer.

@@ -1,12 +1,14 @@
 ina_opamp_out
 =============
 
-A3 is the unity-gain difference stage of the amplifier. It is a two-stage
-Miller amplifier with a PMOS input pair, a cascoded NMOS load and an NMOS
-common-source output stage. CC is returned from OUT to the source of the
-output-side cascode (the Ahuja node), so the right-half-plane zero is removed
-without a nulling resistor. A small MIM at the first-stage output damps the
-pole pair that the cascode current buffer makes.
+A3 is the unity-gain difference stage of the amplifier and drives the ADC's
+5 pF sampling capacitor. It is a two-stage amplifier with a PMOS input pair,
+a cascoded NMOS load and a class-AB output stage. CC is returned from OUT to
+the source of the output-side cascode (the Ahuja node), so the right-half-plane
+zero is removed without a nulling resistor. The output devices are driven in
+the Monticelli manner: a floating pair between their gates holds the two gates
+a translinear step apart, and two replica stacks set the step so that the
+quiescent current holds over the corners.
 
 Ports
 -----
@@ -23,177 +25,240 @@ VBP     PMOS current-source gate line from ina_bias
 VCASN   NMOS cascode gate line from ina_bias
 ======  =========================================================
 
+Operation
+---------
+
+M1's gate is INN on the mirror side and M2's gate INP on the output side. The
+first-stage output FIRST is MN's gate. MTOP feeds 1.9 uA into GATEP, MP's
+gate, and that current crosses the floating pair (MABN and MABP in parallel)
+into FIRST, where M4C takes it down to the Ahuja node. M4 is three units to
+M3's two, so it sinks M2's share of the tail and MTOP's current together, and
+the stage has no systematic offset as long as MTOP carries a quarter of the
+tail. M0 and MTOP are one structure of five fingers at L = 8 um.
+
+A rise at INP lowers M2's current, FIRST falls and takes GATEP with it through
+the floating pair, so MN turns down, MP turns up and OUT rises. The floating
+pair keeps
+
+.. math::
+
+   V_{GS}(M_N) + V_{GS}(M_{ABN}) = V_{GS}(M_{RN}) + V_{GS}(M_{RNC})
+
+and the same sum on the PMOS side. MRN and MRP are an eighth of MN and MP,
+and MRNC and MRPC are twice MABN and MABP. The pair carries 0.9 to 1.1 uA a side
+against the stacks' 2.5 uA, a little under half, so both output devices carry
+about ten times the stack's current at rest (25 uA). Under a
+large signal one output device turns fully on while the pair keeps a small
+current in the other. MCLAMP, a follower from VDD with its gate on PSTACK, is
+off at rest and stops GATEP about 0.9 V below its rest level, which bounds MP's
+current after a kick and lets MTOP turn MP off again before OUT overshoots.
+
+The input network around A3 carries a 0.6 pF MIM across R2 and across R4.
+CIN (0.38 pF from INN to VSS) brings INN's capacitance to about that of C2, so
+the R1 R2 divider is compensated and a fast excursion of OUT leaves no charge
+on C2 to come back with R2 C2's 60 ns time constant. Without CIN the
+acquisition times were 0.28 to 0.39 us.
+
 Devices
 -------
 
-=======  ===============================  ==================================
-device   size                             reason
-=======  ===============================  ==================================
-M0       pmos 32u/1u, ng=8                tail, 20 uA from VBP
-M1, M2   pmos 80u/1u, ng=8, well on TAIL  near weak inversion, input headroom
-M3C/M4C  nmos 20u/0.5u, ng=4              gmc about 250 uS at 10 uA
-M3, M4   nmos 6u/5u                       30 um2, overdrive 0.35 V
-M5       nmos 60u/5u, ng=10               ten copies of M4, 100 uA
-M6       pmos 160u/1u, ng=40              100 uA from VBP
-CC       cap_cmim 44u x 44u               2.9 pF
-C1       cap_cmim 20u x 20u               0.6 pF, first-stage output to VSS
-=======  ===============================  ==================================
+=========  ==================================  =========================================
+device     size                                reason
+=========  ==================================  =========================================
+M0         pmos 128u/8u, ng=4                  tail, 7.7 uA; long for supply rejection
+M1, M2     pmos 20u/1u, ng=4, well on TAIL     near weak inversion, input headroom
+M3C        nmos 20u/0.5u, ng=4                 diode-side cascode
+M4C        nmos 30u/0.5u, ng=6                 1.5 times M3C, gmc about 170 uS
+M3         nmos 2u/2.5u, ng=2                  0.33 V overdrive, mirror pole near 60 MHz
+M4         nmos 3u/2.5u, ng=3                  three units of M3's two
+MTOP       pmos 32u/8u                         one finger of M0, 1.9 uA into GATEP
+MABN       nmos 2u/1u                          floating pair, half of MRNC
+MABP       pmos 2u/1u, well on VDD             floating pair, half of MRPC
+MBN, MBP   pmos 4u/1u, nmos 1u/2u              2.5 uA into each replica stack
+MRNC, MRN  nmos 4u/1u, nmos 1u/2u              replica of MABN and of MN
+MRPC, MRP  pmos 4u/1u, pmos 4u/1u              replica of MABP and of MP
+MN         nmos 8u/2u, ng=8                    25 uA at 0.35 V overdrive, FIRST near 0.9 V
+MP         pmos 32u/1u, ng=8                   25 uA, moderate inversion, small GATEP load
+MCLAMP     nmos 32u/1u, ng=8                   limits GATEP's fall after a kick
+CC         cap_cmim 21.9u x 21.9u              0.72 pF
+CIN        cap_cmim 16u x 16u                  0.38 pF, INN to VSS
+=========  ==================================  =========================================
 
-M1's gate is INN on the mirror side and M2's gate INP on the output side. A
-rise at INP lowers M2's current, so the first-stage output falls, M5 turns
-down and OUT rises. M5 is exactly ten copies of M4 and carries ten times its
-current, so the first-stage output rests at M4's gate voltage and the stage
-has no systematic offset. The load runs at a high overdrive because VCASN
-(1.34 to 1.39 V) leaves the cascode source near 0.5 to 0.65 V. With M3 and M4
-at 0.35 V overdrive the first-stage output sits 0.95 to 1.09 V above VSS and
-the cascodes keep at least 0.3 V across them (fast_hot, the tightest case).
-
-The network around A3 carries a 0.6 pF MIM (cap_cmim 20u x 20u) across R2 and
-across R4. These two capacitors are part of the loop and must stay matched.
-They give a closed-loop pole at R2 C2 (60 ns at tt), which the settling
-figures below include. A 1 pF pair made the settling time 0.89 us at
-slow_cold against 0.57 us with 0.6 pF, with no useful gain in margin.
+MN's overdrive sets FIRST's rest level, which must stay above M4C's
+saturation. At fast_hot FIRST rests at 0.88 V and the Ahuja node at 0.68 V,
+which leaves M4C 0.20 V against 0.14 V of saturation voltage, and M3C 0.17 V
+against 0.14 V. These are the tightest margins of the stage.
 
 Sizing
 ------
 
-We start from the two-pole rule with PM = 60 deg, K = tan(PM) = 1.73 and
-CL = 5.3 pF (the 5 pF load, the network and the output drains). At tt,
-gm1 = 158 uS and gmII = 490 uS give CC = (gm1/2gmII) K CL = 1.5 pF and
-WGBW = gm1/CC near 17 MHz. That crossover is three times the 4 to 6 MHz
-target, so CC is set by the crossover instead. The feedback factor is 0.5 at
-DC and rises through the R2 C2 zero (2.7 MHz) towards C2/(C2 + Cin), about 0.7
-with 0.2 pF of gate and 0.05 pF of wire at INN. With beta near 0.6 at the
-crossover, CC = 2.9 pF places it at 4 to 5 MHz.
-
-The current buffer then gives, above the dominant pole,
+The current buffer gives, above the dominant pole,
 
 .. math::
 
-   A(s) = \frac{g_{m1}}{s C_C}
+   A(s) = \frac{G_m}{s C_C}
           \frac{1 + s C_C/g_{mc}}
                {1 + s C_1 (C_L + C_C)/(g_{mII} C_C) + s^2 C_1 C_L/(g_{mII} g_{mc})}
 
-with w0 = sqrt(gmII gmc/(C1 CL)) and
-zeta = ((CL + CC)/2CC) sqrt(gmc C1/(gmII CL)). The sizing rules are
-gmc >= 2 beta gm1, zeta >= 0.5 and w0 at least twice the crossover. The
-product w0 zeta = (gmc/2)(1/CC + 1/CL) is fixed by gmc, so the cascodes were
-widened until it left room for both, and C1 then splits it between w0 and
-zeta. C1 is M5's gate (0.9 pF), about 0.1 pF of drains and wire, and the
-0.6 pF MIM. Without the MIM, zeta is 0.44.
+with Gm = 1.25 gm1 (M2's share plus 1.5 times M1's through the mirror),
+gmII = gm(MN) + gm(MP), w0 = sqrt(gmII gmc/(C1 CL)) and
+zeta = ((CL + CC)/2CC) sqrt(gmc C1/(gmII CL)). C1 is FIRST and GATEP together
+(MN's and MP's gates, the drains and the pair), about 0.25 pF by estimate, since
+the pair ties GATEP to FIRST well above the crossover. CL is 5.3 pF. The rules
+are gmc >= 2 beta Gm, zeta >= 0.5 and w0 at least twice the crossover. With
+CIN the feedback factor stays near 0.5 at the crossover, and CC was set for a
+crossover of 6 to 7 MHz.
 
 ==========================  =======  =========  ========
 operating point (loop OP)   tt       slow_cold  fast_hot
 ==========================  =======  =========  ========
-gm1 (uS)                    158      183        135
-gmc = gm + gmb, M4C (uS)    253      293        214
-gmII (uS)                   490      535        434
-gmc / gm1                   1.60     1.60       1.59
-C1 (pF, estimate)           1.6      1.6        1.6
-zeta                        0.56     0.57       0.55
-f0 = w0/2pi (MHz)           19       22         17
-zero gmc/(2pi CC) (MHz)     14       16         12
+gm1 (uS)                    52       59         46
+Gm = 1.25 gm1 (uS)          65       74         57
+gmc = gm + gmb, M4C (uS)    172      203        146
+gmII (uS)                   339      376        297
+gmc / Gm                    2.6      2.8        2.6
+C1 (pF, estimate)           0.25     0.25       0.25
+zeta                        0.65     0.67       0.64
+f0 = w0/2pi (MHz)           34       38         29
+zero gmc/(2pi CC) (MHz)     38       45         32
 ==========================  =======  =========  ========
 
-The rule gmc >= 2 beta gm1 holds with beta up to 0.8, which covers the
-high-frequency feedback factor. The pole pair sits four times above the
-crossover at every corner.
+The rule gmc >= 2 beta Gm holds with beta up to 1.3. The pole pair sits four
+to five times above the crossover at every corner.
+
+Supply rejection
+----------------
+
+The tail current moves with VDD through M0's output conductance, because
+TAIL follows the input and not the supply. The mirror returns 1.5 times M1's
+share of that change against M2's single share, and MTOP's current does not
+move, since its drain GATEP follows VDD. A quarter of the change therefore
+reaches FIRST. A four-to-one mirror with MTOP at 1.5 times the tail left 70 to
+72 dB at DC, and the two-to-three mirror with M0 and MTOP at L = 8 um gives 92
+to 95 dB. Any change to the mirror ratio or to MTOP's share must be checked on
+the psrr bench.
+
+Quiescent current
+-----------------
+
+The acquire bench prints a3_quiescent_ua, the drain current of MN at the
+operating point with VD at 0, so OUT rests at REF and the network draws nothing
+from OUT. The probe names the schematic device, so it must follow MN once A3 is
+drawn.
+
+=============================  ======  =========  ========
+                               tt      slow_cold  fast_hot
+=============================  ======  =========  ========
+a3_quiescent_ua                25.1    24.3       25.6
+A3's supply current (uA)       39.9    38.6       40.9
+macro, supply bench (uA)       317.3   312.1      326.7
+=============================  ======  =========  ========
+
+A3's supply current is the sum of M0, MTOP, MBN, MBP and MP from the same
+operating point, taken from a deck of A3 alone with ina_bias and the network.
+The macro's figure is the supply bench's idd_ua.
 
 Results
 -------
 
-All figures come from schematic simulations in ngspice with the kit's
-models and the corner headers. The bench places A3 in its own network: each
-of R1 to R4 is 20 rppd units of 2u x 38u, 0.6 pF MIMs across R2 and R4, REF at
-VDD/2 through 50 ohm, the 5 pF cap_cmim load on OUT, and 50 fF wire loads on
-INP, INN and OUT. A1OUT and A2OUT are ideal sources. ina_bias supplies VBP and
-VCASN from 10 uA.
+Every figure below is from `signoff sim signoff/spottrim_ina.toml BENCH
+--corner CORNER` on the tree of commit 70f016e, with A1, A2 and the DAC
+extracted and A3, the bias block and the network from their schematics.
 
-The loop gain is measured by Middlebrook's double injection at INN, a series
-voltage source in one copy of the bench and a shunt current source in a
-second, identical copy, combined as T = (Tv Ti - 1)/(Tv + Ti + 2). Each copy
-has its own bias block and REF resistor, because a shared node couples the
-two injections. The sweep runs from 1 Hz to 1 GHz at 100 points a decade and
-the phase margin is taken at every unity crossing.
+The loop bench breaks A3's loop at its inverting input and takes the
+Middlebrook loop gain from 10 Hz to 1 GHz at 40 points a decade.
 
 ==============================  ========  =========  ========
 loop bench, OUT at VDD/2        tt        slow_cold  fast_hot
 ==============================  ========  =========  ========
 unity crossings up to 1 GHz     1         1          1
-crossover (MHz)                 4.64      5.11       4.18
-phase margin (deg)              80.7      81.2       78.9
-gain margin (dB)                13.7      13.5       14.6
-largest loop gain above 2 fc    -5.4 dB   -5.3 dB    -5.7 dB
-loop gain at DC (dB)            91.4      92.6       89.6
-open-loop gain, T/beta (dB)     97.4      98.6       95.6
-supply current, M0 + M6 (uA)    126.6     125.1      128.1
+crossover (MHz)                 6.78      7.09       6.45
+phase margin (deg)              71.7      73.4       68.8
+gain margin (dB)                16.7      16.9       16.3
+loop gain at 10 Hz (dB)         83.9      86.0       81.3
 ==============================  ========  =========  ========
 
-The step bench drives A1OUT with a 10 ns edge, so INP steps by 0.5 V and OUT
-by 1 V into 5 pF. The settling time runs from the start of the edge until
-OUT stays within 1 mV of its final value. The full-scale case moves A1OUT and
-A2OUT in antiphase by 0.5 V each, as the input amplifiers do at Vd = +100 mV.
+The acquire bench switches a 5 pF cap_cmim onto OUT through 200 ohm with the
+fixture's 5 pF and 100 fF of wire already on OUT. The switch is a 200 ohm
+resistor in series with an ngspice switch whose resistance moves from 1e12 to
+1e-3 ohm over about 1.6 ns of a 2 ns control edge. In the first case the
+capacitor is reset to 0 V and OUT sits at REF + 1 V (closing at 1.5 us), in the
+second it is reset to VDD and OUT sits at REF - 1 V (closing at 7 us). The
+acquisition time runs from the control's midpoint until OUT stays within 1 mV
+of its settled value, which is OUT at the end of the case's window, once OUT
+has moved less than 0.1 mV over the last 1 us. past_swing_mv is how far OUT
+goes below 0.2 V or above VDD - 0.2 V after the switch closes. A negative value
+is the margin left inside that range.
 
-=========================  =============  =========  =========  =========
-step bench                 OUT (V)        tt         slow_cold  fast_hot
-=========================  =============  =========  =========  =========
-rising, A1OUT 1.0 to 2.0   REF-0.5..+0.5  0.487 us   0.566 us   0.412 us
-falling, A1OUT 2.0 to 1.0  REF+0.5..-0.5  0.482 us   0.562 us   0.405 us
-full scale, antiphase      REF..REF+1     0.486 us   0.565 us   0.410 us
-slew rate, rising (V/us)                  5.2        4.8        6.4
-overshoot (mV)                            0          0          0
-=========================  =============  =========  =========  =========
+=====================================  ======  =========  ========
+acquire bench                          tt      slow_cold  fast_hot
+=====================================  ======  =========  ========
+from 0 V, OUT at REF + 1 V (us)        0.217   0.195      0.219
+from VDD, OUT at REF - 1 V (us)        0.112   0.120      0.174
+acquire_us, worse case (us)            0.217   0.195      0.219
+past_swing_mv, worse case (mV)         -302    -152       -493
+=====================================  ======  =========  ========
+
+.. figure:: plots/acquire.png
+
+   OUT after the sampling switch closes, from the acquire runs above.
+
+The class-A A3 took 0.33 to 0.54 us and overshot to 2.86 V at slow_cold.
+
+The settle bench moves Vd from -50 to +50 mV and back (1 V steps at OUT) and
+reads the time until OUT stays within 1 mV.
+
+=========================  ========  =========  ========
+settle bench               tt        slow_cold  fast_hot
+=========================  ========  =========  ========
+rising (us)                1.352     1.448      1.278
+falling (us)               1.352     1.448      1.278
+=========================  ========  =========  ========
 
 Input range at slow_cold
 ------------------------
 
-At ss, -40 C and VDD = 3.0 V the pair needs a gate-source voltage of 0.81 V at 10 uA and the
-tail keeps its 8 fingers of 4u/1u. The headroom comes from the pair running
-near weak inversion (W/L 80, gm/ID of 15 to 18 /V), not from a change to the tail.
-A DC sweep of A1OUT with A2OUT = A1OUT -+ 1 V (OUT held at 2.5 V or 0.5 V,
-reltol 1e-6) moves INP over 0.75 to 2.40 V. The error at OUT stays within
-0.1 mV of its value at 1.2 V from 0.75 V up to 2.11 V of input.
-
-At the full-scale point (inputs at 1.875 V, OUT at 2.5 V, slow_cold) the tail
-keeps 0.31 V across it against 0.15 V of saturation voltage. The loop bench at
-that point gives a crossover of 5.07 MHz, a phase margin of 80.5 deg, 13.5 dB
-of gain margin and 97.6 dB of open-loop gain.
+The pair runs at 3.9 uA a device, near weak inversion, and needs 0.84 V of
+gate-source voltage at slow_cold against 0.81 V for the earlier 80u pair at
+10 uA. The
+staircase at slow_cold with the common mode at VDD/2 + 0.25 V (`signoff sim
+signoff/spottrim_ina.toml function --corner slow_cold --at common_offset=0.25`),
+where A3's input reaches 1.875 V at Vd = +100 mV, lands within 1.42 mV of
+10 Vd + REF.
 
 Device stress
 -------------
 
-The stress bench at fast_hot (VDD = 3.6 V) steps OUT by 2 V in both
-directions between 0.8 and 2.8 V and takes the largest magnitude of each
-voltage over the transient (V, magnitudes).
-
-==========  ======  ======  ======
-device      VGS     VGD     VDS
-==========  ======  ======  ======
-M0          0.71    0.95    1.66
-M1, M2      0.62    1.70    1.80
-M3C, M4C    0.96    0.96    0.58
-M3, M4      1.18    0.58    0.79
-M5          1.09    1.87    2.80
-M6          0.71    2.10    2.80
-==========  ======  ======  ======
-
-The largest gate-source voltage is 1.18 V (M3 and M4 while the first stage slews) and the
-largest gate-drain voltage is 2.10 V (M6 with OUT at 0.8 V), both inside the kit's 3.3 V.
+The function and start-up benches print the largest abs(VGS) and abs(VGD) on
+any HV device. At the corner's own supply the function bench reads 2.70 V at
+fast_hot. In the start-up bench's late-bias amplifier at 3.6 V the figures are
+3.25 V at tt (A2's devices) and 3.20 V at fast_hot (A3's M1), against the
+kit's 3.3 V. At
+slow_cold the start-up bench reads 3.37 V in the bias block's kick stack
+(XMKS2, XMKS3 of the p63 amplifier) and 3.40 V on A2's devices in the
+late-bias amplifier. The stack's inner nodes reach 4.0 to 4.7 V at 5.7 us,
+while VDD is at 1.7 V, which no supply in the circuit can drive, so that figure
+is not a device voltage. A2's output is at the rail at 22 us while IBIAS
+arrives. Both are open (Not covered).
 
 Offset
 ------
 
-From the kit's coefficients the pair (80 um2 a device) gives 0.50 mV a
-device and the load (30 um2) 1.28 mV a device, scaled by gm3/gm1 = 0.31. A3's
-own offset is then about 0.9 mV sigma, 0.18 mV referred to the amplifier's
-input at its noise gain over G. This figure is computed, not simulated.
+From the kit's coefficients the pair (20 um2 a device) gives 1.0 mV a device,
+1.42 mV for the pair. M3 and M4 (5 and 7.5 um2) differ by 4.0 mV in threshold,
+which is 2.2 mV at the input through gm4/Gm. M0 and MTOP add 0.1 mV. A3's own
+offset is about 2.6 mV sigma, 0.52 mV referred to the amplifier's input at its
+noise gain over G, against 0.18 mV for the class-A A3. The offset budget of
+the amplifier moves from 1.3 to 1.6 mV to 1.4 to 1.7 mV, still inside the
+trim's +-9.4 mV. This figure is computed, not simulated.
 
 Not covered
 -----------
 
-- No mismatch samples, no extracted layout and no start-up ramp were run on
-  this block.
-- A1OUT and A2OUT are ideal sources in every bench. The loop with the real
-  input amplifiers is left to the amplifier's own loop bench.
-- The supply current is 125 to 128 uA against the 120 uA of the budget,
-  because the bias line sets 2.6 uA a finger rather than 2.5 uA.
+- No mismatch samples, no extracted layout of A3 and no stress sweep of OUT
+  over 0 to VDD were run on this block.
+- The start-up bench's HV stress at slow_cold reads 3.37 and 3.40 V (Device
+  stress). The first is an artefact of the bias block's floating stack. The
+  second has not been traced past A2's output reaching the rail.
+- The quiescent-current probe reads a schematic device and will not run on an
+  extracted A3 as it stands.
