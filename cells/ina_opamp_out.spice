@@ -1,9 +1,9 @@
 .subckt ina_opamp_out VDD VSS INP INN OUT VBP VCASN
 
 * INPUT STAGE
-* M0 and MTOP are long so that their currents barely follow VDD. M4 sinks 1.5 times M3's current,
-* so half of the tail's change with VDD would reach FIRST through the mirror unless MTOP changed by
-* the same share, and both are held still instead.
+* M0 and MTOP are long so that their currents barely follow VDD. M4 sinks 1.5 times M3's current
+* while MTOP's drain follows VDD, so a quarter of any change of the tail current with VDD reaches
+* FIRST, and only a long M0 keeps that change small.
 XM0 TAIL VBP VDD VDD sg13_hv_pmos w=128u l=8u ng=4         ; 4 fingers, 7.7 uA
 XM1 MIRROR INN TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4      ; near weak inversion for input headroom
 XM2 FIRST INP TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4       ; matches M1
