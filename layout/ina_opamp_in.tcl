@@ -1,30 +1,31 @@
 # DEVICE SIZES
 # Finger width and length in um. The floorplan, rails, rings and outline follow from these.
-set pair_w 7                    ;# M1, M2
-set pair_l 1.4
-set pair_units 4                ;# units of two fingers per device, even
+set pair_w 8                    ;# M1, M2
+set pair_l 2
+set pair_fingers 10             ;# per unit, even
+set pair_rows 8                 ;# one unit of each device a row, multiple of 4
 set source_w 4                  ;# M6 and M0, split over two rows
 set source_l 1
-set m6_fingers 40               ;# multiple of 4
-set m0_fingers 6                ;# even
+set m6_fingers 12               ;# multiple of 4
+set m0_fingers 8                ;# even
 set cascode_w 5                 ;# M3C, M4C
 set cascode_l 0.5
-set cascode_fingers 4           ;# per device, even
-set load_w 2.8                  ;# M3, M4
-set load_l 5
-set load_fingers 2              ;# per device
-set load_columns 2              ;# fingers per row: 2 cross-coupled, 1 stacked ABBA
-set m5_w 5
-set m5_l 1
+set cascode_fingers 8           ;# per device, even
+set load_w 5                    ;# M3, M4
+set load_l 10
+set load_row 4                  ;# fingers a row, one device a row, even
+set load_rows 8                 ;# multiple of 4
+set m5_w 3
+set m5_l 1.5
 set m5_fingers 2
-set cc_w 25.8
-set cc_l 25.8
-set c1_w 23
-set c1_l 23
-# rppd under M3 and M4, drawn only when both are set. Rows of two load fingers share their
-# source stripe, so degeneration needs load_columns 1.
-set degeneration_w ""
-set degeneration_l ""
+set cc_w 36.5
+set cc_l 36.5
+set c1_w 14.1
+set c1_l 14.1
+# rppd strings under M3 and M4, drawn when both sizes are set. A is R3 and B is R4, D a dummy.
+set degeneration_w 2
+set degeneration_l 38.42
+set degeneration_order {D A A B B B B A A D}
 
 # HELPERS
 
@@ -126,16 +127,15 @@ set parked 0
 
 # FLOORPLAN
 # Left column: the input pair in its TAIL well at the bottom, the VDD well of M6 and M0 above.
-# Right column: one substrate ring with the load rows at the bottom, the optional rppd row,
-# the cascodes and M5. Metal3 risers for OUT1, MIR, TRIMP and TRIMN run between the columns.
+# Right column: one substrate ring with the load rows at the bottom, the rppd row, the
+# cascodes and M5. Metal3 risers for OUT1, MIR, TRIMP and TRIMN run between the columns.
 # Both MIMs lie above the TAIL well and the load rows, so no MIM covers the pair, its
-# dummies or the load. C1 covers the left two thirds of the VDD well. CC covers the rest of
-# it, M5 and the upper part of the cascode fingers, with its lower edge across every cascode
-# finger at the same height.
+# dummies or the load.
 set pair_pitch [expr {$pair_l + 0.38}]
-set pair_nf [expr {4 * $pair_units + 2}]
+set pair_nf [expr {2 * $pair_fingers + 2}]
 set pair_ring_x [ring_half $pair_nf $pair_pitch]
 set pair_ring_y [expr {$pair_w / 2.0 + 1.16}]
+set pair_step [expr {$pair_w + 3.2}]
 
 set source_pitch [expr {$source_l + 0.38}]
 set m6_row [expr {$m6_fingers / 2}]
@@ -146,8 +146,9 @@ set source_ring_y [expr {$source_w / 2.0 + 1.16}]
 set left_half [expr {[max $pair_ring_x $source_ring_x] + 0.62}]
 set cx [expr {0.3 + $left_half}]
 set left_right [expr {$cx + $left_half}]
-set pair_y [expr {0.92 + $pair_ring_y}]
-set pair_well_top [expr {$pair_y + $pair_ring_y + 0.62}]
+set pair_y0 [expr {0.92 + $pair_ring_y}]
+set pair_y1 [expr {$pair_y0 + ($pair_rows - 1) * $pair_step}]
+set pair_well_top [expr {$pair_y1 + $pair_ring_y + 0.62}]
 set row_b_y [expr {$pair_well_top + 2.0 + 0.62 + $source_ring_y}]
 set row_a_y [expr {$row_b_y + $source_w + 1.0}]
 set source_well_top [expr {$row_a_y + $source_ring_y + 0.62}]
@@ -164,105 +165,134 @@ set cascode_half [expr {$cascode_fingers / 2}]
 set cascode_a [row_width $cascode_half $cascode_pitch]
 set cascode_b [row_width $cascode_fingers $cascode_pitch]
 set load_pitch [expr {$load_l + 0.38}]
-set load_rows [expr {2 * $load_fingers / $load_columns}]
-set load_width [row_width $load_columns $load_pitch]
+set load_width [row_width $load_row $load_pitch]
 set m5_pitch [expr {$m5_l + 0.38}]
 set m5_width [row_width $m5_fingers $m5_pitch]
 
 set degenerated [expr {$degeneration_w ne "" && $degeneration_l ne ""}]
 set nmos_width [max [expr {2 * $cascode_a + $cascode_b + 1.4}] $load_width $m5_width]
 if {$degenerated} {
-    lassign [generate rppd xr3 w $degeneration_w l $degeneration_l bar 0 guard 0] resistor_w resistor_h
-    generate rppd xr4 w $degeneration_w l $degeneration_l bar 0 guard 0
-    set s3_x [expr {$nmos_x0 + $load_width + 0.6}]
-    set s4_x [expr {$s3_x + [max 1.0 [expr {$resistor_w + 0.6}]]}]
-    set nmos_width [max $nmos_width [expr {$s4_x + $resistor_w / 2.0 + 0.2 - $nmos_x0}]]
+    set resistors [llength $degeneration_order]
+    for {set i 0} {$i < $resistors} {incr i} {
+        lassign [generate rppd xr$i w $degeneration_w l $degeneration_l bar 0 guard 0] resistor_w resistor_h
+    }
+    # The row starts 1 um in, so that CC's edge over the TRIMN riser stays off the dummy
+    set resistor_pitch [expr {$resistor_w + 0.6}]
+    set resistor_x0 [expr {$nmos_x0 + 1.0 + $resistor_w / 2.0}]
+    set nmos_width [max $nmos_width [expr {1.0 + $resistors * $resistor_pitch}]]
 }
 set ring_x1 [expr {$nmos_x0 + $nmos_width + 1.0}]
 
-set load_y0 [expr {0.66 + $load_w / 2.0 + 1.0}]
+# Load rows in groups of four, with a substrate tie strip above each group, so that no
+# load diffusion is farther than LU.b allows from a tie
 set load_step [expr {$load_w + 1.0}]
-set load_top [expr {$load_y0 + ($load_rows - 1) * $load_step + $load_w / 2.0 + 0.3}]
-set stack_top $load_top
-if {$degenerated} {
-    set resistor_y [expr {$load_top + 1.0 + $resistor_h / 2.0}]
-    set stack_top [expr {$load_top + 1.0 + $resistor_h}]
+set strip_step [expr {$load_w + 2.36}]
+set load_y {}
+set strips {}
+set y [expr {0.66 + $load_w / 2.0 + 1.0}]
+for {set row 0} {$row < $load_rows} {incr row} {
+    lappend load_y $y
+    if {$row % 4 == 3} {
+        lappend strips [expr {$y + $load_w / 2.0 + 1.0}]
+        set y [expr {$y + $strip_step}]
+    } else {
+        set y [expr {$y + $load_step}]
+    }
 }
-# The OUT1 track crosses MIR's riser, so it must clear the pair's MIR rail
-set n1_y [max [expr {$stack_top + 1.0 + $cascode_w / 2.0 + 0.4}] [expr {$pair_y + 2.6}]]
+set load_top [expr {[lindex $load_y end] + $load_w / 2.0 + 0.3}]
+set stack_top [expr {[lindex $strips end] + 0.36}]
+if {$degenerated} {
+    set resistor_y [expr {$stack_top + 1.6 + $resistor_h / 2.0}]
+    set stack_top [expr {$stack_top + 1.6 + $resistor_h}]
+}
+# The OUT1 track crosses MIR's riser, so it must clear the pair's MIR rails
+set n1_y [max [expr {$stack_top + 1.0 + $cascode_w / 2.0 + 0.4}] [expr {$pair_y1 + 2.6}]]
 set m5_y [expr {$n1_y + $cascode_w / 2.0 + 0.55 + 0.8 + $m5_w / 2.0 + 0.74}]
 set ring_y1 [expr {$m5_y + $m5_w / 2.0 + 0.3 + 0.86}]
 
 # INPUT PAIR
-# Units of two fingers sharing a drain, A = M1 (INN, MIR) and B = M2 (INP, OUT1), ABBA
-# repeated, between two dummies tied to TAIL
-device sg13_hv_pmos xm12 $cx $pair_y w $pair_w l $pair_l nf $pair_nf {*}$bare
-set units {}
-for {set unit 0} {$unit < $pair_units} {incr unit} {
-    lappend units {*}[expr {$unit % 2 ? {B A} : {A B}}]
-}
-set top [expr {$pair_y + $pair_w / 2.0}]
-set bottom [expr {$pair_y - $pair_w / 2.0}]
+# One unit of each device a row, A = M1 (INN, MIR) and B = M2 (INP, OUT1), with rows in the
+# order AB BA BA AB, so both centroids sit at the middle of the array. Each row ends in a
+# dummy finger tied to TAIL. INN and INP run up on Metal3 over the left units.
+set pair_rails {}
 set reach [expr {$pair_l / 2.0 - 0.02}]
-set a_gates {}
-set b_gates {}
-for {set unit 0} {$unit < 2 * $pair_units} {incr unit} {
-    lappend [expr {[lindex $units $unit] eq "A" ? "a_gates" : "b_gates"}] \
-        [gate $cx $pair_nf $pair_pitch [expr {2 * $unit + 1}]] \
-        [gate $cx $pair_nf $pair_pitch [expr {2 * $unit + 2}]]
-}
-set inn_x [lindex $a_gates 0]
-set inp_x [lindex $b_gates 0]
+set inn_x [gate $cx $pair_nf $pair_pitch 1]
+set inp_x [gate $cx $pair_nf $pair_pitch 2]
+set first_gate [expr {$inn_x - $reach}]
+set last_gate [expr {[gate $cx $pair_nf $pair_pitch [expr {$pair_nf - 2}]] + $reach}]
+for {set row 0} {$row < $pair_rows} {incr row} {
+    set y [expr {$pair_y0 + $row * $pair_step}]
+    lappend pair_rails $y
+    device sg13_hv_pmos xpair$row $cx $y w $pair_w l $pair_l nf $pair_nf {*}$bare
+    set units [expr {$row % 4 == 0 || $row % 4 == 3 ? {A B} : {B A}}]
+    set top [expr {$y + $pair_w / 2.0}]
+    set bottom [expr {$y - $pair_w / 2.0}]
 
-rect metal2 [expr {$cx - $pair_ring_x}] [expr {$pair_y + 1.5}] [expr {$cx + $pair_ring_x}] [expr {$pair_y + 3.0}]
-rect metal2 [expr {[stripe $cx $pair_nf $pair_pitch 2] - 0.3}] [expr {$pair_y - 0.75}] \
-    [expr {$mir_x + 0.2}] [expr {$pair_y + 0.75}]
-rect metal2 [expr {[stripe $cx $pair_nf $pair_pitch 4] - 0.3}] [expr {$pair_y - 3.0}] \
-    [expr {$out1_x + 0.2}] [expr {$pair_y - 2.0}]
-rect metal2 [expr {$inn_x - $reach}] [expr {$top + 0.14}] [expr {[lindex $a_gates end] + $reach}] [expr {$top + 1.14}]
-rect metal2 [expr {$inp_x - $reach}] [expr {$bottom - 1.14}] [expr {[lindex $b_gates end] + $reach}] [expr {$bottom - 0.14}]
+    # Rails: TAIL, MIR, OUT1, INN above, INP below
+    rect metal2 [expr {$cx - $pair_ring_x}] [expr {$y + 1.5}] [expr {$cx + $pair_ring_x}] [expr {$y + 3.0}]
+    rect metal2 [expr {[stripe $cx $pair_nf $pair_pitch 2] - 0.3}] [expr {$y - 0.75}] \
+        [expr {$mir_x + 0.2}] [expr {$y + 0.75}]
+    rect metal2 [expr {[stripe $cx $pair_nf $pair_pitch 2] - 0.3}] [expr {$y - 3.0}] \
+        [expr {$out1_x + 0.2}] [expr {$y - 2.0}]
+    rect metal2 $first_gate [expr {$top + 0.14}] $last_gate [expr {$top + 1.14}]
+    rect metal2 $first_gate [expr {$bottom - 1.14}] $last_gate [expr {$bottom - 0.14}]
+    via2 $inn_x [expr {$top + 0.35}] [expr {$top + 0.93}]
+    via2 $inp_x [expr {$bottom - 0.93}] [expr {$bottom - 0.35}]
 
-for {set j 0} {$j <= $pair_nf} {incr j} {
-    if {$j % 2 || $j == 0 || $j == $pair_nf} {
-        via1 [stripe $cx $pair_nf $pair_pitch $j] [expr {$pair_y + 1.55}] [expr {$pair_y + 2.95}]
+    for {set j 0} {$j <= $pair_nf} {incr j} {
+        if {$j % 2 || $j == 0 || $j == $pair_nf} {
+            via1 [stripe $cx $pair_nf $pair_pitch $j] [expr {$y + 1.55}] [expr {$y + 2.95}]
+        }
+    }
+    foreach unit {0 1} {
+        set first [expr {1 + $unit * $pair_fingers}]
+        set last [expr {$first + $pair_fingers - 1}]
+        set left [gate $cx $pair_nf $pair_pitch $first]
+        set right [gate $cx $pair_nf $pair_pitch $last]
+        if {[lindex $units $unit] eq "A"} {
+            rect metal1 [expr {$left - $reach}] [expr {$top + 0.14}] [expr {$right + $reach}] [expr {$top + 0.3}]
+        } else {
+            rect metal1 [expr {$left - $reach}] [expr {$bottom - 0.3}] [expr {$right + $reach}] [expr {$bottom - 0.14}]
+        }
+        for {set i $first} {$i <= $last} {incr i} {
+            set g [gate $cx $pair_nf $pair_pitch $i]
+            set drain [stripe $cx $pair_nf $pair_pitch [expr {$i + 1}]]
+            set odd [expr {($i - $first) % 2 == 0}]
+            if {[lindex $units $unit] eq "A"} {
+                via1 $g [expr {$top + 0.2}] [expr {$top + 0.49}]
+                if {$odd} { via1 $drain [expr {$y - 0.7}] [expr {$y + 0.7}] }
+            } else {
+                via1 $g [expr {$bottom - 0.49}] [expr {$bottom - 0.2}]
+                if {$odd} { via1 $drain [expr {$y - 2.95}] [expr {$y - 2.05}] }
+            }
+        }
+    }
+    foreach i [list 0 [expr {$pair_nf - 1}]] {
+        set x [gate $cx $pair_nf $pair_pitch $i]
+        via1 $x [expr {$top + 0.2}] [expr {$top + 0.49}]
+        rect metal2 [expr {$x - 0.2}] [expr {$y + 2.5}] [expr {$x + 0.2}] [expr {$top + 0.55}]
+    }
+    foreach x [list [expr {$cx - $pair_ring_x + 0.18}] [expr {$cx + $pair_ring_x - 0.18}]] {
+        via1 $x [expr {$y + 1.55}] [expr {$y + 2.95}]
     }
 }
-for {set unit 0} {$unit < 2 * $pair_units} {incr unit} {
-    set left [gate $cx $pair_nf $pair_pitch [expr {2 * $unit + 1}]]
-    set right [gate $cx $pair_nf $pair_pitch [expr {2 * $unit + 2}]]
-    set drain [stripe $cx $pair_nf $pair_pitch [expr {2 * $unit + 2}]]
-    if {[lindex $units $unit] eq "A"} {
-        via1 $drain [expr {$pair_y - 0.7}] [expr {$pair_y + 0.7}]
-        rect metal1 [expr {$left - $reach}] [expr {$top + 0.14}] [expr {$right + $reach}] [expr {$top + 0.3}]
-        via1 $left [expr {$top + 0.2}] [expr {$top + 0.49}]
-        via1 $right [expr {$top + 0.2}] [expr {$top + 0.49}]
-    } else {
-        via1 $drain [expr {$pair_y - 2.95}] [expr {$pair_y - 2.05}]
-        rect metal1 [expr {$left - $reach}] [expr {$bottom - 0.3}] [expr {$right + $reach}] [expr {$bottom - 0.14}]
-        via1 $left [expr {$bottom - 0.49}] [expr {$bottom - 0.2}]
-        via1 $right [expr {$bottom - 0.49}] [expr {$bottom - 0.2}]
+set top [expr {$pair_y1 + $pair_w / 2.0}]
+rect metal3 [expr {$inn_x - 0.2}] 0.3 [expr {$inn_x + 0.2}] [expr {$top + 0.99}]
+rect metal3 [expr {$inp_x - 0.2}] 0.3 [expr {$inp_x + 0.2}] [expr {$pair_y1 - $pair_w / 2.0 - 0.29}]
+
+# TAIL well, its tap ring and a tie strip between every two rows (LU.a)
+foreach y [lrange $pair_rails 1 end] {
+    set strip [expr {$y - $pair_step / 2.0 - 0.18}]
+    foreach layer {hvnsubdiff metal1} {
+        rect $layer [expr {$cx - $pair_ring_x}] $strip [expr {$cx + $pair_ring_x}] [expr {$strip + 0.36}]
     }
+    rect hvnsubdiffcont [expr {$cx - $pair_ring_x + 0.1}] [expr {$strip + 0.1}] \
+        [expr {$cx + $pair_ring_x - 0.1}] [expr {$strip + 0.26}]
 }
-foreach i [list 0 [expr {$pair_nf - 1}]] {
-    set x [gate $cx $pair_nf $pair_pitch $i]
-    via1 $x [expr {$top + 0.2}] [expr {$top + 0.49}]
-    rect metal2 [expr {$x - 0.2}] [expr {$pair_y + 2.5}] [expr {$x + 0.2}] [expr {$top + 0.55}]
-}
-
-# INN and INP leave on Metal3 over the left dummy
-rect metal3 0.3 [expr {$top + 0.3}] [expr {$inn_x + 0.2}] [expr {$top + 0.98}]
-via2 $inn_x [expr {$top + 0.35}] [expr {$top + 0.93}]
-rect metal3 0.3 [expr {$bottom - 0.98}] [expr {$inp_x + 0.2}] [expr {$bottom - 0.3}]
-via2 $inp_x [expr {$bottom - 0.93}] [expr {$bottom - 0.35}]
-
-# TAIL well and its tap ring
-ring hvnsubdiff hvnsubdiffcont [expr {$cx - $pair_ring_x}] [expr {$pair_y - $pair_ring_y}] \
-    [expr {$cx + $pair_ring_x}] [expr {$pair_y + $pair_ring_y}]
-rect nwell [expr {$cx - $pair_ring_x - 0.62}] [expr {$pair_y - $pair_ring_y - 0.62}] \
+ring hvnsubdiff hvnsubdiffcont [expr {$cx - $pair_ring_x}] [expr {$pair_y0 - $pair_ring_y}] \
+    [expr {$cx + $pair_ring_x}] [expr {$pair_y1 + $pair_ring_y}]
+rect nwell [expr {$cx - $pair_ring_x - 0.62}] [expr {$pair_y0 - $pair_ring_y - 0.62}] \
     [expr {$cx + $pair_ring_x + 0.62}] $pair_well_top
-foreach x [list [expr {$cx - $pair_ring_x + 0.18}] [expr {$cx + $pair_ring_x - 0.18}]] {
-    via1 $x [expr {$pair_y + 1.55}] [expr {$pair_y + 2.95}]
-}
 
 # M6 AND M0
 # Two rows, each with half of M6 (VDD, OUT alternating) then half of M0 (TAIL drains).
@@ -312,8 +342,10 @@ set pair_tail_x [expr {min($tail_x, $cx + $pair_ring_x - 0.5)}]
 set gap_y [expr {$pair_well_top + 1.0}]
 rect metal3 [expr {$tail_x - 0.2}] [expr {$gap_y - 0.2}] [expr {$tail_x + 0.2}] [expr {$row_a_y - 0.3}]
 rect metal3 [expr {$pair_tail_x - 0.2}] [expr {$gap_y - 0.2}] [expr {$tail_x + 0.2}] [expr {$gap_y + 0.2}]
-rect metal3 [expr {$pair_tail_x - 0.2}] [expr {$pair_y + 1.5}] [expr {$pair_tail_x + 0.2}] [expr {$gap_y + 0.2}]
-via2 $pair_tail_x [expr {$pair_y + 1.55}] [expr {$pair_y + 2.95}]
+rect metal3 [expr {$pair_tail_x - 0.2}] [expr {$pair_y0 + 1.5}] [expr {$pair_tail_x + 0.2}] [expr {$gap_y + 0.2}]
+foreach y $pair_rails {
+    via2 $pair_tail_x [expr {$y + 1.55}] [expr {$y + 2.95}]
+}
 foreach y [list $row_b_y $row_a_y] {
     via2 $tail_x [expr {$y - $source_rail + 0.05}] [expr {$y - 0.35}]
 }
@@ -325,77 +357,134 @@ foreach y [list $row_b_y $row_a_y] {
 }
 
 # LOAD MIRROR M3 AND M4
-# Rows of two fingers are cross-coupled (TRIMP VSS TRIMN over TRIMN VSS TRIMP), rows of one
-# finger are stacked M3 M4 M4 M3. Gate bars between the rows carry MIR.
+# One device a row, stacked M3 M4 M4 M3 in each group of four. The sources of a row carry
+# its own degeneration net (S3, S4), so M3 and M4 cannot share a row's source stripes.
+# Gate bars between the rows of a group carry MIR.
 set load_x [expr {$nmos_x0 + $load_width / 2.0}]
 set reach [expr {$load_l / 2.0 - 0.02}]
 set riser(TRIMP) $trimp_x
 set riser(TRIMN) $trimn_x
 set source_net(TRIMP) S3
 set source_net(TRIMN) S4
-set load_vias(TRIMP) {}
-set load_vias(TRIMN) {}
-set load_vias(S3) {}
-set load_vias(S4) {}
+foreach net {TRIMP TRIMN S3 S4} {
+    set load_vias($net) {}
+}
+set mir_bars {}
+set last_stripe [expr {$load_row - 1 + $load_row % 2}]
 for {set row 0} {$row < $load_rows} {incr row} {
-    set y [expr {$load_y0 + $row * $load_step}]
-    device sg13_hv_nmos xload$row $load_x $y w $load_w l $load_l nf $load_columns {*}$bare
-    if {$load_columns == 2} {
-        set drains [expr {$row % 2 ? {TRIMN TRIMP} : {TRIMP TRIMN}}]
-    } else {
-        set drains [expr {$row % 4 == 0 || $row % 4 == 3 ? "TRIMP" : "TRIMN"}]
-    }
-    foreach net $drains j [lrange {0 2} 0 [llength $drains]-1] offset {-1.3 0.7} {
-        if {$net eq ""} {
-            break
+    set y [lindex $load_y $row]
+    device sg13_hv_nmos xload$row $load_x $y w $load_w l $load_l nf $load_row {*}$bare
+    set net [expr {$row % 4 == 0 || $row % 4 == 3 ? "TRIMP" : "TRIMN"}]
+    for {set j 0} {$j <= $load_row} {incr j} {
+        set x [stripe $load_x $load_row $load_pitch $j]
+        if {$j % 2} {
+            via1 $x [expr {$y + 0.75}] [expr {$y + 1.25}]
+        } else {
+            via1 $x [expr {$y - 0.25}] [expr {$y + 0.25}]
         }
-        set x [stripe $load_x $load_columns $load_pitch $j]
-        via1 $x [expr {$y + $offset + 0.05}] [expr {$y + $offset + 0.55}]
-        rect metal2 [expr {$riser($net) - 0.2}] [expr {$y + $offset}] [expr {$x + 0.3}] [expr {$y + $offset + 0.6}]
-        lappend load_vias($net) [expr {$y + $offset}]
     }
-    set x [stripe $load_x $load_columns $load_pitch 1]
-    via1 $x [expr {$y - 0.25}] [expr {$y + 0.25}]
-    if {$degenerated} {
-        set net $source_net([lindex $drains 0])
-        set end [expr {($net eq "S3" ? $s3_x : $s4_x) + 0.2}]
-        lappend load_vias($net) [expr {$y - 0.3}]
-    } else {
-        set end $ring_x1
-        via1 [expr {$ring_x1 - 0.18}] [expr {$y - 0.25}] [expr {$y + 0.25}]
-    }
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.3}] $end [expr {$y + 0.3}]
-    if {$row > 0} {
-        set last [expr {$load_columns - 1}]
-        rect metal1 [expr {[gate $load_x $load_columns $load_pitch 0] - $reach}] [expr {$y - $load_step + $load_w / 2.0 + 0.14}] \
-            [expr {[gate $load_x $load_columns $load_pitch $last] + $reach}] [expr {$y - $load_w / 2.0 - 0.14}]
+    rect metal2 [expr {$riser($net) - 0.2}] [expr {$y + 0.7}] \
+        [expr {[stripe $load_x $load_row $load_pitch [expr {$load_row - 1}]] + 0.3}] [expr {$y + 1.3}]
+    rect metal2 [expr {[stripe $load_x $load_row $load_pitch 0] - 0.3}] [expr {$y - 0.3}] \
+        [expr {[stripe $load_x $load_row $load_pitch $load_row] + 0.3}] [expr {$y + 0.3}]
+    lappend load_vias($net) [expr {$y + 0.7}]
+    lappend load_vias($source_net($net)) [expr {$y - 0.3}]
+    if {$row % 4} {
+        set below [expr {$y - $load_step}]
+        rect metal1 [expr {[gate $load_x $load_row $load_pitch 0] - $reach}] [expr {$below + $load_w / 2.0 + 0.14}] \
+            [expr {[gate $load_x $load_row $load_pitch [expr {$load_row - 1}]] + $reach}] [expr {$y - $load_w / 2.0 - 0.14}]
+        if {$row % 4 == 1} {
+            lappend mir_bars [expr {$y - $load_step / 2.0}]
+        }
     }
 }
-set mir_bar_y [expr {$load_y0 + $load_step / 2.0}]
-set mir_via_x [expr {[stripe $load_x $load_columns $load_pitch 0] + 0.5}]
-via1 $mir_via_x [expr {$mir_bar_y - 0.145}] [expr {$mir_bar_y + 0.145}]
-rect metal2 [expr {$mir_x - 0.2}] [expr {$mir_bar_y - 0.205}] [expr {$mir_via_x + 0.2}] [expr {$mir_bar_y + 0.205}]
+set mir_via_x [expr {[stripe $load_x $load_row $load_pitch 0] + 0.5}]
+foreach bar $mir_bars {
+    via1 $mir_via_x [expr {$bar - 0.145}] [expr {$bar + 0.145}]
+    rect metal2 [expr {$mir_x - 0.2}] [expr {$bar - 0.205}] [expr {$mir_via_x + 0.2}] [expr {$bar + 0.205}]
+}
+set mir_bar_y [lindex $mir_bars 0]
+
+# Substrate tie strips, joined to the ring
+foreach y $strips {
+    foreach layer {hvpsubdiff metal1} {
+        rect $layer $ring_x0 $y $ring_x1 [expr {$y + 0.36}]
+    }
+    rect hvpsubdiffcont [expr {$ring_x0 + 0.1}] [expr {$y + 0.1}] [expr {$ring_x1 - 0.1}] [expr {$y + 0.26}]
+}
 
 # DEGENERATION RESISTORS
-# R3 and R4 stand on the S3 and S4 risers. Their upper heads reach the ring on Metal1.
+# Each string is chained through its units in row order, head to head, alternating top and
+# bottom. Neighbours are joined on Metal1, a string that skips over the other one on Metal2
+# below or above the heads. Both strings start at the bottom on the S3 and S4 risers and end
+# at the bottom on the tie strip below, where the dummies are tied too.
 if {$degenerated} {
-    place xr3 $s3_x $resistor_y
-    place xr4 $s4_x $resistor_y
     set head [expr {$resistor_y - $resistor_h / 2.0}]
-    foreach net {S3 S4} x [list $s3_x $s4_x] {
+    set tip [expr {$head + $resistor_h}]
+    set strip_y [lindex $strips end]
+    for {set i 0} {$i < $resistors} {incr i} {
+        set resistor_x($i) [expr {$resistor_x0 + $i * $resistor_pitch}]
+        place xr$i $resistor_x($i) $resistor_y
+    }
+    set pad [expr {$resistor_w / 2.0 - 0.02}]
+    set jumps(bottom) 0
+    set jumps(top) 0
+    foreach name {A B} net {S3 S4} {
+        set members [lsearch -all $degeneration_order $name]
+        set s_x($net) $resistor_x([lindex $members 0])
+        set side top
+        foreach a [lrange $members 0 end-1] b [lrange $members 1 end] {
+            set xa $resistor_x($a)
+            set xb $resistor_x($b)
+            if {$b == $a + 1} {
+                if {$side eq "top"} {
+                    rect metal1 [expr {$xa - $pad}] [expr {$tip - 0.335}] [expr {$xb + $pad}] [expr {$tip - 0.045}]
+                } else {
+                    rect metal1 [expr {$xa - $pad}] [expr {$head + 0.045}] [expr {$xb + $pad}] [expr {$head + 0.335}]
+                }
+            } else {
+                set level [incr jumps($side)]
+                if {$side eq "top"} {
+                    set y0 [expr {$tip + 0.6 + ($level - 1) * 1.0}]
+                    set y1 [expr {$y0 + 0.6}]
+                    set from [expr {$tip - 0.335}]
+                } else {
+                    set y1 [expr {$head - 0.6 - ($level - 1) * 1.0}]
+                    set y0 [expr {$y1 - 0.6}]
+                    set from [expr {$head + 0.335}]
+                }
+                foreach x [list $xa $xb] {
+                    rect metal1 [expr {$x - 0.205}] [expr {min($from, $y0)}] [expr {$x + 0.205}] [expr {max($from, $y1)}]
+                    via1 $x [expr {$y0 + 0.06}] [expr {$y1 - 0.06}]
+                }
+                rect metal2 [expr {$xa - 0.205}] $y0 [expr {$xb + 0.205}] $y1
+            }
+            set side [expr {$side eq "top" ? "bottom" : "top"}]
+        }
+        set end_x $resistor_x([lindex $members end])
+        rect metal1 [expr {$end_x - 0.3}] $strip_y [expr {$end_x + 0.3}] [expr {$head + 0.335}]
+    }
+    foreach i [lsearch -all $degeneration_order D] {
+        set x $resistor_x($i)
+        rect metal1 [expr {$x - 0.3}] $strip_y [expr {$x + 0.3}] [expr {$tip - 0.045}]
+    }
+
+    # S3 and S4 risers from the load sources up to the first head of each string
+    foreach net {S3 S4} {
+        set x $s_x($net)
         set low [lindex [lsort -real $load_vias($net)] 0]
         rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] [expr {$head + 0.375}]
         foreach y $load_vias($net) {
             via2 $x [expr {$y + 0.05}] [expr {$y + 0.55}]
         }
+        via1 $x [expr {$head + 0.06}] [expr {$head + 0.32}]
         via2 $x [expr {$head + 0.06}] [expr {$head + 0.32}]
-        rect metal1 [expr {$x - $resistor_w / 2.0 + 0.02}] [expr {$head + $resistor_h - 0.335}] $ring_x1 \
-            [expr {$head + $resistor_h - 0.045}]
     }
-    # Magic writes no EXTBlock over rppd, so a mask hint draws one block over both resistors
+
+    # Magic writes no EXTBlock over rppd, so a mask hint draws one block over the whole row
     set hints {}
-    foreach value [list [expr {$s3_x - $resistor_w / 2.0 - 0.18}] [expr {$head - 0.18}] \
-        [expr {$s4_x + $resistor_w / 2.0 + 0.18}] [expr {$head + $resistor_h + 0.18}]] {
+    foreach value [list [expr {$resistor_x(0) - $resistor_w / 2.0 - 0.18}] [expr {$head - 0.18}] \
+        [expr {$resistor_x([expr {$resistors - 1}]) + $resistor_w / 2.0 + 0.18}] [expr {$tip + 0.18}]] {
         lappend hints [grid $value]
     }
     set saved [units]
@@ -495,7 +584,9 @@ ring hvpsubdiff hvpsubdiffcont $ring_x0 0.3 $ring_x1 $ring_y1
 # COMPENSATION CAPACITORS
 # Top edges aligned, with a band above them for the top plates' Metal5 islands
 lassign [generate cap_cmim xc1 w $c1_w l $c1_l] c1_width c1_height
-lassign [generate cap_cmim xcc w $cc_w l $cc_l] cc_width cc_height
+# Magic's generator clips a cap_cmim side to 30 um unless told otherwise. A CC split into
+# parallel plates would not match the schematic's one plate in perimeter.
+lassign [generate cap_cmim xcc w $cc_w l $cc_l wmax $cc_w lmax $cc_l] cc_width cc_height
 set mim_y0 [expr {[max $pair_well_top $load_top] + 1.0}]
 set mim_top [expr {$mim_y0 + [max $c1_height $cc_height]}]
 set c1_x0 0.3
@@ -542,17 +633,25 @@ rect metal4 [expr {$c1_vss_x - 0.3}] [expr {$vss_y - 0.3}] [expr {$vss_x + 0.3}]
 via4 $c1_vss_x [expr {$vss_y - 0.25}] [expr {$vss_y + 0.25}]
 
 # VERTICAL WIRES BETWEEN THE COLUMNS
-set spans(OUT1) [list [expr {$pair_y - 3.0}] [lindex $lower 1]]
-set spans(MIR) [list [expr {min($pair_y, $mir_bar_y) - 0.75}] [lindex $track(MIR) 1]]
+set spans(OUT1) [list [expr {$pair_y0 - 3.0}] [lindex $lower 1]]
+set spans(MIR) [list [expr {min($pair_y0, $mir_bar_y) - 0.75}] [lindex $track(MIR) 1]]
 set spans(TRIMP) [list [tcl::mathfunc::min {*}$load_vias(TRIMP)] [lindex $track(TRIMP) 1]]
-set spans(TRIMN) [list [tcl::mathfunc::min {*}$load_vias(TRIMN)] [expr {$trimn_y + 0.31}]]
+set spans(TRIMN) [list [tcl::mathfunc::min {*}$load_vias(TRIMN)] [max [expr {$trimn_y + 0.31}] [lindex $track(TRIMN) 1]]]
+# Risers as wide as the via pads, so that pads close above one another leave no notch
 foreach net {OUT1 MIR TRIMP TRIMN} x [list $out1_x $mir_x $trimp_x $trimn_x] {
-    rect metal3 [expr {$x - 0.2}] [lindex $spans($net) 0] [expr {$x + 0.2}] [lindex $spans($net) 1]
+    rect metal3 [expr {$x - 0.205}] [lindex $spans($net) 0] [expr {$x + 0.205}] [lindex $spans($net) 1]
     via2 $x [expr {[lindex $track($net) 0] + 0.05}] [expr {[lindex $track($net) 1] - 0.05}]
 }
-via2 $out1_x [expr {$pair_y - 2.95}] [expr {$pair_y - 2.05}]
-via2 $mir_x [expr {$pair_y - 0.7}] [expr {$pair_y + 0.7}]
-via2 $mir_x [expr {$mir_bar_y - 0.145}] [expr {$mir_bar_y + 0.145}]
+foreach y $pair_rails {
+    via2 $out1_x [expr {$y - 2.95}] [expr {$y - 2.05}]
+    via2 $mir_x [expr {$y - 0.7}] [expr {$y + 0.7}]
+}
+foreach y $mir_bars {
+    via2 $mir_x [expr {$y - 0.145}] [expr {$y + 0.145}]
+}
+# MIR also runs on Metal2 up to its last bar, because a load bar can lie close above a pair rail
+set mir_top [tcl::mathfunc::max {*}$pair_rails {*}$mir_bars]
+rect metal2 [expr {$mir_x - 0.205}] [expr {$pair_y0 - 0.75}] [expr {$mir_x + 0.205}] [expr {$mir_top + 0.75}]
 foreach net {TRIMP TRIMN} {
     foreach y $load_vias($net) {
         via2 $riser($net) [expr {$y + 0.05}] [expr {$y + 0.55}]
@@ -565,8 +664,8 @@ set vdd_y [expr {$row_a_y + $source_ring_y}]
 set vss_mid [expr {($ring_x0 + $ring_x1) / 2.0}]
 pin VDD metal1 [expr {$cx - 5}] [expr {$vdd_y - 0.36}] [expr {$cx + 5}] $vdd_y 1
 pin VSS metal1 [expr {$vss_mid - 2}] [expr {$ring_y1 - 0.36}] [expr {$vss_mid + 2}] $ring_y1 2
-pin INP metal3 0.3 [expr {$bottom - 0.98}] 1.3 [expr {$bottom - 0.3}] 3
-pin INN metal3 0.3 [expr {$top + 0.3}] 1.3 [expr {$top + 0.98}] 4
+pin INP metal3 [expr {$inp_x - 0.2}] 0.3 [expr {$inp_x + 0.2}] 1.3 3
+pin INN metal3 [expr {$inn_x - 0.2}] 0.3 [expr {$inn_x + 0.2}] 1.3 4
 pin OUT metal3 [expr {$out_x - 0.2}] $row_b_y [expr {$out_x + 0.2}] $row_a_y 5
 pin VBP metal2 [expr {$vbp_x - 0.2}] $vbp_y [expr {$vbp_x + 0.2}] [expr {$vbp_y + 0.29}] 6
 pin VCASN metal2 [expr {$vcasn_x - 0.2}] $vcasn_y [expr {$vcasn_x + 0.2}] [expr {$vcasn_y + 0.29}] 7
