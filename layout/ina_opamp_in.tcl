@@ -582,58 +582,69 @@ via2 $out1_x [expr {$m5_gate_y - 0.69}] [expr {$m5_gate_y - 0.39}]
 ring hvpsubdiff hvpsubdiffcont $ring_x0 0.3 $ring_x1 $ring_y1
 
 # COMPENSATION CAPACITORS
-# Top edges aligned, with a band above them for the top plates' Metal5 islands
+# C1 sits above the TAIL well, left of the VDD well. CC lies over the rppd row, which it
+# covers across its whole width between the heads, so every unit sees the same plate. The
+# CC plate also reaches over the TRIMN riser for its bottom-plate contact.
 lassign [generate cap_cmim xc1 w $c1_w l $c1_l] c1_width c1_height
 # Magic's generator clips a cap_cmim side to 30 um unless told otherwise. A CC split into
 # parallel plates would not match the schematic's one plate in perimeter.
 lassign [generate cap_cmim xcc w $cc_w l $cc_l wmax $cc_w lmax $cc_l] cc_width cc_height
-set mim_y0 [expr {[max $pair_well_top $load_top] + 1.0}]
-set mim_top [expr {$mim_y0 + [max $c1_height $cc_height]}]
 set c1_x0 0.3
-set cc_x0 [max [expr {$c1_x0 + $c1_width + 1.0}] [expr {$trimn_x + 1.5 - $cc_width}]]
-if {$cc_x0 > $trimn_x - 1.0} {
-    error "CC no longer covers the TRIMN riser"
+set c1_y0 [expr {$pair_well_top + 1.0}]
+set c1_x1 [expr {$c1_x0 + $c1_width}]
+place xc1 [expr {$c1_x0 + $c1_width / 2.0}] [expr {$c1_y0 + $c1_height / 2.0}]
+set cc_x0 [expr {$trimn_x - 1.0}]
+set cc_y0 [expr {$resistor_y - $cc_height / 2.0}]
+set cc_top [expr {$cc_y0 + $cc_height}]
+if {$cc_y0 < [lindex $strips end] + 0.36 || $cc_x0 + $cc_width < $resistor_x([expr {$resistors - 1}]) + $resistor_w / 2.0} {
+    error "CC no longer lies over the rppd row alone"
 }
-place xc1 [expr {$c1_x0 + $c1_width / 2.0}] [expr {$mim_top - $c1_height / 2.0}]
-place xcc [expr {$cc_x0 + $cc_width / 2.0}] [expr {$mim_top - $cc_height / 2.0}]
-set c1_y0 [expr {$mim_top - $c1_height}]
-set cc_y0 [expr {$mim_top - $cc_height}]
+place xcc [expr {$cc_x0 + $cc_width / 2.0}] $resistor_y
 
-# Top plates leave on TopMetal1 to a Metal5 island in the band, then on Metal4: C1 to
-# OUT1 on the lower track, CC to OUT on the upper one
-set lower [list [expr {$mim_top + 0.85}] [expr {$mim_top + 1.4}]]
-set upper [list [expr {$mim_top + 1.9}] [expr {$mim_top + 2.45}]]
-foreach island [list [expr {$c1_x0 + $c1_width / 2.0}] [expr {$cc_x0 + 1.0}]] \
-    band [list $lower $upper] target [list $out1_x $out_x] {
-    rect metal6 $island [expr {$mim_top - 1.5}] [expr {$island + 2.0}] [expr {$mim_top + 2.8}]
-    rect metal5 $island [expr {$mim_top + 0.6}] [expr {$island + 3.4}] [expr {$mim_top + 2.8}]
-    rect via5 [expr {$island + 0.4}] [expr {$mim_top + 1.5}] [expr {$island + 1.6}] [expr {$mim_top + 2.7}]
-    lassign $band y0 y1
-    via4 [expr {$island + 2.7}] [expr {$y0 + 0.05}] [expr {$y1 - 0.05}]
-    via3 $target [expr {$y0 + 0.05}] [expr {$y1 - 0.05}]
-    rect metal4 [expr {min($target, $island + 2.7) - 0.205}] [expr {$y0 - 0.01}] \
-        [expr {max($target, $island + 2.7) + 0.205}] [expr {$y1 + 0.01}]
+# CC top plate up to OUT's Metal4 crossing, on TopMetal1 to a Metal5 island
+set island [expr {$cc_x0 + 0.5}]
+set base [expr {$out_y - 1.125}]
+rect metal6 $island [expr {$cc_top - 1.5}] [expr {$island + 2.0}] [expr {$base + 2.8}]
+rect metal5 $island [expr {$base + 0.6}] [expr {$island + 3.4}] [expr {$base + 2.8}]
+rect via5 [expr {$island + 0.4}] [expr {$base + 1.5}] [expr {$island + 1.6}] [expr {$base + 2.7}]
+if {$island + 2.7 > $m5_out_x} {
+    error "CC's island lies beyond the OUT crossing"
 }
+via4 [expr {$island + 2.7}] [expr {$base + 0.9}] [expr {$base + 1.35}]
+
+# C1 top plate out to the right, the same island turned on its side, then to OUT1 on Metal4
+set out1_y [expr {$c1_y0 + 3.0}]
+set base [expr {$out1_y - 2.7}]
+rect metal6 [expr {$c1_x1 - 1.5}] $base [expr {$c1_x1 + 2.8}] [expr {$base + 2.0}]
+rect metal5 [expr {$c1_x1 + 0.6}] $base [expr {$c1_x1 + 2.8}] [expr {$base + 3.4}]
+rect via5 [expr {$c1_x1 + 1.5}] [expr {$base + 0.4}] [expr {$c1_x1 + 2.7}] [expr {$base + 1.6}]
+set landing [expr {$c1_x1 + 1.125}]
+via4 $landing [expr {$out1_y - 0.25}] [expr {$out1_y + 0.25}]
+via3 $out1_x [expr {$out1_y - 0.25}] [expr {$out1_y + 0.25}]
+rect metal4 [expr {$landing - 0.205}] [expr {$out1_y - 0.31}] [expr {$out1_x + 0.205}] [expr {$out1_y + 0.31}]
 
 # CC bottom plate to TRIMN
-set trimn_y [clear [expr {$cc_y0 + 1.0}] $out_y]
+set trimn_y [expr {$cc_y0 + 1.0}]
 via3 $trimn_x [expr {$trimn_y - 0.25}] [expr {$trimn_y + 0.25}]
 via4 $trimn_x [expr {$trimn_y - 0.25}] [expr {$trimn_y + 0.25}]
 
 # C1 bottom plate to VSS, from the top of the NMOS ring on Metal4
 set vss_x [max [expr {$ring_x0 + 3.0}] [expr {$m5_out_x + 1.0}]]
 set ring_y [expr {$ring_y1 - 0.18}]
-set vss_y [clear [max $ring_y [expr {$c1_y0 + 1.0}]] $out_y $trimn_y]
+set vss_y [expr {$c1_y0 + 1.0}]
+if {abs($vss_y - $out1_y) < 1.0 || $vss_y < $cc_top + 0.6} {
+    error "VSS track too close to the OUT1 track or CC"
+}
 via1 $vss_x [expr {$ring_y - 0.145}] [expr {$ring_y + 0.145}]
 via2 $vss_x [expr {$ring_y - 0.145}] [expr {$ring_y + 0.145}]
 via3 $vss_x [expr {$ring_y - 0.145}] [expr {$ring_y + 0.145}]
-rect metal4 [expr {$vss_x - 0.3}] [expr {$ring_y - 0.3}] [expr {$vss_x + 0.3}] [expr {$vss_y + 0.3}]
-set c1_vss_x [expr {$c1_x0 + $c1_width - 1.5}]
+rect metal4 [expr {$vss_x - 0.3}] [expr {$vss_y - 0.3}] [expr {$vss_x + 0.3}] [expr {$ring_y + 0.3}]
+set c1_vss_x [expr {$c1_x1 - 1.5}]
 rect metal4 [expr {$c1_vss_x - 0.3}] [expr {$vss_y - 0.3}] [expr {$vss_x + 0.3}] [expr {$vss_y + 0.3}]
 via4 $c1_vss_x [expr {$vss_y - 0.25}] [expr {$vss_y + 0.25}]
 
 # VERTICAL WIRES BETWEEN THE COLUMNS
-set spans(OUT1) [list [expr {$pair_y0 - 3.0}] [lindex $lower 1]]
+set spans(OUT1) [list [expr {$pair_y0 - 3.0}] [max [expr {$out1_y + 0.31}] [expr {$m5_y - $m5_w / 2.0 - 0.34}]]]
 set spans(MIR) [list [expr {min($pair_y0, $mir_bar_y) - 0.75}] [lindex $track(MIR) 1]]
 set spans(TRIMP) [list [tcl::mathfunc::min {*}$load_vias(TRIMP)] [lindex $track(TRIMP) 1]]
 set spans(TRIMN) [list [tcl::mathfunc::min {*}$load_vias(TRIMN)] [max [expr {$trimn_y + 0.31}] [lindex $track(TRIMN) 1]]]
@@ -657,7 +668,7 @@ foreach net {TRIMP TRIMN} {
         via2 $riser($net) [expr {$y + 0.05}] [expr {$y + 0.55}]
     }
 }
-rect metal3 [expr {$out_x - 0.2}] [expr {$row_b_y - $source_rail - 0.05}] [expr {$out_x + 0.2}] [lindex $upper 1]
+rect metal3 [expr {$out_x - 0.2}] [expr {$row_b_y - $source_rail - 0.05}] [expr {$out_x + 0.2}] [expr {$out_y + 0.31}]
 
 # PORTS
 set vdd_y [expr {$row_a_y + $source_ring_y}]
