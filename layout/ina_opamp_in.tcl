@@ -22,7 +22,7 @@ set cc_w 36.5
 set cc_l 36.5
 set c1_w 14.1
 set c1_l 14.1
-# rppd strings under M3 and M4, drawn when both sizes are set. A is R3 and B is R4, D a dummy.
+# rppd strings under M3 and M4, in row order. A is R3, B is R4 and D a dummy.
 set degeneration_w 2
 set degeneration_l 38.42
 set degeneration_order {D A A B B B B A A D}
@@ -107,16 +107,6 @@ proc ring_half {nf pitch} { return [expr {$nf * $pitch / 2.0 + 1.01}] }
 
 proc max {args} { return [tcl::mathfunc::max {*}$args] }
 
-# Raises a Metal4 crossing until it stays 1 um clear of the others
-proc clear {y args} {
-    foreach other [lsort -real $args] {
-        if {abs($y - $other) < 1.0} {
-            set y [expr {$other + 1.0}]
-        }
-    }
-    return $y
-}
-
 cellname create ina_opamp_in
 load ina_opamp_in
 box 0um 0um 0um 0um
@@ -129,8 +119,7 @@ set parked 0
 # Left column: the input pair in its TAIL well at the bottom, the VDD well of M6 and M0 above.
 # Right column: one substrate ring with the load rows at the bottom, the rppd row, the
 # cascodes and M5. Metal3 risers for OUT1, MIR, TRIMP and TRIMN run between the columns.
-# Both MIMs lie above the TAIL well and the load rows, so no MIM covers the pair, its
-# dummies or the load.
+# No MIM covers the pair, its dummies or the load rows.
 set pair_pitch [expr {$pair_l + 0.38}]
 set pair_nf [expr {2 * $pair_fingers + 2}]
 set pair_ring_x [ring_half $pair_nf $pair_pitch]
@@ -169,18 +158,14 @@ set load_width [row_width $load_row $load_pitch]
 set m5_pitch [expr {$m5_l + 0.38}]
 set m5_width [row_width $m5_fingers $m5_pitch]
 
-set degenerated [expr {$degeneration_w ne "" && $degeneration_l ne ""}]
-set nmos_width [max [expr {2 * $cascode_a + $cascode_b + 1.4}] $load_width $m5_width]
-if {$degenerated} {
-    set resistors [llength $degeneration_order]
-    for {set i 0} {$i < $resistors} {incr i} {
-        lassign [generate rppd xr$i w $degeneration_w l $degeneration_l bar 0 guard 0] resistor_w resistor_h
-    }
-    # The row starts 1 um in, so that CC's edge over the TRIMN riser stays off the dummy
-    set resistor_pitch [expr {$resistor_w + 0.6}]
-    set resistor_x0 [expr {$nmos_x0 + 1.0 + $resistor_w / 2.0}]
-    set nmos_width [max $nmos_width [expr {1.0 + $resistors * $resistor_pitch}]]
+set resistors [llength $degeneration_order]
+for {set i 0} {$i < $resistors} {incr i} {
+    lassign [generate rppd xr$i w $degeneration_w l $degeneration_l bar 0 guard 0] resistor_w resistor_h
 }
+set resistor_pitch [expr {$resistor_w + 0.6}]
+set resistor_x0 [expr {$nmos_x0 + $resistor_w / 2.0}]
+set nmos_width [max [expr {2 * $cascode_a + $cascode_b + 1.4}] $load_width $m5_width \
+    [expr {$resistors * $resistor_pitch}]]
 set ring_x1 [expr {$nmos_x0 + $nmos_width + 1.0}]
 
 # Load rows in groups of four, with a substrate tie strip above each group, so that no
@@ -200,11 +185,8 @@ for {set row 0} {$row < $load_rows} {incr row} {
     }
 }
 set load_top [expr {[lindex $load_y end] + $load_w / 2.0 + 0.3}]
-set stack_top [expr {[lindex $strips end] + 0.36}]
-if {$degenerated} {
-    set resistor_y [expr {$stack_top + 1.6 + $resistor_h / 2.0}]
-    set stack_top [expr {$stack_top + 1.6 + $resistor_h}]
-}
+set resistor_y [expr {[lindex $strips end] + 1.96 + $resistor_h / 2.0}]
+set stack_top [expr {$resistor_y + $resistor_h / 2.0}]
 # The OUT1 track crosses MIR's riser, so it must clear the pair's MIR rails
 set n1_y [max [expr {$stack_top + 1.0 + $cascode_w / 2.0 + 0.4}] [expr {$pair_y1 + 2.6}]]
 set m5_y [expr {$n1_y + $cascode_w / 2.0 + 0.55 + 0.8 + $m5_w / 2.0 + 0.74}]
@@ -350,7 +332,7 @@ foreach y [list $row_b_y $row_a_y] {
     via2 $tail_x [expr {$y - $source_rail + 0.05}] [expr {$y - 0.35}]
 }
 
-# OUT from both rows, up to CC's top plate and across to M5
+# OUT from both rows, up to the Metal4 crossing to M5
 set out_x [stripe $cx $source_nf $source_pitch [expr {$m6_row - 1}]]
 foreach y [list $row_b_y $row_a_y] {
     via2 $out_x [expr {$y - $source_rail + 0.05}] [expr {$y - 0.35}]
@@ -418,80 +400,78 @@ foreach y $strips {
 # bottom. Neighbours are joined on Metal1, a string that skips over the other one on Metal2
 # below or above the heads. Both strings start at the bottom on the S3 and S4 risers and end
 # at the bottom on the tie strip below, where the dummies are tied too.
-if {$degenerated} {
-    set head [expr {$resistor_y - $resistor_h / 2.0}]
-    set tip [expr {$head + $resistor_h}]
-    set strip_y [lindex $strips end]
-    for {set i 0} {$i < $resistors} {incr i} {
-        set resistor_x($i) [expr {$resistor_x0 + $i * $resistor_pitch}]
-        place xr$i $resistor_x($i) $resistor_y
-    }
-    set pad [expr {$resistor_w / 2.0 - 0.02}]
-    set jumps(bottom) 0
-    set jumps(top) 0
-    foreach name {A B} net {S3 S4} {
-        set members [lsearch -all $degeneration_order $name]
-        set s_x($net) $resistor_x([lindex $members 0])
-        set side top
-        foreach a [lrange $members 0 end-1] b [lrange $members 1 end] {
-            set xa $resistor_x($a)
-            set xb $resistor_x($b)
-            if {$b == $a + 1} {
-                if {$side eq "top"} {
-                    rect metal1 [expr {$xa - $pad}] [expr {$tip - 0.335}] [expr {$xb + $pad}] [expr {$tip - 0.045}]
-                } else {
-                    rect metal1 [expr {$xa - $pad}] [expr {$head + 0.045}] [expr {$xb + $pad}] [expr {$head + 0.335}]
-                }
-            } else {
-                set level [incr jumps($side)]
-                if {$side eq "top"} {
-                    set y0 [expr {$tip + 0.6 + ($level - 1) * 1.0}]
-                    set y1 [expr {$y0 + 0.6}]
-                    set from [expr {$tip - 0.335}]
-                } else {
-                    set y1 [expr {$head - 0.6 - ($level - 1) * 1.0}]
-                    set y0 [expr {$y1 - 0.6}]
-                    set from [expr {$head + 0.335}]
-                }
-                foreach x [list $xa $xb] {
-                    rect metal1 [expr {$x - 0.205}] [expr {min($from, $y0)}] [expr {$x + 0.205}] [expr {max($from, $y1)}]
-                    via1 $x [expr {$y0 + 0.06}] [expr {$y1 - 0.06}]
-                }
-                rect metal2 [expr {$xa - 0.205}] $y0 [expr {$xb + 0.205}] $y1
-            }
-            set side [expr {$side eq "top" ? "bottom" : "top"}]
-        }
-        set end_x $resistor_x([lindex $members end])
-        rect metal1 [expr {$end_x - 0.3}] $strip_y [expr {$end_x + 0.3}] [expr {$head + 0.335}]
-    }
-    foreach i [lsearch -all $degeneration_order D] {
-        set x $resistor_x($i)
-        rect metal1 [expr {$x - 0.3}] $strip_y [expr {$x + 0.3}] [expr {$tip - 0.045}]
-    }
-
-    # S3 and S4 risers from the load sources up to the first head of each string
-    foreach net {S3 S4} {
-        set x $s_x($net)
-        set low [lindex [lsort -real $load_vias($net)] 0]
-        rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] [expr {$head + 0.375}]
-        foreach y $load_vias($net) {
-            via2 $x [expr {$y + 0.05}] [expr {$y + 0.55}]
-        }
-        via1 $x [expr {$head + 0.06}] [expr {$head + 0.32}]
-        via2 $x [expr {$head + 0.06}] [expr {$head + 0.32}]
-    }
-
-    # Magic writes no EXTBlock over rppd, so a mask hint draws one block over the whole row
-    set hints {}
-    foreach value [list [expr {$resistor_x(0) - $resistor_w / 2.0 - 0.18}] [expr {$head - 0.18}] \
-        [expr {$resistor_x([expr {$resistors - 1}]) + $resistor_w / 2.0 + 0.18}] [expr {$tip + 0.18}]] {
-        lappend hints [grid $value]
-    }
-    set saved [units]
-    units microns
-    property MASKHINTS_EXTBLOCK $hints
-    units {*}$saved
+set head [expr {$resistor_y - $resistor_h / 2.0}]
+set tip [expr {$head + $resistor_h}]
+set strip_y [lindex $strips end]
+for {set i 0} {$i < $resistors} {incr i} {
+    set resistor_x($i) [expr {$resistor_x0 + $i * $resistor_pitch}]
+    place xr$i $resistor_x($i) $resistor_y
 }
+set pad [expr {$resistor_w / 2.0 - 0.02}]
+set jumps(bottom) 0
+set jumps(top) 0
+foreach name {A B} net {S3 S4} {
+    set members [lsearch -all $degeneration_order $name]
+    set s_x($net) $resistor_x([lindex $members 0])
+    set side top
+    foreach a [lrange $members 0 end-1] b [lrange $members 1 end] {
+        set xa $resistor_x($a)
+        set xb $resistor_x($b)
+        if {$b == $a + 1} {
+            if {$side eq "top"} {
+                rect metal1 [expr {$xa - $pad}] [expr {$tip - 0.335}] [expr {$xb + $pad}] [expr {$tip - 0.045}]
+            } else {
+                rect metal1 [expr {$xa - $pad}] [expr {$head + 0.045}] [expr {$xb + $pad}] [expr {$head + 0.335}]
+            }
+        } else {
+            set level [incr jumps($side)]
+            if {$side eq "top"} {
+                set y0 [expr {$tip + 0.6 + ($level - 1) * 1.0}]
+                set y1 [expr {$y0 + 0.6}]
+                set from [expr {$tip - 0.335}]
+            } else {
+                set y1 [expr {$head - 0.6 - ($level - 1) * 1.0}]
+                set y0 [expr {$y1 - 0.6}]
+                set from [expr {$head + 0.335}]
+            }
+            foreach x [list $xa $xb] {
+                rect metal1 [expr {$x - 0.205}] [expr {min($from, $y0)}] [expr {$x + 0.205}] [expr {max($from, $y1)}]
+                via1 $x [expr {$y0 + 0.06}] [expr {$y1 - 0.06}]
+            }
+            rect metal2 [expr {$xa - 0.205}] $y0 [expr {$xb + 0.205}] $y1
+        }
+        set side [expr {$side eq "top" ? "bottom" : "top"}]
+    }
+    set end_x $resistor_x([lindex $members end])
+    rect metal1 [expr {$end_x - 0.3}] $strip_y [expr {$end_x + 0.3}] [expr {$head + 0.335}]
+}
+foreach i [lsearch -all $degeneration_order D] {
+    set x $resistor_x($i)
+    rect metal1 [expr {$x - 0.3}] $strip_y [expr {$x + 0.3}] [expr {$tip - 0.045}]
+}
+
+# S3 and S4 risers from the load sources up to the first head of each string
+foreach net {S3 S4} {
+    set x $s_x($net)
+    set low [lindex [lsort -real $load_vias($net)] 0]
+    rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] [expr {$head + 0.375}]
+    foreach y $load_vias($net) {
+        via2 $x [expr {$y + 0.05}] [expr {$y + 0.55}]
+    }
+    via1 $x [expr {$head + 0.06}] [expr {$head + 0.32}]
+    via2 $x [expr {$head + 0.06}] [expr {$head + 0.32}]
+}
+
+# Magic writes no EXTBlock over rppd, so a mask hint draws one block over the whole row
+set hints {}
+foreach value [list [expr {$resistor_x(0) - $resistor_w / 2.0 - 0.18}] [expr {$head - 0.18}] \
+    [expr {$resistor_x([expr {$resistors - 1}]) + $resistor_w / 2.0 + 0.18}] [expr {$tip + 0.18}]] {
+    lappend hints [grid $value]
+}
+set saved [units]
+units microns
+property MASKHINTS_EXTBLOCK $hints
+units {*}$saved
 
 # CASCODES M3C AND M4C
 # ABBA: half of M3C (TRIMP, MIR), M4C (TRIMN, OUT1), the other half of M3C.
