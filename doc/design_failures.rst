@@ -257,3 +257,28 @@ Input op-amp layout: rppd without EXTBlock
 ------------------------------------------
 
 The degeneration resistors came out of Magic without EXTBlock (111/0), and LVS found no rppd in the layout. The script now sets the mask hint MASKHINTS_EXTBLOCK in microns over the resistors. One block for each resistor left 0.24 um between the blocks against EXTB.b's 0.31 um, so one block now covers both.
+
+Input op-amp layout: CC clipped to 30 um by the generator
+---------------------------------------------------------
+
+Magic's cap_cmim generator limits each side to 30 um (wmax, lmax) and only prints a warning, so the 36.5 um CC came out of the extraction as a 30 um by 30 um plate (1.35 pF against 2.0 pF). The script now passes the cell's own size as wmax and lmax, and KLayout's deck accepts the 36.5 um plate. Splitting CC into parallel plates would not work, because netgen adds their perimeters as well as their areas.
+
+Input op-amp layout: n-well ties too far from the middle of the pair
+--------------------------------------------------------------------
+
+With eight pair rows of 22 fingers (52 um) in one TAIL well and ties only in the ring, the middle of the rows lay 26 um from a tie (LU.a). An n+ tie strip now runs between every two rows, joined to the ring, which also gives every row the same neighbours.
+
+Input op-amp layout: rppd heads left without a cut
+--------------------------------------------------
+
+The via areas on the first head of each rppd string were drawn 0.18 um tall, below the via size, so Magic placed no cut and LVS found S3 and S4 open between the load and the resistors. The head vias are now 0.26 um tall, as on the heads that were already connected.
+
+Input op-amp layout: TRIMN riser short of the cascode track
+-----------------------------------------------------------
+
+Once CC moved down over the rppd row, its bottom-plate contact lay below the cascodes, and the TRIMN riser, which ended at that contact, no longer reached M4C's source track. LVS found M4C's source on the TRIMN port and M4's drains with CC on a net of their own. The riser now runs to whichever of the two lies higher.
+
+Input op-amp layout: a Metal2 notch between two MIR wires
+---------------------------------------------------------
+
+The MIR bar from the lowest load group came 0.125 um above a pair row's MIR rail, both ending at MIR's riser, and the 5 nm overhang of the via pads on the riser made notches on Metal2 and Metal3 (M2.b, M3.b). MIR now also runs on Metal2 along its riser from the lowest pair rail to the highest load bar, and the four risers are drawn as wide as their via pads.

@@ -214,10 +214,74 @@ The fast_hot transients of the function bench put at most 2.70 V between gate an
 Layout
 ------
 
-The drawn cell (layout/ina_opamp_in.tcl) is still the previous op-amp, so every figure above is from the schematic. The arrangement intended for these sizes:
+The cell (layout/ina_opamp_in.tcl) is 101.7 um wide and 106.5 um high (10,835 um2). It has two columns, with the Metal3 risers of OUT1, MIR, TRIMP and TRIMN running between them.
 
-* M1 and M2 as 16 units of 10 fingers (8u/2u), eight a device, in a common-centroid ABBA row pattern in their own n-well on TAIL, with a dummy unit at each end.
-* M3 and M4 as eight units of four fingers (5u/10u), four a device, cross-coupled in two rows, with their rppd strings interdigitated beside them (ABAB, dummies at both ends).
-* M3C and M4C as four units of four fingers (5u/0.5u), ABBA.
-* M0 and M6 in 4u/1u fingers in one row beside VBP's bar, M5 as four 3u/1u fingers.
-* CC, C1 and both CF off the pair (CF belongs to the gain network's cell).
+* The left column holds the pair in eight rows in its own n-well on TAIL. Each row holds one unit of M1 and one of M2 (10 fingers of 8u/2u each) in the order AB, BA, BA, AB, repeated, so both centroids lie at the middle of the array. Each row ends in a dummy finger tied to TAIL at both sides, and an n+ tie strip runs between every two rows. INN and INP run up on Metal3 over the left units. M6 and M0 share two rows of 4u/1u fingers in the VDD well above, with VBP's bar between them.
+* The right column holds every NMOS in one substrate ring. The load is eight rows of one 4-finger unit (5u/10u), stacked M3 M4 M4 M3 in two groups of four with a p+ tie strip above each group. The rows cannot be cross-coupled, because each device's sources carry its own degeneration net, so M3 and M4 never share a source stripe.
+* The rppd row above the load holds ten units (2u/38.42u) in the order D A A B B B B A A D, where A belongs to R3, B to R4 and D is a dummy tied to VSS. This order puts the centroids of both strings at the middle of the row, which an order of A B A B would not, and needs one Metal2 jump below the heads. Both strings end on the tie strip below the row.
+* The cascodes are drawn ABBA (half of M3C, M4C, the other half of M3C) above the rppd row, and M5 sits at the top of the ring.
+
+CC lies over the rppd row. It spans the whole width of the row and the same part of every unit's length (36.5 um of 38.42 um, clear of the heads), so every unit sees the same plate. Its plate also reaches over the TRIMN riser for the bottom-plate contact. C1 lies above the TAIL well, beside the VDD well. Neither MIM covers the pair, its dummies or the load rows. Magic's generator clips a MIM side to 30 um unless told otherwise, so the script passes CC's own size as the limit.
+
+The extraction gives 1,241 fF of wiring capacitance in all. The largest parts are listed below. INN and INP couple mostly to TAIL, which follows them, through their gate bars over the pair rows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - fF
+   * - INN to TAIL
+     - 234
+   * - INP to TAIL
+     - 218
+   * - MIR to VSS
+     - 191
+   * - INP to OUT1
+     - 49
+   * - INN to MIR
+     - 36
+   * - INN to INP
+     - 36
+
+The cell was checked with `signoff run signoff/ina_opamp_in.toml` on commit 5be21d7: DRC (both decks), LVS and extraction pass, and the planted fault (the pair's well drawn onto the VDD well) is refused by LVS. The amplifier's benches were run on the extracted cell with `signoff sim signoff/spottrim_ina.toml BENCH --corner CORNER` on the same commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+     - bench
+   * - phase margin, op-amp alone in its loop
+     - 62.9 deg
+     - 65.5 deg
+     - 59.6 deg
+     - opamp_in_loop
+   * - phase margin, follower loop in the amplifier
+     - 63.3 deg at 4.6 MHz
+     - 66.1 deg at 5.1 MHz
+     - 59.8 deg at 4.1 MHz
+     - loop
+   * - phase margin, differential loop in the amplifier
+     - 100.0 deg at 3.2 MHz
+     - 96.1 deg at 4.0 MHz
+     - 102.3 deg at 2.4 MHz
+     - loop
+   * - 1 V output step to within 1 mV
+     - 2.12 us
+     - 2.40 us
+     - 1.87 us
+     - settle
+   * - input noise at 1 kHz
+     - 40.3 nV/rtHz
+     - 35.4 nV/rtHz
+     - 45.9 nV/rtHz
+     - noise
+   * - start-up, worst of codes 0, +63 and -64
+     - 9.42 us
+     -
+     -
+     - startup
+
+On the same tree the schematic gives a follower margin of 64.7 deg at tt and 61.2 deg at fast_hot (`--schematic`), so the drawn wiring costs about 1.4 deg.

@@ -562,9 +562,9 @@ via2 $out1_x [expr {$m5_gate_y - 0.69}] [expr {$m5_gate_y - 0.39}]
 ring hvpsubdiff hvpsubdiffcont $ring_x0 0.3 $ring_x1 $ring_y1
 
 # COMPENSATION CAPACITORS
-# C1 sits above the TAIL well, left of the VDD well. CC lies over the rppd row, which it
-# covers across its whole width between the heads, so every unit sees the same plate. The
-# CC plate also reaches over the TRIMN riser for its bottom-plate contact.
+# C1 sits above the TAIL well, left of the VDD well. CC lies over the rppd row, across its
+# whole width and over the same part of every unit's length, clear of the heads. The CC
+# plate also reaches over the TRIMN riser for its bottom-plate contact.
 lassign [generate cap_cmim xc1 w $c1_w l $c1_l] c1_width c1_height
 # Magic's generator clips a cap_cmim side to 30 um unless told otherwise. A CC split into
 # parallel plates would not match the schematic's one plate in perimeter.
