@@ -13,7 +13,7 @@ set cascode_l 0.5
 set cascode_fingers 8           ;# per device, even
 set load_w 5                    ;# M3, M4
 set load_l 10
-set load_row 4                  ;# fingers a row, one device a row, even
+set load_unit 2                 ;# fingers a unit, even, one unit of each device a row
 set load_rows 8                 ;# multiple of 4
 set m5_w 3
 set m5_l 1.5
@@ -154,7 +154,8 @@ set cascode_half [expr {$cascode_fingers / 2}]
 set cascode_a [row_width $cascode_half $cascode_pitch]
 set cascode_b [row_width $cascode_fingers $cascode_pitch]
 set load_pitch [expr {$load_l + 0.38}]
-set load_width [row_width $load_row $load_pitch]
+set load_half [row_width $load_unit $load_pitch]
+set load_width [expr {2 * $load_half + 0.7}]
 set m5_pitch [expr {$m5_l + 0.38}]
 set m5_width [row_width $m5_fingers $m5_pitch]
 
@@ -339,48 +340,57 @@ foreach y [list $row_b_y $row_a_y] {
 }
 
 # LOAD MIRROR M3 AND M4
-# One device a row, stacked M3 M4 M4 M3 in each group of four. The sources of a row carry
-# its own degeneration net (S3, S4), so M3 and M4 cannot share a row's source stripes.
-# Gate bars between the rows of a group carry MIR.
-set load_x [expr {$nmos_x0 + $load_width / 2.0}]
+# Each row holds a unit of M3 (A) and one of M4 (B) side by side, AB BA BA AB in each group
+# of four, so the two devices are cross-coupled. Every unit has source stripes of its own,
+# which carry its degeneration net (S3, S4). Gate bars between the rows of a group carry MIR.
+# A unit's drain leaves above the middle of the row on the left, below it on the right.
+set unit_x(0) [expr {$nmos_x0 + $load_half / 2.0}]
+set unit_x(1) [expr {$unit_x(0) + $load_half + 0.7}]
 set reach [expr {$load_l / 2.0 - 0.02}]
 set riser(TRIMP) $trimp_x
 set riser(TRIMN) $trimn_x
 set source_net(TRIMP) S3
 set source_net(TRIMN) S4
-foreach net {TRIMP TRIMN S3 S4} {
+foreach net {TRIMP TRIMN} {
     set load_vias($net) {}
 }
+foreach net {S3 S4} {
+    foreach column {0 1} {
+        set source_vias($net,$column) {}
+    }
+}
 set mir_bars {}
-set last_stripe [expr {$load_row - 1 + $load_row % 2}]
 for {set row 0} {$row < $load_rows} {incr row} {
     set y [lindex $load_y $row]
-    device sg13_hv_nmos xload$row $load_x $y w $load_w l $load_l nf $load_row {*}$bare
-    set net [expr {$row % 4 == 0 || $row % 4 == 3 ? "TRIMP" : "TRIMN"}]
-    for {set j 0} {$j <= $load_row} {incr j} {
-        set x [stripe $load_x $load_row $load_pitch $j]
-        if {$j % 2} {
-            via1 $x [expr {$y + 0.75}] [expr {$y + 1.25}]
-        } else {
-            via1 $x [expr {$y - 0.25}] [expr {$y + 0.25}]
+    set first [expr {$row % 4 == 0 || $row % 4 == 3 ? "TRIMP" : "TRIMN"}]
+    foreach column {0 1} net [list $first [expr {$first eq "TRIMP" ? "TRIMN" : "TRIMP"}]] offset {0.7 -1.3} {
+        set x $unit_x($column)
+        device sg13_hv_nmos xload${row}_$column $x $y w $load_w l $load_l nf $load_unit {*}$bare
+        for {set j 0} {$j <= $load_unit} {incr j} {
+            set s [stripe $x $load_unit $load_pitch $j]
+            if {$j % 2} {
+                via1 $s [expr {$y + $offset + 0.05}] [expr {$y + $offset + 0.55}]
+            } else {
+                via1 $s [expr {$y - 0.25}] [expr {$y + 0.25}]
+            }
         }
+        rect metal2 [expr {$riser($net) - 0.2}] [expr {$y + $offset}] \
+            [expr {[stripe $x $load_unit $load_pitch [expr {$load_unit - 1}]] + 0.3}] [expr {$y + $offset + 0.6}]
+        rect metal2 [expr {[stripe $x $load_unit $load_pitch 0] - 0.3}] [expr {$y - 0.3}] \
+            [expr {[stripe $x $load_unit $load_pitch $load_unit] + 0.3}] [expr {$y + 0.3}]
+        lappend load_vias($net) [expr {$y + $offset}]
+        lappend source_vias($source_net($net),$column) [expr {$y - 0.3}]
     }
-    rect metal2 [expr {$riser($net) - 0.2}] [expr {$y + 0.7}] \
-        [expr {[stripe $load_x $load_row $load_pitch [expr {$load_row - 1}]] + 0.3}] [expr {$y + 1.3}]
-    rect metal2 [expr {[stripe $load_x $load_row $load_pitch 0] - 0.3}] [expr {$y - 0.3}] \
-        [expr {[stripe $load_x $load_row $load_pitch $load_row] + 0.3}] [expr {$y + 0.3}]
-    lappend load_vias($net) [expr {$y + 0.7}]
-    lappend load_vias($source_net($net)) [expr {$y - 0.3}]
     if {$row % 4} {
         set below [expr {$y - $load_step}]
-        rect metal1 [expr {[gate $load_x $load_row $load_pitch 0] - $reach}] [expr {$below + $load_w / 2.0 + 0.14}] \
-            [expr {[gate $load_x $load_row $load_pitch [expr {$load_row - 1}]] + $reach}] [expr {$y - $load_w / 2.0 - 0.14}]
+        rect metal1 [expr {[gate $unit_x(0) $load_unit $load_pitch 0] - $reach}] [expr {$below + $load_w / 2.0 + 0.14}] \
+            [expr {[gate $unit_x(1) $load_unit $load_pitch [expr {$load_unit - 1}]] + $reach}] [expr {$y - $load_w / 2.0 - 0.14}]
         if {$row % 4 == 1} {
             lappend mir_bars [expr {$y - $load_step / 2.0}]
         }
     }
 }
-set mir_via_x [expr {[stripe $load_x $load_row $load_pitch 0] + 0.5}]
+set mir_via_x [expr {[stripe $unit_x(0) $load_unit $load_pitch 0] + 0.5}]
 foreach bar $mir_bars {
     via1 $mir_via_x [expr {$bar - 0.145}] [expr {$bar + 0.145}]
     rect metal2 [expr {$mir_x - 0.2}] [expr {$bar - 0.205}] [expr {$mir_via_x + 0.2}] [expr {$bar + 0.205}]
@@ -450,16 +460,29 @@ foreach i [lsearch -all $degeneration_order D] {
     rect metal1 [expr {$x - 0.3}] $strip_y [expr {$x + 0.3}] [expr {$tip - 0.045}]
 }
 
-# S3 and S4 risers from the load sources up to the first head of each string
+# S3 and S4 risers: over the left units up to the first head of each string, over the
+# right units up to a Metal4 jumper across to the left riser, above and below the middle
+# of the top load row
+set top_row [lindex $load_y end]
+set s_right(S3) [expr {$unit_x(1) - $load_pitch / 2.0}]
+set s_right(S4) [expr {$unit_x(1) + $load_pitch / 2.0}]
+set jumper(S3) [expr {$top_row + 1.5}]
+set jumper(S4) [expr {$top_row - 1.5}]
 foreach net {S3 S4} {
-    set x $s_x($net)
-    set low [lindex [lsort -real $load_vias($net)] 0]
-    rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] [expr {$head + 0.375}]
-    foreach y $load_vias($net) {
-        via2 $x [expr {$y + 0.05}] [expr {$y + 0.55}]
+    foreach column {0 1} x [list $s_x($net) $s_right($net)] end [list [expr {$head + 0.375}] [expr {$jumper($net) + 0.31}]] {
+        set vias [lsort -real $source_vias($net,$column)]
+        set end [max $end [expr {[lindex $vias end] + 0.61}]]
+        rect metal3 [expr {$x - 0.205}] [lindex $vias 0] [expr {$x + 0.205}] $end
+        foreach y $source_vias($net,$column) {
+            via2 $x [expr {$y + 0.05}] [expr {$y + 0.55}]
+        }
     }
-    via1 $x [expr {$head + 0.06}] [expr {$head + 0.32}]
-    via2 $x [expr {$head + 0.06}] [expr {$head + 0.32}]
+    foreach x [list $s_x($net) $s_right($net)] {
+        via3 $x [expr {$jumper($net) - 0.25}] [expr {$jumper($net) + 0.25}]
+    }
+    rect metal4 [expr {$s_x($net) - 0.205}] [expr {$jumper($net) - 0.31}] [expr {$s_right($net) + 0.205}] [expr {$jumper($net) + 0.31}]
+    via1 $s_x($net) [expr {$head + 0.06}] [expr {$head + 0.32}]
+    via2 $s_x($net) [expr {$head + 0.06}] [expr {$head + 0.32}]
 }
 
 # Magic writes no EXTBlock over rppd, so a mask hint draws one block over the whole row
