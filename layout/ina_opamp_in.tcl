@@ -185,7 +185,6 @@ for {set row 0} {$row < $load_rows} {incr row} {
         set y [expr {$y + $load_step}]
     }
 }
-set load_top [expr {[lindex $load_y end] + $load_w / 2.0 + 0.3}]
 set resistor_y [expr {[lindex $strips end] + 1.96 + $resistor_h / 2.0}]
 set stack_top [expr {$resistor_y + $resistor_h / 2.0}]
 # The OUT1 track crosses MIR's riser, so it must clear the pair's MIR rails
