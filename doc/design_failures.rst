@@ -282,3 +282,8 @@ Input op-amp layout: a Metal2 notch between two MIR wires
 ---------------------------------------------------------
 
 The MIR bar from the lowest load group came 0.125 um above a pair row's MIR rail, both ending at MIR's riser, and the 5 nm overhang of the via pads on the riser made notches on Metal2 and Metal3 (M2.b, M3.b). MIR now also runs on Metal2 along its riser from the lowest pair rail to the highest load bar, and the four risers are drawn as wide as their via pads.
+
+Input op-amp layout: a load unit with its source left open
+----------------------------------------------------------
+
+With the load cross-coupled, S3 and S4 each need a second riser over the right-hand units, joined to the first on Metal4 across the top load row. The right-hand S4 riser ended at its jumper, 0.9 um below the source via of the top row's M4 unit, and LVS found one NMOS more than the schematic, with a source of its own. Each riser now runs at least to its highest via.

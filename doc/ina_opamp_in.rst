@@ -214,16 +214,16 @@ The fast_hot transients of the function bench put at most 2.70 V between gate an
 Layout
 ------
 
-The cell (layout/ina_opamp_in.tcl) is 101.7 um wide and 106.5 um high (10,835 um2). It has two columns, with the Metal3 risers of OUT1, MIR, TRIMP and TRIMN running between them.
+The cell (layout/ina_opamp_in.tcl) is 102.7 um wide and 106.5 um high (10,942 um2). It has two columns, with the Metal3 risers of OUT1, MIR, TRIMP and TRIMN running between them.
 
-* The left column holds the pair in eight rows in its own n-well on TAIL. Each row holds one unit of M1 and one of M2 (10 fingers of 8u/2u each) in the order AB, BA, BA, AB, repeated, so both centroids lie at the middle of the array. Each row ends in a dummy finger tied to TAIL at both sides, and an n+ tie strip runs between every two rows. INN and INP run up on Metal3 over the left units. M6 and M0 share two rows of 4u/1u fingers in the VDD well above, with VBP's bar between them.
-* The right column holds every NMOS in one substrate ring. The load is eight rows of one 4-finger unit (5u/10u), stacked M3 M4 M4 M3 in two groups of four with a p+ tie strip above each group. The rows cannot be cross-coupled, because each device's sources carry its own degeneration net, so M3 and M4 never share a source stripe.
+* The left column holds the pair in eight rows in its own n-well on TAIL. Each row holds one unit of M1 and one of M2 (10 fingers of 8u/2u each) in the order AB, BA, BA, AB, repeated, so both centroids lie at the middle of the array. Each row has a dummy finger at each end, tied to TAIL, and an n+ tie strip runs between every two rows. INN and INP run up on Metal3 over the left units. M6 and M0 share two rows of 4u/1u fingers in the VDD well above, with VBP's bar between them.
+* The right column holds every NMOS in one substrate ring. The load is eight rows, each with a 2-finger unit (5u/10u) of M3 and one of M4 side by side, in the order AB, BA, BA, AB in two groups of four, so the mirror is cross-coupled. Every unit has source stripes of its own, because the sources of M3 and M4 carry different degeneration nets. A p+ tie strip runs above each group.
 * The rppd row above the load holds ten units (2u/38.42u) in the order D A A B B B B A A D, where A belongs to R3, B to R4 and D is a dummy tied to VSS. This order puts the centroids of both strings at the middle of the row, which an order of A B A B would not, and needs one Metal2 jump below the heads. Both strings end on the tie strip below the row.
 * The cascodes are drawn ABBA (half of M3C, M4C, the other half of M3C) above the rppd row, and M5 sits at the top of the ring.
 
-CC lies over the rppd row. It spans the whole width of the row and the same part of every unit's length (36.5 um of 38.42 um, clear of the heads), so every unit sees the same plate. Its plate also reaches over the TRIMN riser for the bottom-plate contact. C1 lies above the TAIL well, beside the VDD well. Neither MIM covers the pair, its dummies or the load rows. Magic's generator clips a MIM side to 30 um unless told otherwise, so the script passes CC's own size as the limit.
+CC lies over the rppd row. It spans the whole width of the row and the same part of every unit's length (36.5 um of 38.42 um, clear of the heads), so every unit sees the same plate. Its plate also reaches over the TRIMN riser for the bottom-plate contact. C1 lies above the TAIL well, beside the VDD well. Neither MIM covers the pair, its dummies or the load rows.
 
-The extraction gives 1,241 fF of wiring capacitance in all. The largest parts are listed below. INN and INP couple mostly to TAIL, which follows them, through their gate bars over the pair rows.
+The extraction gives 1,274 fF of wiring capacitance in all. The largest parts are listed below. INN and INP couple mostly to TAIL, which follows them, through their gate bars over the pair rows.
 
 .. list-table::
    :header-rows: 1
@@ -235,7 +235,7 @@ The extraction gives 1,241 fF of wiring capacitance in all. The largest parts ar
    * - INP to TAIL
      - 218
    * - MIR to VSS
-     - 191
+     - 192
    * - INP to OUT1
      - 49
    * - INN to MIR
@@ -243,7 +243,7 @@ The extraction gives 1,241 fF of wiring capacitance in all. The largest parts ar
    * - INN to INP
      - 36
 
-The cell was checked with `signoff run signoff/ina_opamp_in.toml` on commit 5be21d7: DRC (both decks), LVS and extraction pass, and the planted fault (the pair's well drawn onto the VDD well) is refused by LVS. The amplifier's benches were run on the extracted cell with `signoff sim signoff/spottrim_ina.toml BENCH --corner CORNER` on the same commit.
+The cell was checked with `signoff run signoff/ina_opamp_in.toml` on commit 8100553: DRC (both decks), LVS and extraction pass, and the planted fault (the pair's well drawn onto the VDD well) is refused by LVS. The amplifier's benches were run on the extracted cell with `signoff sim signoff/spottrim_ina.toml BENCH --corner CORNER` on the same commit.
 
 .. list-table::
    :header-rows: 1
@@ -255,18 +255,18 @@ The cell was checked with `signoff run signoff/ina_opamp_in.toml` on commit 5be2
      - bench
    * - phase margin, op-amp alone in its loop
      - 62.9 deg
-     - 65.5 deg
-     - 59.6 deg
+     - 65.6 deg
+     - 59.7 deg
      - opamp_in_loop
    * - phase margin, follower loop in the amplifier
      - 63.3 deg at 4.6 MHz
      - 66.1 deg at 5.1 MHz
-     - 59.8 deg at 4.1 MHz
+     - 59.9 deg at 4.1 MHz
      - loop
    * - phase margin, differential loop in the amplifier
-     - 100.0 deg at 3.2 MHz
+     - 100.1 deg at 3.2 MHz
      - 96.1 deg at 4.0 MHz
-     - 102.3 deg at 2.4 MHz
+     - 102.4 deg at 2.4 MHz
      - loop
    * - 1 V output step to within 1 mV
      - 2.12 us
@@ -284,4 +284,4 @@ The cell was checked with `signoff run signoff/ina_opamp_in.toml` on commit 5be2
      -
      - startup
 
-On the same tree the schematic gives a follower margin of 64.7 deg at tt and 61.2 deg at fast_hot (`--schematic`), so the drawn wiring costs about 1.4 deg.
+On the same tree the schematic gives a follower margin of 64.7 deg at tt and 61.2 deg at fast_hot (`--schematic`), so the drawn wiring costs 1.3 to 1.4 deg.
