@@ -106,17 +106,22 @@ def model_curve_plot(spec, target):
     figure.savefig(target, dpi=90)
 
 
+def plot_from_final(axis, data, start, end, label):
+    """OUT from its value at end, in mV, against the time after start, in us."""
+    final = measure.sample(data["time"], data["v(out)"], end)
+    points = [(time - start, value) for time, value in zip(data["time"], data["v(out)"])
+              if start <= time <= end]
+    axis.plot([time * 1e6 for time, _ in points],
+              [(value - final) * 1e3 for _, value in points], label=label)
+
+
 def settle_plot(spec, target):
     figure, axes = plt.subplots(1, 2, figsize=(7, 3.3), sharey=True)
     ends = SETTLE_EDGES_S[1:] + (SETTLE_END_S,)
     for corner in CORNERS:
         data = read_table(spec / "settle" / corner / "settle.txt")
         for axis, edge, end in zip(axes, SETTLE_EDGES_S, ends):
-            final = measure.sample(data["time"], data["v(out)"], end)
-            points = [(time - edge, value) for time, value in zip(data["time"], data["v(out)"])
-                      if edge <= time <= end]
-            axis.plot([time * 1e6 for time, _ in points],
-                      [(value - final) * 1e3 for _, value in points], label=corner)
+            plot_from_final(axis, data, edge, end, corner)
     model = read_table(spec / "model" / "tt" / "model_step.txt")
     final = model["out"][-1]
     axes[0].plot([time * 1e6 for time in model["time"]], [(value - final) * 1e3 for value in model["out"]],
@@ -139,11 +144,7 @@ def acquire_plot(spec, target):
     for corner in CORNERS:
         data = read_table(spec / "acquire" / corner / "acquire.txt")
         for axis, (close, end) in zip(axes, ACQUIRE_CASES.values()):
-            final = measure.sample(data["time"], data["v(out)"], end)
-            points = [(time - close, value) for time, value in zip(data["time"], data["v(out)"])
-                      if close <= time <= end]
-            axis.plot([time * 1e6 for time, _ in points],
-                      [(value - final) * 1e3 for _, value in points], label=corner)
+            plot_from_final(axis, data, close, end, corner)
     titles = ("5 pF from 0 V, OUT at REF + 1 V", "5 pF from VDD, OUT at REF - 1 V")
     for axis, title in zip(axes, titles):
         for level in (ACQUIRE_BAND_V, -ACQUIRE_BAND_V):
