@@ -4,24 +4,32 @@
 * M0 and MTOP are long so that their currents barely follow VDD. M4 sinks 1.5 times M3's current
 * while MTOP's drain follows VDD, so a quarter of any change of the tail current with VDD reaches
 * FIRST, and only a long M0 keeps that change small.
-XM0 TAIL VBP VDD VDD sg13_hv_pmos w=128u l=8u ng=4         ; 4 fingers, 7.7 uA
-XM1 MIRROR INN TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4      ; near weak inversion for input headroom
-XM2 FIRST INP TAIL TAIL sg13_hv_pmos w=20u l=1u ng=4       ; matches M1
+XM0 TAIL VBP VDD VDD sg13_hv_pmos w=192u l=8u ng=8         ; 8 fingers, 11.6 uA
+XM1 MIRROR INN TAIL TAIL sg13_hv_pmos w=56u l=1.5u ng=8    ; 84 um2 for flicker noise, near weak inversion
+XM2 FIRST INP TAIL TAIL sg13_hv_pmos w=56u l=1.5u ng=8     ; matches M1
 
-* CASCODED LOAD
+* DEGENERATED CASCODED LOAD
 * M4 is three units to M3's two. It sinks the output-side half of the tail and MTOP's current, which
 * M1 steers, so the whole tail and MTOP are free to lift FIRST when OUT must fall.
-XM3C MIRROR VCASN MIRROR_LOW VSS sg13_hv_nmos w=20u l=0.5u ng=4 ; 3.9 uA
-XM4C FIRST VCASN AHUJA VSS sg13_hv_nmos w=30u l=0.5u ng=6       ; 1.5 times M3C, gmc about 170 uS
-XM3 MIRROR_LOW MIRROR VSS VSS sg13_hv_nmos w=2u l=2.5u ng=2    ; 0.33 V overdrive keeps M3C saturated at fast_hot
-XM4 AHUJA MIRROR VSS VSS sg13_hv_nmos w=3u l=2.5u ng=3         ; three units of M3's two
+* M3 and M4 stand on 0.22 V of rppd, which divides their gm and their flicker noise at the input by
+* about 3.3. The drop replaces overdrive, so MIRROR stays where M3C needs it at fast_hot, and M3
+* keeps 0.14 V above its saturation voltage at slow_cold.
+XM3C MIRROR VCASN MIRROR_LOW VSS sg13_hv_nmos w=20u l=0.5u ng=4 ; 5.8 uA
+XM4C FIRST VCASN AHUJA VSS sg13_hv_nmos w=30u l=0.5u ng=6       ; 1.5 times M3C, gmc about 200 uS
+XM3 MIRROR_LOW MIRROR S3 VSS sg13_hv_nmos w=9.6u l=2u ng=2
+XM4 AHUJA MIRROR S4 VSS sg13_hv_nmos w=14.4u l=2u ng=3          ; three units of M3's two
+XR3A S3 R3A VSS rppd w=1u l=49u                                  ; three units, 38 kohm
+XR3B R3A R3B VSS rppd w=1u l=49u
+XR3C R3B VSS VSS rppd w=1u l=49u
+XR4A S4 R4A VSS rppd w=1u l=49u                                  ; two units, as the mirror ratio
+XR4B R4A VSS VSS rppd w=1u l=49u
 
 * CLASS-AB CONTROL
 * The floating pair carries MTOP's current from GATEP to FIRST and holds the two output gates a
 * translinear step apart, so the output devices' current follows the replica below.
-XMTOP GATEP VBP VDD VDD sg13_hv_pmos w=32u l=8u            ; one finger of M0, a quarter of the tail
-XMABN GATEP BIASN FIRST VSS sg13_hv_nmos w=2u l=1u          ; half of MRNC, 0.9 uA
-XMABP FIRST BIASP GATEP VDD sg13_hv_pmos w=2u l=1u          ; half of MRPC
+XMTOP GATEP VBP VDD VDD sg13_hv_pmos w=48u l=8u ng=2       ; two fingers of M0, a quarter of the tail
+XMABN GATEP BIASN FIRST VSS sg13_hv_nmos w=3u l=1u          ; three quarters of MRNC, 1.3 uA
+XMABP FIRST BIASP GATEP VDD sg13_hv_pmos w=3u l=1u          ; three quarters of MRPC
 
 * REPLICA
 * Each stack copies one output device and its half of the floating pair, so MN and MP carry about
@@ -42,10 +50,11 @@ XMP OUT GATEP VDD VDD sg13_hv_pmos w=32u l=1u ng=8           ; moderate inversio
 XMCLAMP VDD PSTACK GATEP VSS sg13_hv_nmos w=32u l=1u ng=8
 
 * COMPENSATION
-XCC OUT AHUJA cap_cmim w=21.9u l=21.9u                       ; 0.72 pF, crossover 6.3 to 7.1 MHz in the loop
-* CIN brings INN's capacitance to ground up to about R2's 0.6 pF, so the R1 R2 divider is
-* compensated. Without it, a kick at OUT leaves a tail on OUT with R2 C2's 60 ns time constant.
-XCIN INN VSS cap_cmim w=16u l=16u                            ; 0.38 pF
+XCC OUT AHUJA cap_cmim w=25.9u l=25.9u                       ; 1.0 pF, crossover 6.9 to 7.8 MHz in the loop
+* CIN tops up INN's capacitance to ground so that the R1 R2 divider is compensated against the
+* 0.6 pF across R2. Without it, a kick at OUT leaves a tail on OUT with R2 C2's 60 ns time
+* constant. M1's gate carries most of that capacitance, so CIN must shrink when the pair grows.
+XCIN INN VSS cap_cmim w=11u l=11u                            ; 0.18 pF
 
 * WIRE LOADS
 XCP1 FIRST VSS cparasitic c=20f

@@ -17,6 +17,7 @@
 .nodeset v(xdut.xa1.s3)=0.221 v(xdut.xa1.s4)=0.221 v(xdut.xa1.out1)=0.822
 .nodeset v(xdut.xa2.tail)={vdd/2+0.627} v(xdut.xa2.mir)=0.995 v(xdut.a2trimp)=0.590 v(xdut.a2trimn)=0.586
 .nodeset v(xdut.xa2.s3)=0.204 v(xdut.xa2.s4)=0.204 v(xdut.xa2.out1)=0.822
-.nodeset v(xdut.xa3.tail)={vdd/2+0.719} v(xdut.xa3.mirror)=0.911 v(xdut.xa3.mirror_low)=0.597 v(xdut.xa3.ahuja)=0.598
+.nodeset v(xdut.xa3.tail)={vdd/2+0.714} v(xdut.xa3.mirror)=1.028 v(xdut.xa3.mirror_low)=0.586 v(xdut.xa3.ahuja)=0.584
+.nodeset v(xdut.xa3.s3)=0.220 v(xdut.xa3.s4)=0.220 v(xdut.xa3.r3a)=0.147 v(xdut.xa3.r3b)=0.073 v(xdut.xa3.r4a)=0.110
 .nodeset v(xdut.xa3.gatep)={vdd-0.853} v(xdut.xa3.biasn)=1.836 v(xdut.xa3.nstack)=0.911 v(xdut.xa3.biasp)={vdd-2.012} v(xdut.xa3.pstack)={vdd-0.832}
 .nodeset v(xdut.a1out)={vdd/2} v(xdut.a2out)={vdd/2} v(out)={vdd/2}
