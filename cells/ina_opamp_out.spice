@@ -35,10 +35,10 @@ XMABP FIRST BIASP GATEP VDD sg13_hv_pmos w=3u l=1u          ; three quarters of 
 * Each stack copies one output device and its half of the floating pair, so MN and MP carry about
 * ten times the stack's 2.5 uA at every corner.
 XMBN BIASN VBP VDD VDD sg13_hv_pmos w=4u l=1u               ; one finger, 2.5 uA
-XMRNC BIASN BIASN NSTACK VSS sg13_hv_nmos w=4u l=1u          ; as MABN
+XMRNC BIASN BIASN NSTACK VSS sg13_hv_nmos w=4u l=1u          ; replica of MABN
 XMRN NSTACK NSTACK VSS VSS sg13_hv_nmos w=1u l=2u            ; an eighth of MN
 XMBP BIASP NSTACK VSS VSS sg13_hv_nmos w=1u l=2u             ; as MRN, 2.5 uA for the PMOS stack
-XMRPC BIASP BIASP PSTACK VDD sg13_hv_pmos w=4u l=1u          ; as MABP
+XMRPC BIASP BIASP PSTACK VDD sg13_hv_pmos w=4u l=1u          ; replica of MABP
 XMRP PSTACK PSTACK VDD VDD sg13_hv_pmos w=4u l=1u            ; an eighth of MP
 
 * OUTPUT STAGE

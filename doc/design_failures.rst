@@ -317,3 +317,29 @@ Input op-amp layout: a load unit with its source left open
 ----------------------------------------------------------
 
 With the load cross-coupled, S3 and S4 each need a second riser over the right-hand units, joined to the first on Metal4 across the top load row. The right-hand S4 riser ended at its jumper, 0.9 um below the source via of the top row's M4 unit, and LVS found one NMOS more than the schematic, with a source of its own. Each riser now runs at least to its highest via.
+
+Output op-amp: flicker noise of the class-AB cut
+------------------------------------------------
+
+The class-AB A3 with a 20u/1u pair and a 2u/2.5u and 3u/2.5u load (5 and 7.5 um2) raised the amplifier's input noise to 65.5, 57.3 and 74.0 nV/rtHz at tt, slow_cold and fast_hot against the row's 50. Referred to the amplifier's input, A3 alone gave 55 nV/rtHz at tt, almost all flicker noise of M3 (35.0), M4 (28.7), M1 and M2 (21.9 each). The load's flicker noise reaches the input through gm3/gm1, and the load ran at 0.33 V of overdrive, so its gm was 0.44 of gm1. Three attempts followed, each read with the noise bench's own tester deck and the loop bench on the same tree.
+
+- Attempt 1. The pair went to 64u/1.5u (96 um2) and M3 and M4 to 8u/2.5u and 12u/2.5u on three and two rppd units of 19 kohm, which replace about 0.22 V of overdrive with a drop across the resistors. The input noise read 38.9, 34.0 and 44.6 nV/rtHz at tt, slow_cold and fast_hot, but A3's loop fell to 56.0 deg at tt and 52.9 deg at fast_hot. The pair alone and the degenerated load alone each cost about 8 deg. The degenerated mirror node has only about 12 uS against the gate capacitance of the larger load and the drain of the larger M1, so its pole came down to about 25 MHz, and the larger pair raised gm1 and the crossover.
+- Attempt 2. The pair went back to 40u/1.5u and the load to 4.8u/1.5u and 7.2u/1.5u, with CIN at 0.34 pF for the added gate capacitance. A3's loop read 65.3 deg at tt and 62.4 deg at fast_hot, and the input noise 42.3, 36.7 and 48.9 nV/rtHz, which left only 1.1 nV/rtHz at fast_hot.
+- Attempt 3. The tail went to 11.6 uA (M0 eight fingers of 24u, MTOP two), the floating pair to 3u/1u so that its share of the stacks' current holds, and R3 and R4 to two thirds, so that the load's voltages stay where they were while the mirror node's conductance grows by half. The extra 4.8 uA raised the mirror's pole and gm1 together, and the phase margin came back by about 5 deg. The pair went to 56u/1.5u and the load to 9.6u/2u and 14.4u/2u, and CC to 1.0 pF for the larger Gm. The noise bench reads 39.7, 34.7 and 45.5 nV/rtHz (`signoff sim signoff/spottrim_ina.toml noise --corner CORNER`, commit 806066c), with A3 at 17.3 nV/rtHz at tt and 20.2 nV/rtHz at fast_hot. With CIN at 0.18 pF (next entry) A3's loop reads 66.1, 67.0 and 63.7 deg at tt, slow_cold and fast_hot.
+
+Output op-amp: CIN tuned for the larger pair
+--------------------------------------------
+
+With the acquisition bench's first step moved to the operating point, so that OUT has settled before the switch closes, the kick still left a tail of 2 to 3 mV on OUT with a time constant near 50 ns, as the uncompensated divider had done before CIN was added. The A3 of commit 10bc9d5 read 0.263 us in that case at tt. The larger pair puts about 0.1 pF more of M1's gate on INN, so the 0.38 pF CIN over-compensated the R1 R2 divider further. A scan of CIN at tt on the final sizes gave the worse of the two cases below.
+
+======================  =====  =====  =====  =====  =====  =====  =====
+CIN (pF)                0.43   0.36   0.27   0.22   0.18   0.15   0.10
+worse case (us)         0.269  0.259  0.231  0.177  0.154  0.177  0.220
+======================  =====  =====  =====  =====  =====  =====  =====
+
+CIN is now 0.18 pF (11u by 11u), which reads 0.154 and 0.146 us at tt.
+
+Acquisition bench: OUT still settling when the switch closes
+------------------------------------------------------------
+
+The acquisition bench steps Vd at 0.2 us and closes the switch at 1.5 us, on the assumption that OUT has settled by then. Since the input op-amps' CF went to 2.5 pF the amplifier's step takes 2.09 us to settle within 1 mV at tt, and OUT is still 16 mV short of its final value when the switch closes, so the bench reads about 0.79 us for that case whatever A3 does. The A3 of commit 10bc9d5 reads 0.790 us there and 0.263 us with the first step moved to the operating point. This is open.
