@@ -12,10 +12,10 @@ XM2 FIRST INP TAIL TAIL sg13_hv_pmos w=56u l=1.5u ng=8     ; matches M1
 * M4 is three units to M3's two. It sinks the output-side half of the tail and MTOP's current, which
 * M1 steers, so the whole tail and MTOP are free to lift FIRST when OUT must fall.
 * M3 and M4 stand on 0.22 V of rppd, which divides their gm and their flicker noise at the input by
-* about 3.3. The drop replaces overdrive, so MIRROR stays where M3C needs it at fast_hot, and M3
+* about 4. The drop replaces overdrive, so MIRROR stays where M3C needs it at fast_hot, and M3
 * keeps 0.14 V above its saturation voltage at slow_cold.
 XM3C MIRROR VCASN MIRROR_LOW VSS sg13_hv_nmos w=20u l=0.5u ng=4 ; 5.8 uA
-XM4C FIRST VCASN AHUJA VSS sg13_hv_nmos w=30u l=0.5u ng=6       ; 1.5 times M3C, gmc about 200 uS
+XM4C FIRST VCASN AHUJA VSS sg13_hv_nmos w=30u l=0.5u ng=6       ; 1.5 times M3C, gmc about 240 uS
 XM3 MIRROR_LOW MIRROR S3 VSS sg13_hv_nmos w=9.6u l=2u ng=2
 XM4 AHUJA MIRROR S4 VSS sg13_hv_nmos w=14.4u l=2u ng=3          ; three units of M3's two
 XR3A S3 R3A VSS rppd w=1u l=49u                                  ; three units, 38 kohm

@@ -4,9 +4,9 @@ ina_opamp_out
 A3 is the unity-gain difference stage of the amplifier and drives the ADC's
 5 pF sampling capacitor. It is a two-stage amplifier with a PMOS input pair,
 a cascoded NMOS load whose bottom devices stand on rppd resistors, and a
-class-AB output stage. CC is returned from OUT to
-the source of the output-side cascode (the Ahuja node), so the right-half-plane
-zero is removed without a nulling resistor. The output devices are driven in
+class-AB output stage. CC is returned from OUT to the source of the
+output-side cascode (the Ahuja node), so the right-half-plane zero is removed
+without a nulling resistor. The output devices are driven in
 the Monticelli manner: a floating pair between their gates holds the two gates
 a translinear step apart, and two replica stacks set the step so that the
 quiescent current holds over the corners.
@@ -69,7 +69,7 @@ device     size                                reason
 M0         pmos 192u/8u, ng=8                  tail, 11.6 uA; long for supply rejection
 M1, M2     pmos 56u/1.5u, ng=8, well on TAIL   84 um2 for flicker noise, near weak inversion
 M3C        nmos 20u/0.5u, ng=4                 diode-side cascode
-M4C        nmos 30u/0.5u, ng=6                 1.5 times M3C, gmc about 200 uS
+M4C        nmos 30u/0.5u, ng=6                 1.5 times M3C, gmc about 240 uS
 M3         nmos 9.6u/2u, ng=2                  two units, source on R3
 M4         nmos 14.4u/2u, ng=3                 three units, source on R4
 R3         rppd 1u/49u, three in series        38 kohm, 0.22 V at tt
@@ -87,10 +87,12 @@ CC         cap_cmim 25.9u x 25.9u              1.0 pF
 CIN        cap_cmim 11u x 11u                  0.18 pF, INN to VSS
 =========  ==================================  =========================================
 
-The drop across R3 and R4 takes the place of overdrive in M3 and M4, so MIRROR
-sits where the undegenerated load held it at fast_hot (0.91 V) and M3C keeps
-its margin there. At slow_cold MIRROR_LOW, which VCASN sets, is 0.53 V, and
-the 0.23 V drop leaves M3 0.30 V against 0.16 V of saturation voltage.
+R3 and R4 in this note are A3's own degeneration strings (XR3A to XR4B),
+not the network's resistors of the same names. The drop across them takes the
+place of overdrive in M3 and M4, so MIRROR sits a little higher than with the
+undegenerated load (0.91 V against 0.84 V at fast_hot) and M3C keeps its
+margin. At slow_cold MIRROR_LOW, which VCASN sets, is 0.53 V, and the 0.23 V
+drop leaves M3 0.30 V against 0.16 V of saturation voltage.
 
 MN's overdrive sets FIRST's rest level, which must stay above M4C's
 saturation. At fast_hot FIRST rests at 0.87 V and the Ahuja node at 0.66 V,
@@ -116,24 +118,30 @@ zeta = ((CL + CC)/2CC) sqrt(gmc C1/(gmII CL)). C1 is FIRST and GATEP together
 the pair ties GATEP to FIRST well above the crossover. CL is 5.3 pF. The rules
 are gmc >= 2 beta Gm, zeta >= 0.5 and w0 at least twice the crossover. With
 CIN the feedback factor stays near 0.5 at the crossover, and CC was set for a
-crossover of 6 to 7 MHz.
+crossover of 7 to 8 MHz.
 
 ==========================  =======  =========  ========
-operating point (loop OP)   tt       slow_cold  fast_hot
+operating point (noise OP)  tt       slow_cold  fast_hot
 ==========================  =======  =========  ========
-gm1 (uS)                    52       59         46
-Gm = 1.25 gm1 (uS)          65       74         57
-gmc = gm + gmb, M4C (uS)    172      203        146
-gmII (uS)                   339      376        297
-gmc / Gm                    2.6      2.8        2.6
+gm1 (uS)                    83       94         72
+Gm = 1.25 gm1 (uS)          103      118        90
+gmc = gm + gmb, M4C (uS)    240      279        205
+gmII (uS)                   335      369        295
+gmc / Gm                    2.3      2.4        2.3
 C1 (pF, estimate)           0.25     0.25       0.25
-zeta                        0.65     0.67       0.64
-f0 = w0/2pi (MHz)           34       38         29
-zero gmc/(2pi CC) (MHz)     38       45         32
+zeta                        0.58     0.60       0.57
+f0 = w0/2pi (MHz)           39       44         34
+zero gmc/(2pi CC) (MHz)     38       44         32
 ==========================  =======  =========  ========
 
-The rule gmc >= 2 beta Gm holds with beta up to 1.3. The pole pair sits four
-to five times above the crossover at every corner.
+The rule gmc >= 2 beta Gm holds with beta up to 1.1. The pole pair sits about
+five times above the crossover at every corner.
+
+The mirror adds a pole and a zero on the mirror side's share of Gm (three
+fifths). With the load degenerated, MIRROR sees only gm3/(1 + (gm3 + gmb3) R3), about
+15 uS at tt, against the load's gates and M1's drain, so that pole sits near
+the pole pair and costs several degrees. The 1.5 times larger tail raised this
+conductance together with gm1, which is why the tail is 11.6 uA and not 7.7 uA.
 
 Supply rejection
 ----------------
@@ -152,9 +160,9 @@ Noise
 -----
 
 The load's flicker noise reaches A3's input through gm3/gm1. The drop across
-R3 and R4 divides the bottom devices' gm by 1 + gm3 R3, about 3.3, and the
-pair runs near weak inversion at 5.8 uA a side, so the load's gm is 0.22 of
-gm1 where the undegenerated 5 um2 load had 0.44. Each resistor adds
+R3 and R4 divides the bottom devices' gm by 1 + (gm3 + gmb3) R3, about 3.9,
+and the pair runs near weak inversion at 5.8 uA a side, so the load's gm is
+0.19 of gm1 where the undegenerated 5 um2 load had 0.44. Each resistor adds
 sqrt(4kT/R) times gm3 R/(1 + gm3 R). A3's own noise reaches the amplifier's
 input at its noise gain of 2 over the gain of 10.
 
@@ -179,8 +187,8 @@ points-per-summary argument. Contributions add as squares.
    * - M4
      - 5.7
      - flicker 5.6
-   * - R3, R4
-     - RESISTORS
+   * - R3 (three units), R4 (two units)
+     - 1.5, 1.3
      - thermal
    * - MTOP
      - 1.9
@@ -213,9 +221,9 @@ drawn.
 =============================  ======  =========  ========
                                tt      slow_cold  fast_hot
 =============================  ======  =========  ========
-a3_quiescent_ua                24.6    QSC        25.2
+a3_quiescent_ua                24.6    23.6       25.2
 A3's supply current (uA)       44.3    42.6       45.5
-macro, supply bench (uA)       194.5   SSC        SFH
+macro, supply bench (uA)       194.5   191.2      202.6
 =============================  ======  =========  ========
 
 A3's supply current is the sum of M0, MTOP, MBN, MBP and MP at the noise
@@ -264,9 +272,9 @@ point (VD starting at 0.1 V), which leaves A3's own recovery.
 acquire bench                          tt      slow_cold  fast_hot
 =====================================  ======  =========  ========
 from 0 V, OUT at REF + 1 V (us)        0.792   stopped    0.547
-same, settled before the switch (us)   AST     ASS        ASF
-from VDD, OUT at REF - 1 V (us)        0.146   ALS        0.198
-past_swing_mv, worse case (mV)         -400    PSS        -559
+same, settled before the switch (us)   0.154   0.135      0.153
+from VDD, OUT at REF - 1 V (us)        0.146   0.187      0.198
+past_swing_mv, worse case (mV)         -400    -224       -559
 =====================================  ======  =========  ========
 
 .. figure:: plots/acquire.png
@@ -290,8 +298,8 @@ other rows                              tt        slow_cold  fast_hot
 function, error (mV)                    0.97      0.80       1.23
 gain_error (%)                          -0.045    -0.035     -0.062
 psrr_dc, worst code (dB)                95.8      93.9       95.9
-startup (us)                            9.39      STSC       STFH
-vbdac_settle (us)                       3.52      VBSC       VBFH
+startup (us)                            9.39      9.60       9.21
+vbdac_settle (us)                       3.52      1.27       4.66
 ======================================  ========  =========  ========
 
 Input range at slow_cold
@@ -310,7 +318,7 @@ Device stress
 The function and start-up benches print the largest abs(VGS) and abs(VGD) on
 any HV device. At the corner's own supply the function bench reads 2.70 V at
 fast_hot. In the start-up bench's late-bias amplifier at 3.6 V the figures are
-3.04 V at tt, HVSC at slow_cold and HVFH at fast_hot, against the kit's 3.3 V.
+3.04 V at tt, 3.07 V at slow_cold and 2.98 V at fast_hot, against the kit's 3.3 V.
 
 Offset
 ------
