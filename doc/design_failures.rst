@@ -342,4 +342,4 @@ CIN is now 0.18 pF (11u by 11u), which reads 0.154 and 0.146 us at tt.
 Acquisition bench: OUT still settling when the switch closes
 ------------------------------------------------------------
 
-The acquisition bench steps Vd at 0.2 us and closes the switch at 1.5 us, on the assumption that OUT has settled by then. Since the input op-amps' CF went to 2.5 pF the amplifier's step takes 2.09 us to settle within 1 mV at tt, and OUT is still 16 mV short of its final value when the switch closes, so the bench reads about 0.79 us for that case whatever A3 does. The A3 of commit 10bc9d5 reads 0.790 us there and 0.263 us with the first step moved to the operating point. This is open.
+The acquisition bench steps Vd at 0.2 us and closes the switch at 1.5 us, on the assumption that OUT has settled by then. Since the input op-amps' CF went to 2.5 pF the amplifier's step takes 2.09 us to settle within 1 mV at tt, and OUT is still 16 mV short of its final value when the switch closes, so the bench reads about 0.79 us for that case whatever A3 does. The A3 of commit 10bc9d5 reads 0.790 us there and 0.263 us with the first step moved to the operating point. At slow_cold OUT still moves by 0.26 mV over the last microsecond of that case's window, so the post stops, with either A3. This is open.

@@ -300,7 +300,13 @@ gain_error (%)                          -0.045    -0.035     -0.062
 psrr_dc, worst code (dB)                95.8      93.9       95.9
 startup (us)                            9.39      9.60       9.21
 vbdac_settle (us)                       3.52      1.27       4.66
+cmrr, worst of 10 samples (dB)          79.7      78.1       80.8
+cmrr_correction_down, worst (dB)        81.7      80.0       82.8
 ======================================  ========  =========  ========
+
+cmrr_correction_up is the cmrr row's worst sample at every corner. The
+cmrr_ac bench at tt reads 84.5 dB at 50 Hz and 84.5 dB at 1 kHz (worst of 10
+samples), and the model bench's residual is -14.7 uV at tt.
 
 Input range at slow_cold
 ------------------------
