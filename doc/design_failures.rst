@@ -325,7 +325,7 @@ The class-AB A3 with a 20u/1u pair and a 2u/2.5u and 3u/2.5u load (5 and 7.5 um2
 
 - Attempt 1. The pair went to 64u/1.5u (96 um2) and M3 and M4 to 8u/2.5u and 12u/2.5u on three and two rppd units of 19 kohm, which replace about 0.22 V of overdrive with a drop across the resistors. The input noise read 38.9, 34.0 and 44.6 nV/rtHz at tt, slow_cold and fast_hot, but A3's loop fell to 56.0 deg at tt and 52.9 deg at fast_hot. The pair alone and the degenerated load alone each cost about 8 deg. The degenerated mirror node has only about 12 uS against the gate capacitance of the larger load and the drain of the larger M1, so its pole came down to about 25 MHz, and the larger pair raised gm1 and the crossover.
 - Attempt 2. The pair went back to 40u/1.5u and the load to 4.8u/1.5u and 7.2u/1.5u, with CIN at 0.34 pF for the added gate capacitance. A3's loop read 65.3 deg at tt and 62.4 deg at fast_hot, and the input noise 42.3, 36.7 and 48.9 nV/rtHz, which left only 1.1 nV/rtHz at fast_hot.
-- Attempt 3. The tail went to 11.6 uA (M0 eight fingers of 24u, MTOP two), the floating pair to 3u/1u so that its share of the stacks' current holds, and R3 and R4 to two thirds, so that the load's voltages stay where they were while the mirror node's conductance grows by half. The extra 4.8 uA raised the mirror's pole and gm1 together, and the phase margin came back by about 5 deg. The pair went to 56u/1.5u and the load to 9.6u/2u and 14.4u/2u, and CC to 1.0 pF for the larger Gm. The noise bench reads 39.7, 34.7 and 45.5 nV/rtHz (`signoff sim signoff/spottrim_ina.toml noise --corner CORNER`, commit 806066c), with A3 at 17.3 nV/rtHz at tt and 20.2 nV/rtHz at fast_hot. With CIN at 0.18 pF (next entry) A3's loop reads 66.1, 67.0 and 63.7 deg at tt, slow_cold and fast_hot.
+- Attempt 3. The tail went to 11.6 uA (M0 eight fingers of 24u, MTOP two), the floating pair to 3u/1u so that its share of the stacks' current holds, and R3 and R4 to two thirds, so that the load's voltages stay where they were while the mirror node's conductance grows by half. The extra 5 uA of supply current raised the mirror's pole and gm1 together, and the phase margin came back by about 5 deg. The pair went to 56u/1.5u and the load to 9.6u/2u and 14.4u/2u, and CC to 1.0 pF for the larger Gm. The noise bench reads 39.7, 34.7 and 45.5 nV/rtHz (`signoff sim signoff/spottrim_ina.toml noise --corner CORNER`, commit 806066c), with A3 at 17.3 nV/rtHz at tt and 20.2 nV/rtHz at fast_hot. With CIN at 0.18 pF (next entry) A3's loop reads 66.1, 67.0 and 63.7 deg at tt, slow_cold and fast_hot.
 
 Output op-amp: CIN tuned for the larger pair
 --------------------------------------------
