@@ -21,10 +21,11 @@ SETTLE_BAND_V = 1e-3
 
 # sampling kicks of benches/acquire.sp: each case's switch closing (the control's midpoint) and
 # the end of its window, where OUT must have stopped moving
-ACQUIRE_CASES = {"high": (1.501e-6, 3.99e-6), "low": (7.001e-6, 10e-6)}
+ACQUIRE_CASES = {"high": (5.001e-6, 7.99e-6), "low": (14.001e-6, 17e-6)}
 ACQUIRE_BAND_V = 1e-3
 ACQUIRE_STILL_S = 1e-6
 ACQUIRE_STILL_V = 0.1e-3
+ACQUIRE_BEFORE_S = 10e-9
 ACQUIRE_SWING_MARGIN_V = 0.2
 
 # power-up of benches/startup.sp
@@ -91,7 +92,8 @@ def acquisition(times, out, vdd, close, end):
     """Time from the switch closing until OUT stays within the band of its settled value, and
     how far OUT goes past the swing (0.2 V from either rail) in that window, in volts.
 
-    The settled value is OUT at the end of the window, which must have stopped moving.
+    The settled value is OUT at the end of the window, which must have stopped moving, and OUT
+    must already sit within the band of it before the switch closes.
     """
     final = measure.sample(times, out, end)
     earlier = measure.sample(times, out, end - ACQUIRE_STILL_S)
@@ -99,6 +101,11 @@ def acquisition(times, out, vdd, close, end):
         raise measure.MeasurementError(
             f"OUT still moves {abs(final - earlier) * 1e3:.3f} mV over the last "
             f"{ACQUIRE_STILL_S * 1e6:g} us before {end * 1e6:g} us")
+    before = measure.sample(times, out, close - ACQUIRE_BEFORE_S)
+    if abs(before - final) > ACQUIRE_BAND_V:
+        raise measure.MeasurementError(
+            f"OUT was {abs(before - final) * 1e3:.3f} mV from its settled value when the switch "
+            f"closed at {close * 1e6:g} us")
     window = [index for index, time in enumerate(times) if close <= time <= end]
     if not window:
         raise DataError(f"the table holds no point between {close:g} and {end:g} s")

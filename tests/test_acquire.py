@@ -14,17 +14,18 @@ HIGH_CLOSE, HIGH_END = post.ACQUIRE_CASES["high"]
 LOW_CLOSE, LOW_END = post.ACQUIRE_CASES["low"]
 
 
-def kick(tau_high, tau_low, jump_high=-1.3, jump_low=1.2, stop=10e-6):
+def kick(tau_high, tau_low, jump_high=-1.3, jump_low=1.2, stop=LOW_END, late=0.0):
     """OUT as the acquire deck writes it: each switch closing makes OUT jump by its own step,
-    which then decays with one time constant, on a 1 ns grid that holds both closing times."""
+    which then decays with one time constant, on a 1 ns grid that holds both closing times.
+    late is how far OUT still sits from REF + 1 V when the first switch closes."""
     times = sorted({index * 1e-9 for index in range(round(stop / 1e-9) + 1)} | {HIGH_CLOSE, LOW_CLOSE})
     out = []
     for time in times:
         if time < 0.21e-6:
             out.append(VDD_V / 2)
         elif time < HIGH_CLOSE:
-            out.append(HIGH_V)
-        elif time <= 4.0e-6:
+            out.append(HIGH_V - late)
+        elif time <= HIGH_END + 0.01e-6:
             out.append(HIGH_V + jump_high * math.exp(-(time - HIGH_CLOSE) / tau_high))
         elif time < LOW_CLOSE:
             out.append(LOW_V)
@@ -117,7 +118,20 @@ def test_acquire_fails_on_a_garbled_table(tmp_path):
         post.acquire(tmp_path)
 
 
+def test_acquire_refuses_a_switch_that_closes_before_out_has_settled(tmp_path):
+    write_kick(tmp_path, 30e-9, 40e-9, late=16e-3)
+    with pytest.raises(MeasurementError, match="when the switch closed"):
+        post.acquire(tmp_path)
+
+
+def test_acquire_takes_an_output_settled_within_the_band(tmp_path, monkeypatch, capsys):
+    write_kick(tmp_path, 30e-9, 40e-9, late=0.5e-3)
+    status, printed = run_post("acquire", tmp_path, monkeypatch, capsys)
+    assert status == 0
+    assert printed["acquire_us"] == pytest.approx(40e-9 * math.log(1.2 / 1e-3) * 1e6, rel=0.01)
+
+
 def test_acquire_fails_on_a_table_that_ends_early(tmp_path):
-    write_kick(tmp_path, 30e-9, 40e-9, stop=8e-6)
+    write_kick(tmp_path, 30e-9, 40e-9, stop=LOW_END - 2e-6)
     with pytest.raises(MeasurementError):
         post.acquire(tmp_path)
