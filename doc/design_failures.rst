@@ -342,4 +342,4 @@ CIN is now 0.18 pF (11u by 11u), which reads 0.154 and 0.146 us at tt.
 Acquisition bench: OUT still settling when the switch closes
 ------------------------------------------------------------
 
-The acquisition bench steps Vd at 0.2 us and closes the switch at 1.5 us, on the assumption that OUT has settled by then. Since the input op-amps' CF went to 2.5 pF the amplifier's step takes 2.09 us to settle within 1 mV at tt, and OUT is still 16 mV short of its final value when the switch closes, so the bench reads about 0.79 us for that case whatever A3 does. The A3 of commit 10bc9d5 reads 0.790 us there and 0.263 us with the first step moved to the operating point. At slow_cold OUT still moves by 0.26 mV over the last microsecond of that case's window, so the post stops, with either A3. This is open.
+The acquisition bench steps Vd at 0.2 us and closes the switch at 1.5 us, on the assumption that OUT has settled by then. Since the input op-amps' CF went to 2.5 pF the amplifier's step takes 2.09 us to settle within 1 mV at tt, and OUT is still 16 mV short of its final value when the switch closes, so the bench reads about 0.79 us for that case whatever A3 does. The A3 of commit 10bc9d5 reads 0.790 us there and 0.263 us with the first step moved to the operating point. At slow_cold OUT still moves by 0.26 mV over the last microsecond of that case's window, so the post stops, with either A3. Each switch now closes about 5 us after its step (5 us and 14 us, against steps at 0.2 and 8.1 us), and the post fails unless OUT sits within 1 mV of its settled value just before the switch closes, so a bench whose timing no longer suits the amplifier stops instead of reading the amplifier's own step. The bench then read 0.154, 0.135 and 0.197 us at tt, slow_cold and fast_hot (`signoff sim signoff/spottrim_ina.toml acquire --corner X`, on the tree that became commit 538322b, before its 4 ns step ceiling; with the ceiling, 0.155 us at tt).
