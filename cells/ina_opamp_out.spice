@@ -55,6 +55,9 @@ XCC OUT AHUJA cap_cmim w=25.9u l=25.9u                       ; 1.0 pF, crossover
 * 0.6 pF across R2. Without it, a kick at OUT leaves a tail on OUT with R2 C2's 60 ns time
 * constant. M1's gate carries most of that capacitance, so CIN must shrink when the pair grows.
 XCIN INN VSS cap_cmim w=11u l=11u                            ; 0.18 pF
+* CINP matches CIN on the other input. With CIN alone a common-mode input reached INN and INP
+* through unequal dividers, and the CMRR fell to 37 dB at 1 MHz.
+XCINP INP VSS cap_cmim w=11u l=11u                           ; as CIN
 
 * WIRE LOADS
 XCP1 FIRST VSS cparasitic c=20f

@@ -96,6 +96,10 @@ The curves are drawn by `make plots` from the waveforms of the whole run, and th
 
    OUT after a 100 mV step of the differential input at each edge, against its final value, at the three corners, with the model's step response at tt.
 
+.. figure:: plots/acquire.png
+
+   OUT after the ADC's sampling switch connects 5 pF precharged to 0 V (OUT at REF + 1 V) and to VDD (OUT at REF - 1 V) through 200 ohm, against its settled value, at the three corners, from the acquire bench. The band is 1 mV and the dashed line marks the row's 0.25 us.
+
 .. figure:: plots/noise.png
 
    Input-referred noise density from 10 Hz to 10 MHz at the three corners, with the bench's two 1 kohm sources, from the noise bench.

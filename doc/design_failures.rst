@@ -343,3 +343,13 @@ Acquisition bench: OUT still settling when the switch closes
 ------------------------------------------------------------
 
 The acquisition bench steps Vd at 0.2 us and closes the switch at 1.5 us, on the assumption that OUT has settled by then. Since the input op-amps' CF went to 2.5 pF the amplifier's step takes 2.09 us to settle within 1 mV at tt, and OUT is still 16 mV short of its final value when the switch closes, so the bench reads about 0.79 us for that case whatever A3 does. The A3 of commit 10bc9d5 reads 0.790 us there and 0.263 us with the first step moved to the operating point. At slow_cold OUT still moves by 0.26 mV over the last microsecond of that case's window, so the post stops, with either A3. Each switch now closes about 5 us after its step (5 us and 14 us, against steps at 0.2 and 8.1 us), and the post fails unless OUT sits within 1 mV of its settled value just before the switch closes, so a bench whose timing no longer suits the amplifier stops instead of reading the amplifier's own step. The bench then read 0.154, 0.135 and 0.197 us at tt, slow_cold and fast_hot (`signoff sim signoff/spottrim_ina.toml acquire --corner X`, on the tree that became commit 538322b, before its 4 ns step ceiling; with the ceiling, 0.155 us at tt).
+
+Output op-amp: CIN on one input cost the CMRR at high frequency
+---------------------------------------------------------------
+
+With CIN (0.18 pF from INN to VSS) on A3's inverting input alone, a common-mode input reached INN and INP through dividers with different capacitance to ground, and the cmrr_ac bench read 63.0 to 66.1 dB at 100 kHz and 36.5 to 38.4 dB at 1 MHz over its 10 samples at tt (the whole .ci/run on a clean clone of commit 4863296). CINP, a copy of CIN from INP to VSS, balances the two dividers, since C2 and C4 are equal. The nominal part then reads 106.1 dB at 100 kHz and 66.2 dB at 1 MHz, A3's loop 66.7 deg and the acquisition 0.167 us at tt (`signoff sim signoff/spottrim_ina.toml cmrr_ac`, `loop` and `acquire` at tt with `--samples 0` on the tree that became commit CINPCOMMIT).
+
+Model bench: the input op-amp block's common-mode ends at slow_cold
+---------------------------------------------------------------------
+
+In the same whole run the model bench stopped at slow_cold. A1's block read its common-mode gain from operating points at VDD/2 and 0.25 V either side, each from the nodesets of its solution at VDD/2, and at 1.75 V the op failed dynamic gmin, true gmin and source stepping alike and ended as a transient op, which the block runner refuses. Each end is now the last point of a DC sweep out from VDD/2 in 50 mV steps. The block's first op also starts from the amplifier's corner nodesets, written under the block's names by benches/gen_nodesets.py, in place of the simulator's default start. model_residual then read -29.1 uV at slow_cold and -14.7 uV at tt (`signoff sim signoff/spottrim_ina.toml model` at each corner, same tree).

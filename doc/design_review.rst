@@ -126,7 +126,7 @@ The review of the first cut, with the amplifier built and every locked row met o
 Cases from the third review
 ---------------------------
 
-The review of the drawn core, with every binding row met on the extracted core, found seven more cases. Findings 18, 19 and 21 concern the op-amps and the undrawn blocks, and they are taken up with the low-noise input op-amp, A3's class-AB output and the drawing of the remaining blocks. They are listed here with no fix yet.
+The review of the drawn core, with every binding row met on the extracted core, found seven more cases. Findings 18, 19 and 21 were taken up with the low-noise input op-amp and A3's class-AB output.
 
 .. list-table::
    :header-rows: 1
@@ -150,13 +150,13 @@ The review of the drawn core, with every binding row met on the extracted core, 
    * - 18
      - No bench switches the ADC's sampling capacitor: a 5 pF reset to 0 V connected through 200 ohm with OUT at REF + 1 V dips OUT to 0.64 to 0.67 V and brings it back within 1 mV only after 0.33 to 0.54 us
      - medium
-     - none yet: a class-AB output for A3, with its own acquisition bench and row, comes with the output op-amp's next revision
-     - not covered yet
+     - A3 has a class-AB output stage driven in the Monticelli manner (a floating pair between the output gates, replica stacks that set the quiescent current near 25 uA at every corner), still with current-buffer compensation through the output-side load cascode (output op-amp note)
+     - acquire bench at the three corners: the ADC's switch (200 ohm, 100 fF of wiring) connects 5 pF precharged to 0 V with OUT at REF + 1 V and to VDD with OUT at REF - 1 V, and prints the time to within 1 mV of the settled value, the worse case, the excursion past 0.2 V from either rail and A3's quiescent current; own row acquire, at most 0.25 us
    * - 19
      - The compensation MIMs cover the input pair unevenly, so the pair's stress and hydrogen shadow are not common-centroid
      - low
-     - none yet: the input op-amp is redrawn with both MIMs off the pair together with its low-noise sizing
-     - not covered yet; the drawn cell's picture shows the MIMs' placement
+     - the input op-amp was redrawn at its low-noise sizes with neither MIM over the pair, its dummies or the load mirror: C1 lies beside the VDD well and CC over the load's rppd degeneration row, covering the same length of every unit (input op-amp note, Layout)
+     - the drawn cell's picture (datasheet, Drawn cells) and the extracted netlist of the whole run, where DRC and LVS pass
    * - 20
      - With IBIAS 20 us after VDD at 3.6 V, VBDAC waits near VDD and the start-up switch XMKP's gate-source voltage peaked at 3.19 to 3.20 V against the kit's 3.3 V; the start-up bench ramped IBIAS with VDD, so its stress check read 2.13 V
      - low

@@ -9,6 +9,8 @@ from spottrim.ngspice import ROOT, InstrumentError, Session, printed
 from spottrim.waveforms import DataError, read_ascii_raw, read_table
 
 BENCHES = ROOT / "benches" / "model"
+# the amplifier's corner nodesets on the input op-amp block, for its first op (gen_nodesets.py)
+OPAMP_IN_START = ("nodesets_opamp_in.spice",)
 # two's complement bits, bit 6 the sign
 BITS = range(7)
 COMMON_STEP_V = 0.25
@@ -75,16 +77,17 @@ class BlockRunner:
 
     # DECKS
 
-    def session(self, name, fixtures):
+    def session(self, name, fixtures, start=()):
         """A live ngspice on the block's deck, reloaded with nodesets from its first solution.
 
         An op of these blocks from the simulator's default start takes about 1,700 iterations of
-        gmin stepping, and one from nodesets of the same block a few tens.
+        gmin stepping, and one from nodesets of the same block a few tens. start names fixtures
+        of starting nodesets for the first op alone.
         """
         deck = self.workdir / f"block_{name}.sp"
         folder = self.workdir / f"block_{name}"
         folder.mkdir(exist_ok=True)
-        deck.write_text(self.deck(name, fixtures, []))
+        deck.write_text(self.deck(name, [*fixtures, *start], []))
         session = Session(folder, self.executable)
         try:
             self.send(session, "set num_threads=1", "set numdgt=12", "set wr_vecnames",
@@ -142,12 +145,15 @@ class BlockRunner:
     def opamp(self, session, label):
         """Offset, common-mode gain, open-loop gain and noise of the op-amp in the session's deck."""
         middle = self.vdd / 2
-        offsets = {}
-        for level in (middle - COMMON_STEP_V * self.common_scale(label), middle,
-                      middle + COMMON_STEP_V * self.common_scale(label)):
-            self.send(session, f"alter vin dc = {level:.12g}")
-            offsets[level] = self.value(session, "v(out)-v(inp)", "op")
-        self.send(session, f"alter vin dc = {middle:.12g}")
+        offsets = {middle: self.value(session, "v(out)-v(inp)", "op")}
+        # Each end of the common mode is the last point of a DC sweep out from the middle, since
+        # an op there from the middle's nodesets can fail at slow_cold (A1 at 1.75 V).
+        step = COMMON_STEP_V * self.common_scale(label)
+        for sign, name in ((-1, "low"), (1, "high")):
+            level = middle + sign * step
+            data = self.table(session, f"{label}_common_{name}", ["v(out)", "v(inp)"],
+                              f"dc vin {middle:.12g} {level:.12g} {sign * step / 5:.12g}")
+            offsets[level] = data["v(out)"][-1] - data["v(inp)"][-1]
         low, high = min(offsets), max(offsets)
         common_gain = (offsets[high] - offsets[low]) / (high - low)
 
@@ -181,7 +187,7 @@ class BlockRunner:
 
     def a1_with_dac(self):
         """A1's follower offset at code 0 and at each single-bit code, then A1 as an op-amp."""
-        session = self.session("a1", ["opamp_in.spice", "dac.spice"])
+        session = self.session("a1", ["opamp_in.spice", "dac.spice"], OPAMP_IN_START)
         try:
             offsets = self.code_offsets(session)
             block = self.opamp(session, "a1")
@@ -204,7 +210,7 @@ class BlockRunner:
             self.send(session, f"alter vtrim{bit} dc = {level * self.vddd:.12g}")
 
     def a2(self):
-        session = self.session("a2", ["opamp_in.spice"])
+        session = self.session("a2", ["opamp_in.spice"], OPAMP_IN_START)
         try:
             return self.opamp(session, "a2")
         finally:

@@ -55,13 +55,25 @@ def test_corner_files_that_do_not_match_fail(corners, message):
         gen_nodesets.combined_netlist({"a": "0.5"}, corners)
 
 
-@pytest.mark.parametrize("name, prefix", [("nodesets.spice", "xdut."), ("loop_nodesets.spice", "")])
-def test_committed_files_are_what_the_generator_writes(name, prefix):
+@pytest.mark.parametrize("name, rename", [("nodesets.spice", None),
+                                          ("loop_nodesets.spice", gen_nodesets.loop_name),
+                                          ("model/nodesets_opamp_in.spice", gen_nodesets.block_name)])
+def test_committed_files_are_what_the_generator_writes(name, rename):
     expected = gen_nodesets.combined_netlist(
         gen_nodesets.values(ROOT / "benches" / "nodesets" / "tt.spice"),
         {corner: gen_nodesets.values(ROOT / "benches" / "nodesets" / f"{corner}.spice")
-         for corner, _ in gen_nodesets.BY_SUPPLY}, prefix, f"benches/{name}")
+         for corner, _ in gen_nodesets.BY_SUPPLY}, rename, f"benches/{name}")
     assert (ROOT / "benches" / name).read_text() == expected
+
+
+@pytest.mark.parametrize("node, name", [("xdut.xa1.out1", "xa.out1"), ("xdut.xbias.vh", "xbias.vh"),
+                                        ("xdut.a1trimn", "trimn"), ("xdut.a1out", "out"),
+                                        ("xdut.vbp", "vbp"), ("ibias", "ibias"),
+                                        ("xdut.xa2.out1", None), ("xdut.a2trimp", None),
+                                        ("xdut.xa3.tail", None), ("xdut.xdac.com0", None),
+                                        ("out", None), ("xdut.vbpx", None)])
+def test_block_names_hold_a1_and_the_bias_only(node, name):
+    assert gen_nodesets.block_name(node) == name
 
 
 def test_nodes_that_follow_vd_move_with_it_and_the_loop_drops_the_prefix():
@@ -74,7 +86,7 @@ def test_nodes_that_follow_vd_move_with_it_and_the_loop_drops_the_prefix():
     assert ".nodeset v(xdut.xa1.tail)={(vdd < 3.15 ? 2.1 : vdd > 3.45 ? 2.39 : 2.38) + 0.5*start_vd}" in lines
     assert ".nodeset v(xdut.vbp)={vdd < 3.15 ? 2.06 : vdd > 3.45 ? 2.89 : 2.47}" in lines
     assert any(line.startswith(".param start_vd = 0") for line in lines)
-    loop = gen_nodesets.combined_netlist(typical, corners, "").splitlines()
+    loop = gen_nodesets.combined_netlist(typical, corners, gen_nodesets.loop_name).splitlines()
     assert ".nodeset v(xa1.tail)={vdd < 3.15 ? 2.1 : vdd > 3.45 ? 2.39 : 2.38}" in loop
     assert not any("start_vd" in line for line in loop)
 
