@@ -347,7 +347,7 @@ The acquisition bench steps Vd at 0.2 us and closes the switch at 1.5 us, on the
 Output op-amp: CIN on one input cost the CMRR at high frequency
 ---------------------------------------------------------------
 
-With CIN (0.18 pF from INN to VSS) on A3's inverting input alone, a common-mode input reached INN and INP through dividers with different capacitance to ground, and the cmrr_ac bench read 63.0 to 66.1 dB at 100 kHz and 36.5 to 38.4 dB at 1 MHz over its 10 samples at tt (the whole .ci/run on a clean clone of commit 4863296). CINP, a copy of CIN from INP to VSS, balances the two dividers, since C2 and C4 are equal. The nominal part then reads 106.1 dB at 100 kHz and 66.2 dB at 1 MHz, A3's loop 66.7 deg and the acquisition 0.167 us at tt (`signoff sim signoff/spottrim_ina.toml cmrr_ac`, `loop` and `acquire` at tt with `--samples 0` on the tree that became commit CINPCOMMIT).
+With CIN (0.18 pF from INN to VSS) on A3's inverting input alone, a common-mode input reached INN and INP through dividers with different capacitance to ground, and the cmrr_ac bench read 63.0 to 66.1 dB at 100 kHz and 36.5 to 38.4 dB at 1 MHz over its 10 samples at tt (the whole .ci/run on a clean clone of commit 4863296). CINP, a copy of CIN from INP to VSS, balances the two dividers, since C2 and C4 are equal. The nominal part then reads 106.1 dB at 100 kHz and 66.2 dB at 1 MHz, A3's loop 66.7 deg and the acquisition 0.167 us at tt (`signoff sim signoff/spottrim_ina.toml cmrr_ac`, `loop` and `acquire` at tt with `--samples 0` on the tree that became commit 914fe87).
 
 Model bench: the input op-amp block's common-mode ends at slow_cold
 ---------------------------------------------------------------------
