@@ -120,7 +120,7 @@ save all nointernals
 
 * The timestep may grow to 100 ns between events, because a 10 ns cap made 8,000 steps of four
 * amplifiers and cost 2.5 times the CPU for start times within 0.03 us.
-tran 10n 80u 0 100n uic
+tran 10n 60u 0 100n uic
 set power_up = $curplot
 
 * ONE TABLE A CODE

@@ -451,31 +451,31 @@ The psrr bench drives VDD and then VDDD with AC at codes 0, +33, -33, +63 and -6
      - 1 MHz
      - DC, +-0.3 V
    * - tt
-     - 112.3 (+63)
-     - 106.7
-     - 68.4
-     - 50.6
-     - 105.3
-   * - slow_cold
-     - 109.6 (-64)
-     - 107.5
-     - 70.3
-     - 52.6
-     - 95.9
-   * - fast_hot
-     - 123.7 (-64)
-     - 106.5
-     - 66.6
-     - 48.7
-     - 119.5
+     - 95.8 (-64)
+     - 95.8
+     - 74.3
+     - 61.2
+     - 94.9
    * - tt, code 0
-     - 132.6
-     - 118.6
-     - 78.6
-     - 54.9
-     - 131.4
+     - 96.4
+     - 96.4
+     - 98.6
+     - 65.6
+     - 96.0
+   * - slow_cold
+     - 93.9 (+63)
+     - 93.9
+     - 77.4
+     - 64.6
+     - 93.6
+   * - fast_hot
+     - 95.9 (-64)
+     - 95.9
+     - 71.9
+     - 57.8
+     - 95.3
 
-The reference moves with VDD as gm1 does, so the correction keeps its ratio to the offset it cancels. The end codes read 72.7 to 72.8 dB at 10 Hz with the first bias block (the psrr bench on commit a48b130). Above 10 kHz the rejection is the op-amps' own, and code 0 reads within 5 dB of the end codes at 1 MHz. From VDDD the worst figure is 157.8 dB at 10 Hz and 81.3 dB at 1 MHz (fast_hot, code -64), because VDDD reaches only the switch drivers. The DC slope over 0.6 V takes in the curvature as well, which is why it reads below the 10 Hz figure at slow_cold.
+The reference moves with VDD as gm1 does, so the correction keeps its ratio to the offset it cancels, and every code now reads within about 2 dB of code 0 at 10 Hz. The end codes read 72.7 to 72.8 dB at 10 Hz with the first bias block (the psrr bench on commit a48b130). The rejection at low frequency is now A3's own: its tail and the class-AB control's top source move with VDD through their output conductance, and its two-to-three load mirror passes a quarter of that change to the first-stage output (output op-amp note, Supply rejection). The previous revision's class-A A3 gave 109.6 to 123.7 dB at the worst code (whole run on commit bdd83c7), so this revision gives up about 14 to 28 dB at DC for the class-AB output and keeps about 4 dB over the own row. From VDDD the worst figure is 164.8 dB at 10 Hz (fast_hot, code -64) and 73.6 dB at 1 MHz (fast_hot, code +33), because VDDD reaches only the switch drivers.
 
 .. figure:: plots/psrr.png
 
@@ -488,7 +488,7 @@ Power-up at a trimmed code
 
    Power-up at codes 0, +63 and -64 at slow_cold: OUT - REF against its final value, and VBDAC. VDD and IBIAS ramp from 0 to 10 us, VDDD arrives at 15 us, and the trim register drives its fuse code onto the TRIM pins at about 17.05 us.
 
-The start-up bench ramps VDD and IBIAS in 10 us and brings VDDD 5 us later. The trim register then leaves reset and loads its fuse code, 0, +63 or -64, as described under Trim register, and drives the TRIM pins. The transient runs for 80 us, the final value is taken only where OUT - REF moves by less than 0.1 mV over the last 10 us, and the bench reports the worst code. VBDAC's settling is timed from the moment IBIAS reaches its full 10 uA. The figures are from the start-up bench of the whole run. The trimmed codes start about 1.8 us after code 0 because the code arrives at 17.05 us, and code 0 needs no load.
+The start-up bench ramps VDD and IBIAS in 10 us and brings VDDD 5 us later. The trim register then leaves reset and loads its fuse code, 0, +63 or -64, as described under Trim register, and drives the TRIM pins. The transient runs for 60 us, the final value is taken only where OUT - REF moves by less than 0.1 mV over the last 10 us, and the bench reports the worst code. VBDAC's settling is timed from the moment IBIAS reaches its full 10 uA. The figures are from the start-up bench of the whole run. The trimmed codes start about 1.8 us after code 0 because the code arrives at 17.05 us, and code 0 needs no load.
 
 .. list-table::
    :header-rows: 1
@@ -551,62 +551,174 @@ A fourth amplifier in the same transient has its own VDD at 3.6 V at every corne
 
 With the first bias block the same case put 3.19 to 3.20 V on the start-up switch XMKP's gate. Now no HV device of the late amplifier, XMKP among them, sees more than 2.95 V, and no device of the other three more than 2.70 V.
 
+Input noise
+-----------
+
+The input op-amps' pair is 1,280 um2 a device and each load device stands on 20 kohm of rppd, so each input op-amp gives about 21 nV/rtHz at 1 kHz, where the first cut gave about 110 (input op-amp note, Noise, with the contributions of each device). A3's pair and load were enlarged and degenerated in the same way (output op-amp note, Noise). In the whole run the noise bench reads 39.7, 34.7 and 45.5 nV/rtHz at tt, slow_cold and fast_hot, so the stretch row input_noise is met at every corner.
+
+The contributions below are from `.noise` at 1 kHz at tt on the extracted core, the noise bench's own deck rerun with a points-per-summary argument on commit 4863296, with the gain of 10 divided out. They add as squares to 39.6 nV/rtHz, the bench's figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - generator
+     - nV/rtHz at the input
+   * - A1
+     - 20.8
+   * - A2
+     - 20.8
+   * - A3
+     - 17.4
+   * - RG
+     - 16.4
+   * - the rest of the gain network
+     - 9.8
+   * - the bench's two 1 kohm sources
+     - 5.8
+   * - the trim DAC
+     - 2.2
+   * - the bias block
+     - 0.2
+   * - all, as squares
+     - 39.6
+
+A1 and A2 are now as quiet as the gain network. The network's share is set by RG (20 kohm), and lowering it would mean lowering every resistor of the network and the load that A1 and A2 drive.
+
+Acquisition
+-----------
+
+The acquire bench models the ADC's sampling switch as 200 ohm in series with a switch that closes over about 1.6 ns, with 100 fF of wiring on OUT. About 5 us after each input step, once OUT has settled, it connects a 5 pF capacitor precharged to 0 V with OUT at REF + 1 V, and later one precharged to VDD with OUT at REF - 1 V, while the ADC's permanent 5 pF stays on OUT. It prints the time from the switch closing until OUT stays within 1 mV of its settled value and how far OUT goes past 0.2 V from either rail (negative when it stays inside). A3's class-AB output stage sinks and sources the kick, and its quiescent current, the drain current of its output NMOS at rest, is set by replica stacks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure (whole run)
+     - tt
+     - slow_cold
+     - fast_hot
+   * - acquisition, 5 pF from 0 V, OUT at REF + 1 V (us)
+     - 0.160
+     - 0.120
+     - 0.172
+   * - acquisition, 5 pF from VDD, OUT at REF - 1 V (us)
+     - 0.167
+     - 0.137
+     - 0.175
+   * - largest excursion past 0.2 V from a rail (mV)
+     - -392.4
+     - -229.2
+     - -558.6
+   * - A3's output quiescent current (uA)
+     - 24.6
+     - 23.6
+     - 25.2
+
+With the class-A A3 of the previous revision the same kick dipped OUT to 0.64 to 0.67 V and took 0.33 to 0.54 us (design review, finding 18). The own row acquire holds the worse case to 0.25 us at every corner.
+
+Supply current
+--------------
+
+The supply bench reads 194.5 uA at tt in the whole run, against the locked 1 mA and the own row supply_low of 250 uA. The previous revision drew 400 uA, most of it in three class-A second stages of about 100 uA. Each stage is now sized for its load: A1's and A2's second stages carry 30 uA into the gain network and its capacitors, and A3's class-AB stage rests at about 25 uA and draws what the ADC's kick needs only while it lasts.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - current at tt
+     - source
+   * - A1, A2
+     - 51.2 uA each
+     - input op-amp note, operating point on the schematic
+   * - A3
+     - 44.3 uA
+     - output op-amp note, operating point on the schematic
+   * - ina_bias
+     - 46 uA
+     - bias note, operating point on the schematic
+   * - trim DAC
+     - about 1.8 uA
+     - 127 units of about 14 nA
+
 Common-mode rejection, AC and DC
 --------------------------------
 
-The cmrr_ac bench runs, at code 0 with the inputs at VDD/2, an AC analysis of the differential gain and of the common-mode gain from 50 Hz to 1 kHz, and in the same deck a DC slope of OUT - REF over the common mode from VDD/2 - 0.25 V to VDD/2 + 0.25 V. The figures are from the cmrr_ac bench of the whole run, at tt over its 10 samples.
+The cmrr_ac bench runs, at code 0 with the inputs at VDD/2, an AC analysis of the differential gain and of the common-mode gain from 10 Hz to 10 MHz, and in the same deck a DC slope of OUT - REF over the common mode from VDD/2 - 0.25 V to VDD/2 + 0.25 V. The figures are from the cmrr_ac bench of the whole run, at tt over its 10 samples, input-referred in dB.
 
 .. list-table::
    :header-rows: 1
 
    * - sample
-     - CMRR at 50 Hz, AC (dB)
-     - CMRR at 1 kHz, AC (dB)
-     - CMRR, DC slope (dB)
+     - 50 Hz, AC
+     - 1 kHz, AC
+     - 100 kHz, AC
+     - 1 MHz, AC
+     - DC slope
    * - 1
-     - 89.38
-     - 89.38
-     - 89.40
+     - 93.78
+     - 93.78
+     - 80.43
+     - 55.63
+     - 93.87
    * - 2
-     - 91.83
-     - 91.83
-     - 91.88
+     - 101.25
+     - 101.19
+     - 80.19
+     - 59.56
+     - 101.14
    * - 3
-     - 82.99
-     - 82.99
-     - 83.00
+     - 91.58
+     - 91.57
+     - 81.48
+     - 61.37
+     - 91.53
    * - 4
-     - 86.65
-     - 86.65
-     - 86.68
+     - 82.87
+     - 82.87
+     - 81.60
+     - 61.23
+     - 82.88
    * - 5
-     - 96.09
-     - 96.08
-     - 96.10
+     - 89.03
+     - 89.03
+     - 90.37
+     - 65.29
+     - 88.98
    * - 6
-     - 95.86
-     - 95.86
-     - 95.92
+     - 85.74
+     - 85.74
+     - 83.08
+     - 66.68
+     - 85.75
    * - 7
-     - 96.61
-     - 96.61
-     - 96.52
+     - 106.86
+     - 106.85
+     - 97.81
+     - 64.63
+     - 107.15
    * - 8
-     - 86.05
-     - 86.05
-     - 86.09
+     - 100.93
+     - 100.90
+     - 81.99
+     - 56.38
+     - 101.08
    * - 9
-     - 80.31
-     - 80.31
-     - 80.32
+     - 91.71
+     - 91.71
+     - 87.91
+     - 62.27
+     - 91.76
    * - 10
-     - 89.56
-     - 89.56
-     - 89.53
+     - 111.31
+     - 110.60
+     - 78.68
+     - 54.21
+     - 110.79
 
-The project's own rows cmrr_ac_50hz and cmrr_ac_1khz hold the AC figures to the locked row's 66 dB; their worst, 80.31 dB, is sample 9. The locked DC row, over the three corners and at the trimmed code and codes -33 and +33, has its worst at 74.71 dB (slow_cold, sample 9).
+The project's own rows cmrr_ac_50hz and cmrr_ac_1khz hold the AC figures to the locked row's 66 dB; their worst, 82.87 dB, is sample 4. The locked DC row, over the three corners and at the trimmed code and codes -33 and +33, has its worst at 77.71 dB. At 100 kHz every sample keeps 78.7 dB or more, and at 1 MHz 54.2 dB or more, where the differential gain itself has fallen by about 7 dB. The high-frequency figures are printed and not held by a row.
 
-AC and DC agree within about 0.1 dB at the same code in every sample, and the common-mode gain is flat from 50 Hz to 1 kHz: there is no pole below 10 Hz, and no node whose DC level differs from its small-signal path. The first review's -70 dB against -85 dB compared two different things at two different codes: -70 dB was the output-referred common-mode gain OUT/VCM, while the -85 dB was the input-referred figure, which is 20 dB further down by the gain of 10. The locked row stays the DC CMRR, which the cmrr bench takes at the trimmed code and at codes -33 and +33.
+Two changes of this revision set the high-frequency figures. A2's trim nodes now carry the same capacitance as A1's (49 fF of MIM a node, the extracted DAC's own, and the same bus estimate), so the two input op-amps' Ahuja nodes match and A1OUT - A2OUT under a common-mode input fell from -55.2 to -67.9 dB of the input at 1 MHz (design review, finding 21). A3's CIN, which compensates the R1 R2 divider for the ADC's kick, has a copy CINP on A3's other input, so a common-mode input reaches both inputs through equal dividers. With CIN alone the whole .ci/run on a clean clone of commit 4863296 read 36.5 to 38.4 dB at 1 MHz (design failures).
+
+AC at 50 Hz and the DC slope agree within about 0.5 dB at the same code in every sample, and the common-mode gain is flat from 50 Hz to 1 kHz: there is no pole below 10 Hz, and no node whose DC level differs from its small-signal path. The first review's -70 dB against -85 dB compared two different things at two different codes: -70 dB was the output-referred common-mode gain OUT/VCM, while the -85 dB was the input-referred figure, which is 20 dB further down by the gain of 10. The locked row stays the DC CMRR, which the cmrr bench takes at the trimmed code and at codes -33 and +33.
 
 Offset before trim on the extracted core
 ----------------------------------------
@@ -618,13 +730,13 @@ Drawn cells
 
 .. figure:: plots/layout_ina_opamp_in.png
 
-   ina_opamp_in, 1,418 um2: the input pair ABBAABBA in its own well on TAIL with a dummy at each end (lower left), M6 and M0 in the VDD well (upper left), the NMOS cascodes, load mirror and M5 in one substrate ring (right), C1 and CC as MIMs over them.
+   ina_opamp_in, 102.7 um by 106.5 um (10,942 um2): the input pair in eight rows of one unit of M1 and one of M2 each, common-centroid in both directions, with a dummy finger at each end of a row and n+ tie strips between the rows (lower left), M6 and M0 in the VDD well above it with C1 beside them, and the NMOS devices in one substrate ring (right): the cross-coupled load in eight rows, the rppd degeneration row with CC over it, the ABBA cascodes and M5. Neither MIM lies over the pair, its dummies or the load mirror.
 
 .. figure:: plots/layout_ina_trim_dac.png
 
    ina_trim_dac, 20,894 um2: 127 units of 0.5u/40u placed common-centroid by bit between a dummy row above and one below, with the switch row and the drivers below.
 
-Each cell is drawn by a short Magic Tcl script (layout/) from the kit's device generators, with its wiring drawn by hand, and has its own configuration with DRC, LVS and one bench. The figures are from the whole run (the capacitor counts from the cells' own runs on the same drawings, commit ac2edaa for the DAC).
+Each cell is drawn by a short Magic Tcl script (layout/) from the kit's device generators, with its wiring drawn by hand, and has its own configuration with DRC, LVS and one bench. The figures are from the whole run, and the extracted wiring from the extracted netlists that it simulated.
 
 .. list-table::
    :header-rows: 1
@@ -635,17 +747,17 @@ Each cell is drawn by a short Magic Tcl script (layout/) from the kit's device g
      - its own row
      - worst over the three corners
    * - ina_opamp_in
-     - 1,418 um2
-     - 203 fF in 63 capacitors
+     - 10,942 um2
+     - 1,274 fF in 176 capacitors
      - opamp_in_loop: follower margin at least 55 deg
-     - 73.5 deg (fast_hot); 75.4 deg at slow_cold
+     - 59.7 deg (fast_hot); 62.9 deg at tt and 65.6 deg at slow_cold
    * - ina_trim_dac
      - 20,894 um2
      - 2,222 fF in 247 capacitors
      - dac_cell: smallest step between adjacent codes at least 0 nA, over 10 samples
-     - 17.7 nA at tt (sample 4); the project's own row over the other two corners, 13.8 nA (fast_hot, sample 4)
+     - 23.4 nA at tt (sample 4); the project's own row over the other two corners, 17.4 nA (fast_hot, sample 4)
 
-DRC and LVS are clean for both cells in that run, and the layout fault (the pair's n-well drawn onto VDD) is caught by LVS.
+DRC and LVS are clean for both cells in that run, and the layout fault (the pair's n-well drawn onto VDD) is caught by LVS. The input op-amp's extracted netlist holds each finger as its own device, 246 MOS devices for each of A1 and A2, which makes every bench of the amplifier slower than with the previous drawing (Simulator cost).
 
 Simulator cost
 --------------
@@ -730,31 +842,31 @@ The op-amps follow the two-stage current-buffer design of Kakoty 2011 ("Design o
      - the macro runs from the analog supply, so every device is a 3.3 V HV device, with L of 0.4 um or more
    * - load
      - 10 fF
-     - RF with 1 pF across it, R3, about 0.5 pF in all
+     - RF with 2.5 pF across it, and R3
      - the op-amp drives its own feedback network inside the amplifier
-   * - gmI, gmII
-     - 806 uS, 537 uS
-     - 104 uS, 482 uS
-     - gmI sets the trim step (2 Iu/gm1), so it is held near 100 uS
+   * - gmI, second-stage current
+     - 806 uS, not given
+     - 210 uS at tt (input op-amp note), 30 uA
+     - a 1,280 um2 pair a device near weak inversion for low flicker noise, and a second stage sized for the gain network rather than for speed
    * - DC gain
      - 49.02 dB
-     - 91.6 dB under load
+     - cascoded first stage, gain error -0.035 to -0.062 % for the whole amplifier in the whole run (the open-loop gain of this revision is not tabulated here)
      - the gain error must stay below 0.5 %, so the first stage is cascoded
    * - unity-gain frequency, phase margin
      - 2.02 GHz, 60.5 deg open loop
-     - 11.0 to 12.8 MHz, 74.3 to 76.6 deg in the follower loop
+     - LOOPTEXT
      - the margin is taken in the closed loop, at the worst of every unity crossing, where the current buffer's pole pair and the network's pole count
    * - compensation capacitor
      - from the rule
-     - 1.0 pF, set from the crossover
-     - the rule gave 0.115 pF, which puts the crossover on the load mirror's pole
+     - 2.0 pF, set from the crossover
+     - the rule puts the crossover on the load mirror's pole, and the large pair loads the inverting input, so the crossover is held near 5 MHz
    * - current buffer
      - a separate common-gate buffer in the compensation branch
      - the output-side load cascode M4C
      - the cascode is already there, so CC returns to its source and no extra branch or bias is needed
    * - CMRR
      - 39 dB
-     - 74.7 dB or more for the whole amplifier over the three corners and 10 samples, trimmed and with 6 mV of correction either way
+     - CMRRTEXT
      - a cascoded load and a well tied to the pair's source
 
 The measured margins, crossovers and settling figures above are from the loop and settle benches of the whole run.

@@ -353,3 +353,8 @@ Model bench: the input op-amp block's common-mode ends at slow_cold
 ---------------------------------------------------------------------
 
 In the same whole run the model bench stopped at slow_cold. A1's block read its common-mode gain from operating points at VDD/2 and 0.25 V either side, each from the nodesets of its solution at VDD/2, and at 1.75 V the op failed dynamic gmin, true gmin and source stepping alike and ended as a transient op, which the block runner refuses. Each end is now the last point of a DC sweep out from VDD/2 in 50 mV steps. The block's first op also starts from the amplifier's corner nodesets, written under the block's names by benches/gen_nodesets.py, in place of the simulator's default start. model_residual then read -29.1 uV at slow_cold and -14.7 uV at tt (`signoff sim signoff/spottrim_ina.toml model` at each corner, same tree).
+
+Benches: the whole run over its CPU budget
+------------------------------------------
+
+The drawn low-noise op-amp holds each finger as its own device in the extracted netlist, 246 MOS devices for each of A1 and A2, and every bench of the amplifier costs more an iteration. The whole .ci/run on a clean clone of commit ad612ce took 14 min 8 s on 8 cores and 100.2 min of CPU (user 98.3, system 1.9), over the 100 min budget. The function deck's step ceiling was 5 ns over its 27 us staircase, and it is now 25 ns, since the figure is read where each step has settled: the error at tt and fast_hot and the HV stress read the same to 0.02 uV, and the deck's CPU fell from about 90 to 52 s a corner. The start-up transient ran to 80 us, and every amplifier, the late-bias one included, is still within 0.1 mV over the last 10 us of a 60 us run, which gave the same figures at tt to the last printed digit. Wider pair fingers (20 um in place of 8 um) would halve the pair's devices, but the drawing then failed DRC and LVS, and was left for the next revision of the cell.
