@@ -5,7 +5,7 @@ spottrim_ina is an instrumentation amplifier with a fixed gain of 10 V/V for the
 
 The input op-amp (A1 and A2) and the trim DAC are drawn, and every bench of the amplifier simulates their extracted netlists (wiring capacitance, no wire resistance). The bias block, the output op-amp and the gain network are simulated from their schematics with estimated wire loads. This view is called the extracted core below. The behavioural model takes its parameters from block simulations of the same cells at each corner. The trim register that holds the fuse code is synthesisable SystemVerilog. It is checked in Icarus, taken through the stock OpenROAD flow, and runs inside ngspice through d_cosim in the start-up bench.
 
-Every figure below names its run. Most come from one whole run, `.ci/run` on a clean clone of commit bdd83c7 on 2026-12-26 with an empty HOME (called the whole run here), which ended SIGNOFF PASS for the amplifier, the input op-amp and the DAC and caught all four planted faults. It took 6 min 50 s on 8 cores and 45.2 min of CPU (user 43.9 min, system 1.3 min).
+Every figure below names its run. Most come from one whole run, `.ci/run` on a clean clone of commit 947e675 on 2026-12-26 with an empty HOME (called the whole run here), which ended SIGNOFF PASS for the amplifier, the input op-amp and the DAC and caught all four planted faults. It took 13 min 53 s on 8 cores and 97.6 min of CPU (user 95.6 min, system 2.0 min).
 
 Pins
 ----
@@ -67,7 +67,7 @@ Operating conditions
 Results
 -------
 
-The rows of the specification and the project's own rows, from the whole run. The extracted core is the view described above. Rows marked stretch are recorded with their figures and stand in the project's pending list.
+The rows of the specification and the project's own rows, from the whole run. The extracted core is the view described above. Rows marked stretch gate nothing in signoff, and both are met in the whole run.
 
 .. include:: results.rst
 
@@ -125,38 +125,38 @@ The model bench emulates six input offsets within +-6 mV with a source in series
      - code, model and transistors
      - residual, model (uV)
      - residual, transistors (uV)
-   * - -5512.4
+   * - -5580.2
      - 0.30
-     - +25
-     - -42.9
-     - -41.8
-   * - -3105.3
+     - +41
+     - -26.8
+     - -24.3
+   * - -3001.6
      - 0.50
-     - +14
+     - +22
      - 0.0
-     - 0.3
-   * - -53.8
-     - 0.34
+     - 0.5
+   * - -22.3
+     - 0.35
      - 0
-     - 43.0
-     - 43.0
-   * - 93.4
-     - 0.34
+     - 26.9
+     - 26.9
+   * - 72.9
+     - 0.35
      - -1
-     - -43.0
-     - -24.7
-   * - 2930.1
+     - -26.9
+     - -12.1
+   * - 3052.3
      - 0.50
-     - -14
+     - -23
      - 0.0
-     - 18.0
-   * - 5552.1
+     - 14.1
+   * - 5496.7
      - 0.30
-     - -26
-     - 42.9
-     - 60.0
+     - -41
+     - 26.8
+     - 39.1
 
-The worst difference is -18.3 uV at tt, -32.7 uV at slow_cold and -9.9 uV at fast_hot, against +-50 uV. Every code with the sign bit set reads 9 to 33 uV higher on the transistors than in the model, and every code without it agrees within 1.3 uV. The model takes the sign bit's weight from A1's follower block, and this bench does not separate the cause of the difference.
+The worst difference is -14.7 uV at tt, -29.1 uV at slow_cold and -7.2 uV at fast_hot, against +-50 uV. As in the previous revision, the codes with the sign bit set read higher on the transistors than in the model (by up to 29 uV here), and the codes without it agree within 3 uV. The model takes the sign bit's weight from A1's follower block, and this bench does not separate the cause of the difference.
 
 The model's other figures, against the transistor benches of the same whole run at the nominal part:
 
@@ -171,68 +171,70 @@ The model's other figures, against the transistor benches of the same whole run 
      - fast_hot, model
      - fast_hot, transistors
    * - trim LSB (uV)
-     - 215.1
-     - 194.2 to 227.5 (dac, 10 samples)
-     - 238.5
-     - 217.1 to 251.9 (dac, 10 samples)
-     - 193.5
-     - 171.0 to 205.0 (dac, 10 samples)
+     - 134.4
+     - 126.7 to 141.8 (dac, 10 samples)
+     - 148.5
+     - 139.6 to 157.5 (dac, 10 samples)
+     - 121.1
+     - 114.8 to 127.1 (dac, 10 samples)
    * - gain error (%)
-     - -0.033
-     - -0.038
-     - -0.027
-     - -0.031
-     - -0.041
+     - -0.036
+     - -0.045
+     - -0.028
+     - -0.035
      - -0.049
+     - -0.062
    * - input noise at 1 kHz (nV/rtHz)
-     - 155.9
-     - 155.9
-     - 135.7
-     - 135.7
-     - 176.2
-     - 176.2
+     - 39.7
+     - 39.7
+     - 34.7
+     - 34.7
+     - 45.5
+     - 45.5
    * - settling, 100 mV step (us)
-     - 1.43
-     - 1.39
-     - 1.52
-     - 1.48
-     - 1.37
-     - 1.31
+     - 3.02
+     - 2.10
+     - 3.21
+     - 2.38
+     - 2.89
+     - 1.85
    * - differential loop, crossover and margin
-     - 2.72 MHz, 132.1 deg
-     - 2.51 MHz, 131.1 deg
-     - 6.09 MHz, 133.2 deg
-     - 5.69 MHz, 133.7 deg
-     - 1.89 MHz, 121.3 deg
-     - 1.82 MHz, 119.8 deg
+     - 4.20 MHz, 110.3 deg
+     - 3.22 MHz, 100.3 deg
+     - 5.76 MHz, 103.9 deg
+     - 4.01 MHz, 96.0 deg
+     - 2.78 MHz, 113.6 deg
+     - 2.40 MHz, 103.4 deg
    * - common-mode loop, crossover and margin
-     - 14.4 MHz, 64.3 deg
-     - 11.9 MHz, 75.9 deg
-     - 15.3 MHz, 64.0 deg
-     - 12.8 MHz, 76.6 deg
-     - 13.4 MHz, 64.0 deg
-     - 11.0 MHz, 74.3 deg
+     - 7.35 MHz, 65.9 deg
+     - 4.61 MHz, 63.6 deg
+     - 8.08 MHz, 66.9 deg
+     - 5.11 MHz, 66.4 deg
+     - 6.65 MHz, 64.2 deg
+     - 4.11 MHz, 60.1 deg
    * - A3's loop, crossover and margin
-     - 7.8 MHz, 82.5 deg
-     - 4.7 MHz, 82.2 deg
-     - 8.9 MHz, 77.7 deg
-     - 5.1 MHz, 82.5 deg
-     - 6.4 MHz, 87.3 deg
-     - 4.2 MHz, 80.6 deg
+     - 13.7 MHz, 56.6 deg
+     - 7.47 MHz, 66.7 deg
+     - 14.4 MHz, 55.7 deg
+     - 7.95 MHz, 67.5 deg
+     - 12.7 MHz, 57.0 deg
+     - 6.98 MHz, 64.4 deg
    * - DC CMRR (dB)
-     - 112.5
-     - 76.3 to 82.9 (cmrr, 10 samples)
-     - 108.2
-     - 74.7 to 80.0 (cmrr, 10 samples)
-     - 118.6
-     - 77.2 to 85.1 (cmrr, 10 samples)
+     - 112.1
+     - 78.9 to 86.6 (cmrr, 10 samples)
+     - 123.1
+     - 77.7 to 83.6 (cmrr, 10 samples)
+     - 106.6
+     - 79.7 to 89.1 (cmrr, 10 samples)
 
-The model's CMRR is that of the nominal part, where only the 50 ohm of REF and the op-amps' systematic common-mode gains remain, while the cmrr bench runs over mismatch samples, so the two are not compared. The model's loops differ from the loop bench in two known ways. Its feedback factors leave out the op-amps' input capacitance, which the capacitor across R2 is sized to cancel, so A3's crossover reads near fu rather than fu/2. The input op-amps' open loop is taken into RF and its capacitor to ground, a heavier load than in the amplifier, where the inverting input follows in the common-mode loop, so that margin reads about 11 deg low. Neither enters a locked row.
+The model's CMRR is that of the nominal part, where only the 50 ohm of REF and the op-amps' systematic common-mode gains remain, while the cmrr bench runs over mismatch samples, so the two are not compared. The model's loops differ from the loop bench in known ways. Its feedback factors leave out the op-amps' input capacitance and A3's CIN and CINP, so A3's crossover reads near 13 to 14 MHz rather than 7 to 8 MHz with about 10 deg less margin, and the model's step settles 0.8 to 1.0 us later than the transistors' (3.02 against 2.10 us at tt). The input op-amps' open loop is taken into RF and its capacitor to ground, a heavier load than in the amplifier. No locked row reads these model figures: model_residual compares the offset after trim alone.
 
-A planted slip in the network moves the model with the transistors. With RF2 built as 17 units where RF1 has 18, the gain_error row reads -2.53 to -2.55 % over the three corners in the whole run (fault fault_circuit_model), and the model bench on the same patched copy at tt printed a gain error of -2.53 % (against -0.033 %), with the bit weights unchanged and its residual row still met at -13.1 uV (`signoff sim signoff/spottrim_ina.toml model --corner tt` on a clone of commit f75e1b1 with the patch applied).
+A planted slip in the network moves the model with the transistors. With RF2 built as 17 units where RF1 has 18, the gain_error row reads about -2.54 % at every corner (`signoff sim` of the gain bench with the patch applied, on commit 01c9bcc; the whole run catches the fault, fault_circuit_model), and the model bench on the same patched copy at tt printed a gain error of -2.53 % (against -0.033 %), with the bit weights unchanged and its residual row still met at -13.1 uV (`signoff sim signoff/spottrim_ina.toml model --corner tt` on a clone of commit f75e1b1 with the patch applied).
 
 Trim yield and drift from the model
 -----------------------------------
+
+The two sweeps below were run on the previous revision's op-amps and have not been rerun for this one. Its larger input pair and degenerated load bring the untrimmed offset down by about four times (Offset before trim on the extracted core) and its trim step to 115 to 158 uV, so the yield after trim can only improve, but the figures below are not this revision's.
 
 `make trim-yield` runs the offset blocks over 20 mismatch samples at each of the three corners (signoff/sweeps), takes each op-amp's offset spread and the bit weights' common scale and own deviations from them, and draws 10,000 parts at each corner from a named seed. The two input op-amps' block decks hold the same devices, so one seed gives both the same draws, and each op-amp is drawn on its own for each part as it is on the die. Every part is trimmed by the production procedure on its model curve. The figures are from that target on commit ae509dc, with the new DAC reference and the DAC as drawn before its dummy columns were dropped.
 
@@ -399,19 +401,19 @@ The drift bench trims each of its 5 samples at 27 C at tt and reads the trimmed 
      - 4
      - 5
    * - trimmed code
-     - +5
-     - -2
-     - +2
-     - -11
+     - -7
+     - +1
+     - -3
+     - 0
      - +3
    * - drift after trim (uV/C)
-     - 0.36
-     - 0.18
-     - 0.82
-     - 1.64
-     - 0.08
+     - 0.24
+     - 0.13
+     - 0.62
+     - 0.05
+     - 0.28
 
-Before the new reference the same bench read 0.38 to 17.4 uV/C, rising with the code (whole run on commit f75e1b1). Sample 4 needs the largest correction (about 2.4 mV), and the model's drift sweep (under Trim yield and drift from the model) puts the correction's own drift there at 0.1 to 0.4 uV/C, so most of its 1.64 uV/C is the amplifier's own offset drift.
+Before the new reference the same bench read 0.38 to 17.4 uV/C, rising with the code (whole run on commit f75e1b1), and the previous revision read 0.08 to 1.64 uV/C (whole run on commit bdd83c7). The larger pair and load of this revision leave a smaller offset to correct, so the trimmed codes are smaller and so is the drift. The replica in the bias block copies the new pair and tail, so the correction still follows IBIAS R.
 
 Bias current
 ~~~~~~~~~~~~
@@ -425,16 +427,16 @@ The trim bench reads each trimmed part again at IBIAS 9.5 and 10.5 uA with the c
      - trimmed offset
      - change from the offset at 10 uA
    * - 10 uA (as trimmed)
-     - -91.1 to +95.6 uV
+     - -58.3 to +53.7 uV
      -
    * - 9.5 uA
-     - -139.3 to +188.7 uV
-     - -180.0 to +139.5 uV
+     - -66.6 to +71.6 uV
+     - -30.7 to +54.6 uV
    * - 10.5 uA
-     - -195.7 to +220.2 uV
-     - -138.9 to +179.5 uV
+     - -112.3 to +61.3 uV
+     - -54.0 to +30.3 uV
 
-The correction is proportional to IBIAS R, so the change is about 5 % of each part's correction, of either sign. A bias of the assumed kind moves IBIAS R only by the bandgap's own error. A part biased from a current that does not follow rppd stays inside +-250 uV at +-5 % in these 20 samples, with about 30 uV to spare. The change scales with the IBIAS error, so at +-10 % it would reach about 360 uV (not simulated).
+The correction is proportional to IBIAS R, so the change is about 5 % of each part's correction, of either sign. A bias of the assumed kind moves IBIAS R only by the bandgap's own error. A part biased from a current that does not follow rppd stays inside +-250 uV at +-5 % in these 20 samples, with about 138 uV to spare. The change scales with the IBIAS error and with the correction, which is smaller in this revision because the untrimmed offset is.
 
 Supply rejection
 ~~~~~~~~~~~~~~~~
@@ -500,25 +502,27 @@ The start-up bench ramps VDD and IBIAS in 10 us and brings VDDD 5 us later. The 
      - worst, row at most 20 (us)
      - VBDAC after IBIAS, own row at most 5 (us)
    * - tt
-     - 7.25
-     - 9.05
-     - 9.05
-     - 9.05
-     - 2.34
+     - 7.34
+     - 9.39
+     - 9.40
+     - 9.40
+     - 3.52
    * - slow_cold
-     - 7.51
-     - 9.13
-     - 9.13
-     - 9.13
-     - 0.13
+     - 7.66
+     - 9.60
+     - 9.60
+     - 9.60
+     - 1.27
    * - fast_hot
-     - 7.03
-     - 8.97
-     - 8.97
-     - 8.97
-     - 3.36
+     - 7.09
+     - 9.21
+     - 9.21
+     - 9.21
+     - 4.66
 
-The DAC reference draws about 2.8 uA at tt from a diode of 256 units in parallel, the same current a unit as the array, and a start-up path pulls VBDAC down with 2.5 uA until a replica of 8 units carries about 84 % of its final current (ina_bias, Start-up). The release follows the units' current, so at slow_cold VBDAC is already within 1 mV when IBIAS reaches 10 uA. With the first reference, 160 nA into 16 units, a part trimmed to +63 or -64 took 63 to 66 us.
+VBDAC at fast_hot settles with 0.34 us to spare against the own row. Its reference current follows the replica's difference current, which this revision's larger pair and DAC ratio set to about 3.6 uA at tt and 2.7 uA at fast_hot (bias note), and the line settles with the reference's gm.
+
+The DAC reference draws about 3.6 uA at tt from a diode of 256 units in parallel, the same current a unit as the array, and a start-up path pulls VBDAC down with 2.5 uA until a replica of 8 units carries about 84 % of its final current (ina_bias, Start-up). The release follows the units' current, so at slow_cold VBDAC is already within 1 mV when IBIAS reaches 10 uA. With the first reference, 160 nA into 16 units, a part trimmed to +63 or -64 took 63 to 66 us.
 
 Late bias
 ~~~~~~~~~
@@ -534,22 +538,22 @@ A fourth amplifier in the same transient has its own VDD at 3.6 V at every corne
      - late amplifier, largest abs(VGS) and abs(VGD) (V)
      - other amplifiers, largest abs(VGS) and abs(VGD) (V)
    * - tt
-     - 4.35
-     - 3.80
-     - 2.87 (XMKC in ina_bias)
-     - 2.52 (XMKNC)
+     - 3.65
+     - 3.63
+     - 3.04
+     - 2.52
    * - slow_cold
-     - 3.87
-     - 3.23
-     - 2.95 (a device of A2)
-     - 2.32 (XMKNC)
+     - 3.32
+     - 3.05
+     - 3.07
+     - 2.32
    * - fast_hot
-     - 4.52
-     - 4.14
-     - 2.88 (XMKC)
-     - 2.70 (XMKNC)
+     - 3.68
+     - 4.03
+     - 2.98
+     - 2.70
 
-With the first bias block the same case put 3.19 to 3.20 V on the start-up switch XMKP's gate. Now no HV device of the late amplifier, XMKP among them, sees more than 2.95 V, and no device of the other three more than 2.70 V.
+With the first bias block the same case put 3.19 to 3.20 V on the start-up switch XMKP's gate. Now no HV device of the late amplifier sees more than 3.07 V, and no device of the other three more than 2.70 V. The late amplifier's largest figure rose from 2.95 V in the previous revision: before IBIAS arrives, the class-AB output's PMOS gate has no pull-up, OUT goes to the rail and drags A2's output with it through R1 and R2 (output op-amp note). It stays inside the kit's 3.3 V, and a defined state for the absent bias belongs with power-down.
 
 Input noise
 -----------
@@ -723,7 +727,7 @@ AC at 50 Hz and the DC slope agree within about 0.5 dB at the same code in every
 Offset before trim on the extracted core
 ----------------------------------------
 
-The spread of the untrimmed offset over the 20 samples of the trim bench at tt is 1.41 mV on the extracted core in the whole run. The same seeds gave 2.36 mV on commits f75e1b1, d0f32b6 and 9e291f8, before this revision's bias block changed the circuit's devices, and 1.22 mV on the schematics of that time (`signoff sim signoff/spottrim_ina.toml trim --corner tt --schematic`). The extracted netlist splits each device into its fingers, and each finger takes its own mismatch draw, so the two views draw different samples from the same distribution: over 40 samples the two views gave 1.84 mV and 1.54 mV (`--samples 40` with and without `--schematic`), which is inside the scatter of a sigma from 40 samples. Every sample still trims inside 250 uV, and the widest untrimmed offset over the 40 extracted samples, 6.09 mV, lies inside the smallest range of the locked corners (10.77 mV, fast_hot, in the whole run).
+The spread of the untrimmed offset over the 20 samples of the trim bench at tt is 376 uV on the extracted core in the whole run, where the previous revision read 1.41 mV with the same seeds (whole run on commit bdd83c7). The input pair of 1,280 um2 a device and the degenerated load, whose gm is about a third of its undegenerated value, bring A1's and A2's own offset down by about four times. Every sample trims to -58.3 to +53.7 uV. The extracted netlist splits each device into its fingers, and each finger takes its own mismatch draw, so the extracted and schematic views draw different samples from the same distribution (357 uV on the schematic with the same seeds, input op-amp note).
 
 Drawn cells
 -----------
@@ -764,12 +768,14 @@ Simulator cost
 
 The first operating point of the whole amplifier used to take about 1,260 iterations of gmin stepping. The stepping came from the starting point, not from a node without a DC path: from the typical corner's nodesets Newton converged in about 20 iterations at tt but not at fast_hot, where the tails and mirrors sit 0.1 V away, and under KLU an operating point stepped even from good nodesets. Each corner now starts from its own nodesets, picked by the supply that the corner sets, and the decks whose operating point counts use the default solver. Every bench log prints the first operating point's Newton iterations, and none of them steps. In the whole run on commit d0f32b6 the tester's first reading took 21 to 25 iterations at tt, 40 to 51 at slow_cold and 22 to 34 at fast_hot; the transient decks' operating points (their total less their transient iterations) took 19 to 20 at tt, 37 at slow_cold and 22 to 25 at fast_hot, and the loop deck's 19, 36 and 20. At slow_cold the tester reloads its solution as nodesets once in most samples of the cmrr bench. The dac bench's 128 operating points take 2,688 to 3,628 iterations a sample at tt and fast_hot and 4,902 to 6,631 at slow_cold. The tester keeps one ngspice process for each mismatch sample and reads the dac bench's 128 codes as operating points in that process (a DC sweep of the code stepped at 15 codes; design failures, "Benches"). The whole .ci/run on a clean clone of commit d0f32b6 took 12 min 29 s on 8 cores and 71.4 min of CPU (user 67.5 min, system 3.8 min); the run before it, on commit aaf87ce with the same circuits and benches, took 13 min 28 s and 76.6 min, and the first, on commit 9e291f8, 11 min 15 s and 62 min. The whole run on commit f75e1b1, with the model bench, the register's bench and flow, and the register in the start-up bench added, took 10 min 30 s on 8 cores and 65.6 min of CPU (user 63.8 min, system 1.8 min). Its start-up bench writes one stress file of 184 MB where the three separate transients wrote about 1 GB each, and its post no longer dominates the bench. With the bias block of this revision, the fourth start-up amplifier and the psrr bench, `make signoff` on commit 43c5213 took 21.6 min on 8 cores and 128.5 min of CPU, over both of CI's budgets. Two changes brought it back (design failures, "Benches"). The start-up transient now lets its step grow to 100 ns between events, where a 10 ns cap made 8,000 steps of four amplifiers. The DAC was redrawn with its switches in fingers of up to 8 um and without its dummy columns, 199 extracted devices where there were 507, and every bench of the amplifier costs about half as much an iteration. In the whole run the dac bench's 128 operating points took 2,688 to 3,136 iterations a sample at tt, 4,793 to 6,606 at slow_cold and 2,944 to 3,827 at fast_hot, and the whole run took 6 min 50 s on 8 cores and 45.2 min of CPU.
 
+The low-noise input op-amp costs CPU in every bench. Its extracted netlist holds each finger as a device, 246 MOS devices for each of A1 and A2, and the whole run took 13 min 53 s on 8 cores and 97.6 min of CPU, against 6 min 50 s and 45.2 min for the previous revision (commit bdd83c7). The dac bench's 30 runs and the start-up bench's three take most of it. The budget of 100 min of CPU is nearly spent, and the cheapest saving left is to draw the pair in wider fingers, which halves its devices (design failures, "Benches: the whole run over its CPU budget").
+
 Runs outside CI
 ---------------
 
 The staircase at slow_cold with the common mode at VDD/2 + 0.25 V, where A3's input reaches 1.875 V at Vd = +100 mV, lands within 0.93 mV of 10 Vd + REF (`make staircase-high-cm`, the function bench at slow_cold with common_offset = 0.25). The largest gate voltages on any HV device in that run are 1.39 V gate to source and 1.56 V gate to drain.
 
-The function and start-up benches print the largest abs(VGS) and abs(VGD) on any HV device over their whole transients. In the whole run both are 2.70 V at the corner's supply (XMKNC in the bias block, at fast_hot, in both benches) and 2.95 V in the start-up bench's late-bias amplifier at 3.6 V (Power-up at a trimmed code, Late bias), inside the kit's 3.3 V.
+The function and start-up benches print the largest abs(VGS) and abs(VGD) on any HV device over their whole transients. In the whole run both are 2.70 V at the corner's supply (fast_hot, in both benches), and in the start-up bench's late-bias amplifier at 3.6 V the largest is 3.07 V gate to drain (slow_cold; Power-up at a trimmed code, Late bias), inside the kit's 3.3 V.
 
 The model's trim-yield and drift sweeps, also outside CI, are recorded under Trim yield and drift from the model.
 
@@ -854,7 +860,7 @@ The op-amps follow the two-stage current-buffer design of Kakoty 2011 ("Design o
      - the gain error must stay below 0.5 %, so the first stage is cascoded
    * - unity-gain frequency, phase margin
      - 2.02 GHz, 60.5 deg open loop
-     - LOOPTEXT
+     - 4.1 to 5.1 MHz, 60.1 to 66.4 deg in the follower loop
      - the margin is taken in the closed loop, at the worst of every unity crossing, where the current buffer's pole pair and the network's pole count
    * - compensation capacitor
      - from the rule
@@ -866,7 +872,7 @@ The op-amps follow the two-stage current-buffer design of Kakoty 2011 ("Design o
      - the cascode is already there, so CC returns to its source and no extra branch or bias is needed
    * - CMRR
      - 39 dB
-     - CMRRTEXT
+     - 77.7 dB or more for the whole amplifier over the three corners and 10 samples, trimmed and with 6 mV of correction either way
      - a cascoded load and a well tied to the pair's source
 
 The measured margins, crossovers and settling figures above are from the loop and settle benches of the whole run.

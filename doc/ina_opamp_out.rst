@@ -58,7 +58,11 @@ The input network around A3 carries a 0.6 pF MIM across R2 and across R4.
 CIN (0.18 pF from INN to VSS) tops up INN's capacitance to ground, most of
 which is M1's gate, so that the R1 R2 divider is compensated and a fast
 excursion of OUT leaves no charge on C2 to come back with R2 C2's 60 ns time
-constant. CIN must follow any change of the pair's size.
+constant. CIN must follow any change of the pair's size. CINP, a copy of CIN
+from INP to VSS, keeps the two inputs' dividers equal for a common-mode input,
+since C2 and C4 are equal. With CIN alone the amplifier's CMRR fell to 36.5 to
+38.4 dB at 1 MHz (cmrr_ac bench, 10 samples at tt), and with CINP the whole
+run reads 54.2 dB or more there (datasheet, Common-mode rejection).
 
 Devices
 -------
@@ -85,6 +89,7 @@ MP         pmos 32u/1u, ng=8                   25 uA, moderate inversion, small 
 MCLAMP     nmos 32u/1u, ng=8                   limits GATEP's fall after a kick
 CC         cap_cmim 25.9u x 25.9u              1.0 pF
 CIN        cap_cmim 11u x 11u                  0.18 pF, INN to VSS
+CINP       cap_cmim 11u x 11u                  0.18 pF, INP to VSS, as CIN
 =========  ==================================  =========================================
 
 R3 and R4 in this note are A3's own degeneration strings (XR3A to XR4B),
