@@ -115,6 +115,21 @@ def plot_from_final(axis, data, start, end, label):
               [(value - final) * 1e3 for _, value in points], label=label)
 
 
+def finish_from_final(figure, axes, titles, band_mv, span_mv, stop_us, xlabel, ylabel, target):
+    """Band lines, limits, labels and titles of a pair of plots from plot_from_final, then saves."""
+    for axis, title in zip(axes, titles):
+        axis.axhline(band_mv, color="grey", linewidth=0.5)
+        axis.axhline(-band_mv, color="grey", linewidth=0.5)
+        axis.set_ylim(-span_mv, span_mv)
+        axis.set_xlim(0, stop_us)
+        axis.set_xlabel(xlabel)
+        axis.set_title(title, fontsize=9)
+    axes[0].set_ylabel(ylabel)
+    axes[0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+
+
 def settle_plot(spec, target):
     figure, axes = plt.subplots(1, 2, figsize=(7, 3.3), sharey=True)
     ends = SETTLE_EDGES_S[1:] + (SETTLE_END_S,)
@@ -126,17 +141,8 @@ def settle_plot(spec, target):
     final = model["out"][-1]
     axes[0].plot([time * 1e6 for time in model["time"]], [(value - final) * 1e3 for value in model["out"]],
                  color="black", linestyle=":", label="model, tt")
-    for axis, title in zip(axes, ("rising edge", "falling edge")):
-        axis.axhline(1, color="grey", linewidth=0.5)
-        axis.axhline(-1, color="grey", linewidth=0.5)
-        axis.set_ylim(-5, 5)
-        axis.set_xlim(0, 3)
-        axis.set_xlabel("time after the edge (us)")
-        axis.set_title(title, fontsize=9)
-    axes[0].set_ylabel("OUT from its final value (mV)")
-    axes[0].legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(target, dpi=90)
+    finish_from_final(figure, axes, ("rising edge", "falling edge"), 1, 5, 3,
+                      "time after the edge (us)", "OUT from its final value (mV)", target)
 
 
 def acquire_plot(spec, target):
@@ -145,19 +151,11 @@ def acquire_plot(spec, target):
         data = read_table(spec / "acquire" / corner / "acquire.txt")
         for axis, (close, end) in zip(axes, ACQUIRE_CASES.values()):
             plot_from_final(axis, data, close, end, corner)
-    titles = ("5 pF from 0 V, OUT at REF + 1 V", "5 pF from VDD, OUT at REF - 1 V")
-    for axis, title in zip(axes, titles):
-        for level in (ACQUIRE_BAND_V, -ACQUIRE_BAND_V):
-            axis.axhline(level * 1e3, color="grey", linewidth=0.5)
+    for axis in axes:
         axis.axvline(0.25, color="grey", linewidth=0.5, linestyle="--")
-        axis.set_ylim(-10, 10)
-        axis.set_xlim(0, 0.5)
-        axis.set_xlabel("time after the switch closes (us)")
-        axis.set_title(title, fontsize=9)
-    axes[0].set_ylabel("OUT from its settled value (mV)")
-    axes[0].legend(fontsize=7)
-    figure.tight_layout()
-    figure.savefig(target, dpi=90)
+    finish_from_final(figure, axes, ("5 pF from 0 V, OUT at REF + 1 V", "5 pF from VDD, OUT at REF - 1 V"),
+                      ACQUIRE_BAND_V * 1e3, 10, 0.5, "time after the switch closes (us)",
+                      "OUT from its settled value (mV)", target)
 
 
 def noise_plot(spec, target):
