@@ -773,7 +773,7 @@ The low-noise input op-amp costs CPU in every bench. Its extracted netlist holds
 Runs outside CI
 ---------------
 
-The staircase at slow_cold with the common mode at VDD/2 + 0.25 V, where A3's input reaches 1.875 V at Vd = +100 mV, lands within 0.93 mV of 10 Vd + REF (`make staircase-high-cm`, the function bench at slow_cold with common_offset = 0.25). The largest gate voltages on any HV device in that run are 1.39 V gate to source and 1.56 V gate to drain.
+The staircase at slow_cold with the common mode at VDD/2 + 0.25 V, where A3's input reaches 1.875 V at Vd = +100 mV, lands within 0.78 mV of 10 Vd + REF (`make staircase-high-cm`, the function bench at slow_cold with common_offset = 0.25, on commit e299752). The largest gate voltage on any HV device in that run is 2.32 V, gate to source and gate to drain alike.
 
 The function and start-up benches print the largest abs(VGS) and abs(VGD) on any HV device over their whole transients. In the whole run both are 2.70 V at the corner's supply (fast_hot, in both benches), and in the start-up bench's late-bias amplifier at 3.6 V the largest is 3.07 V gate to drain (slow_cold; Power-up at a trimmed code, Late bias), inside the kit's 3.3 V.
 
@@ -782,7 +782,7 @@ The model's trim-yield and drift sweeps, also outside CI, are recorded under Tri
 Corners at the crossings
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Each block's shortest bench was run once at the corners where the specification's ranges cross, beyond the three locked ones. The configurations are in signoff/crossings and `make crossings` runs them. The figures below are from `make crossings` on commit 4df0f16, with this revision's bias block and the redrawn DAC, all on the extracted op-amp and DAC. The DAC bench ran two mismatch samples at each corner. Every block works and meets its row at every crossing, so no crossing became a row of its own.
+Each block's shortest bench was run once at the corners where the specification's ranges cross, beyond the three locked ones. The configurations are in signoff/crossings and `make crossings` runs them. The figures below are from `make crossings` on commit e299752, all on the extracted op-amp and DAC. The DAC bench ran two mismatch samples at each corner. The make target stopped after the staircase, so the op-amp's and the DAC's benches were then run by the same two `signoff sim` commands that it holds, and the staircase at ff_3v0_105c once more on its own, since its post had been killed (signal 9) while seven transients ran side by side, after it had printed an error of 1.21 mV.
 
 .. list-table::
    :header-rows: 1
@@ -794,41 +794,41 @@ Each block's shortest bench was run once at the corners where the specification'
      - DAC's smallest step (nA, at least 0)
    * - ss_3v0_105c
      - ss, 3.0 V, 105 C, typical
-     - 1.55
-     - 75.0
-     - 16.6
+     - 1.20
+     - 60.8
+     - 21.2
    * - ff_3v0_105c
      - ff, 3.0 V, 105 C, typical
-     - 1.51
-     - 75.2
-     - 17.4
+     - 1.21
+     - 61.5
+     - 22.0
    * - ff_3v6_m40c
      - ff, 3.6 V, -40 C, typical
-     - 1.27
-     - 74.1
-     - 25.0
+     - not measured: no operating point
+     - 65.0
+     - 34.8
    * - sf_typical
      - sf, 3.3 V, 27 C, typical
-     - 1.36
-     - 74.6
-     - 20.6
+     - 0.99
+     - 62.9
+     - 27.3
    * - fs_typical
      - fs, 3.3 V, 27 C, typical
-     - 1.35
-     - 75.1
-     - 20.3
+     - 0.94
+     - 63.0
+     - 27.0
    * - ss_3v0_m40c_rc_bcs
      - ss, 3.0 V, -40 C, res and cap bcs
-     - 1.24
-     - 72.5
-     - 20.9
+     - 0.85
+     - 62.1
+     - 29.3
    * - ff_3v6_105c_rc_wcs
      - ff, 3.6 V, 105 C, res and cap wcs
-     - 1.50
-     - 76.6
-     - 19.5
+     - 1.14
+     - 63.2
+     - 24.7
 
-The largest gate voltage on an HV device over the staircases at the crossings is 2.71 V, gate to source and gate to drain alike (the bias block's XMKNC at ff_3v6_m40c).
+The staircase at ff_3v6_m40c is unmeasured. The whole amplifier's operating point there fails dynamic gmin, true gmin and source stepping and the transient fallback, with singular-matrix warnings on internal nodes of the extracted A1. The deck picks its nodesets by the supply, so at 3.6 V it starts from fast_hot's values at 105 C, which lie far from this cold point, and the op-amp alone converges and keeps 65.0 deg there. We list this crossing as open: it needs nodesets that follow the temperature as well, or a corner file of its own, and then a run of the staircase. Every other crossing meets its rows. The largest gate voltage on an HV device over the staircases that ran is 2.70 V (ff_3v6_105c_rc_wcs).
 
 Against the published op-amp
 ----------------------------
