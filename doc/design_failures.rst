@@ -358,3 +358,8 @@ Benches: the whole run over its CPU budget
 ------------------------------------------
 
 The drawn low-noise op-amp holds each finger as its own device in the extracted netlist, 246 MOS devices for each of A1 and A2, and every bench of the amplifier costs more an iteration. The whole .ci/run on a clean clone of commit ad612ce took 14 min 8 s on 8 cores and 100.2 min of CPU (user 98.3, system 1.9), over the 100 min budget. The function deck's step ceiling was 5 ns over its 27 us staircase, and it is now 25 ns, since the figure is read where each step has settled: the error at tt and fast_hot and the HV stress read the same to 0.02 uV, and the deck's CPU fell from about 90 to 52 s a corner. The start-up transient ran to 80 us, and every amplifier, the late-bias one included, is still within 0.1 mV over the last 10 us of a 60 us run, which gave the same figures at tt to the last printed digit. Wider pair fingers (20 um in place of 8 um) would halve the pair's devices, but the drawing then failed DRC and LVS, and was left for the next revision of the cell.
+
+Crossings: no operating point at ff, 3.6 V, -40 C
+--------------------------------------------------
+
+`make crossings` on commit e299752 stopped on the staircase at ff_3v6_m40c: the amplifier's operating point failed every stepping method and the transient fallback, with singular-matrix warnings on internal nodes of the extracted A1. The decks pick their nodesets by the supply, so this crossing starts from fast_hot's values at 105 C. The op-amp alone converges at the same crossing (65.0 deg). This is open, and is listed in the datasheet under Corners at the crossings: the nodesets must follow the temperature as well as the supply, or the crossing needs a corner file of its own.
