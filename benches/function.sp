@@ -25,7 +25,7 @@ VD vd 0 pwl(0 -0.1
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 5n 27u 0 25n
+tran 5n 27u 0 50n
 * Newton iterations of the operating point: the total less the transient's own
 rusage totiter traniter
 let diff = v(out) - v(ref)

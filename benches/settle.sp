@@ -14,7 +14,7 @@ VD vd 0 pwl(0 -0.05 1u -0.05 1.01u 0.05 6u 0.05 6.01u -0.05)
 set num_threads=1
 set wr_vecnames
 set wr_singlescale
-tran 2n 11u
+tran 2n 11u 0 10n
 * Newton iterations of the operating point: the total less the transient's own
 rusage totiter traniter
 wrdata settle.txt v(out)

@@ -357,7 +357,7 @@ In the same whole run the model bench stopped at slow_cold. A1's block read its 
 Benches: the whole run over its CPU budget
 ------------------------------------------
 
-The drawn low-noise op-amp holds each finger as its own device in the extracted netlist, 246 MOS devices for each of A1 and A2, and every bench of the amplifier costs more an iteration. The whole .ci/run on a clean clone of commit ad612ce took 14 min 8 s on 8 cores and 100.2 min of CPU (user 98.3, system 1.9), over the 100 min budget. The function deck's step ceiling was 5 ns over its 27 us staircase, and it is now 25 ns, since the figure is read where each step has settled: the error at tt and fast_hot and the HV stress read the same to 0.02 uV, and the deck's CPU fell from about 90 to 52 s a corner. The start-up transient ran to 80 us, and every amplifier, the late-bias one included, is still within 0.1 mV over the last 10 us of a 60 us run, which gave the same figures at tt to the last printed digit. Wider pair fingers (20 um in place of 8 um) would halve the pair's devices, but the drawing then failed DRC and LVS, and was left for the next revision of the cell.
+The drawn low-noise op-amp holds each finger as its own device in the extracted netlist, 246 MOS devices for each of A1 and A2, and every bench of the amplifier costs more an iteration. The whole .ci/run on a clean clone of commit ad612ce took 14 min 8 s on 8 cores and 100.2 min of CPU (user 98.3, system 1.9), over the 100 min budget. The function deck's step ceiling was 5 ns over its 27 us staircase, and it is now 25 ns, since the figure is read where each step has settled: the error at tt and fast_hot and the HV stress read the same to 0.02 uV, and the deck's CPU fell from about 90 to 52 s a corner. The start-up transient ran to 80 us, and every amplifier, the late-bias one included, is still within 0.1 mV over the last 10 us of a 60 us run, which gave the same figures at tt to the last printed digit. The whole .ci/run on a clean clone of commit 3267890 then took 14 min 12 s and 101.4 min of CPU (user 99.7, system 1.7) with the same circuits and benches as commit 947e675 (97.6 min), so the run-to-run spread alone crosses the budget. The settle deck's step ceiling went from 2 ns to 10 ns, which moved the settling time by under 1 ns at tt and slow_cold and cut its CPU from about 74 to 27 s a corner, and the function deck's from 25 to 50 ns. A 10 ns ceiling on the acquire deck moved its first case by 11 ns at fast_hot and was not kept. Wider pair fingers (20 um in place of 8 um) would halve the pair's devices, but the drawing then failed DRC and LVS, and was left for the next revision of the cell.
 
 Crossings: no operating point at ff, 3.6 V, -40 C
 --------------------------------------------------
