@@ -5,7 +5,7 @@ spottrim_ina is an instrumentation amplifier with a fixed gain of 10 V/V for the
 
 The input op-amp (A1 and A2) and the trim DAC are drawn, and every bench of the amplifier simulates their extracted netlists (wiring capacitance, no wire resistance). The bias block, the output op-amp and the gain network are simulated from their schematics with estimated wire loads. This view is called the extracted core below. The behavioural model takes its parameters from block simulations of the same cells at each corner. The trim register that holds the fuse code is synthesisable SystemVerilog. It is checked in Icarus, taken through the stock OpenROAD flow, and runs inside ngspice through d_cosim in the start-up bench.
 
-Every figure below names its run. Most come from one whole run, `.ci/run` on a clean clone of commit 947e675 on 2026-12-26 with an empty HOME (called the whole run here), which ended SIGNOFF PASS for the amplifier, the input op-amp and the DAC and caught all four planted faults. It took 13 min 53 s on 8 cores and 97.6 min of CPU (user 95.6 min, system 2.0 min).
+Every figure below names its run. Most come from one whole run, `.ci/run` on a clean clone of commit 232dc31 on 2026-12-26 with an empty HOME (called the whole run here), which ended SIGNOFF PASS for the amplifier, the input op-amp and the DAC and caught all four planted faults. It took 14 min 21 s on 8 cores and 97.2 min of CPU (user 95.5 min, system 1.7 min).
 
 Pins
 ----
@@ -195,7 +195,7 @@ The model's other figures, against the transistor benches of the same whole run 
      - 3.02
      - 2.10
      - 3.21
-     - 2.38
+     - 2.37
      - 2.89
      - 1.85
    * - differential loop, crossover and margin
@@ -768,7 +768,7 @@ Simulator cost
 
 The first operating point of the whole amplifier used to take about 1,260 iterations of gmin stepping. The stepping came from the starting point, not from a node without a DC path: from the typical corner's nodesets Newton converged in about 20 iterations at tt but not at fast_hot, where the tails and mirrors sit 0.1 V away, and under KLU an operating point stepped even from good nodesets. Each corner now starts from its own nodesets, picked by the supply that the corner sets, and the decks whose operating point counts use the default solver. Every bench log prints the first operating point's Newton iterations, and none of them steps. In the whole run on commit d0f32b6 the tester's first reading took 21 to 25 iterations at tt, 40 to 51 at slow_cold and 22 to 34 at fast_hot; the transient decks' operating points (their total less their transient iterations) took 19 to 20 at tt, 37 at slow_cold and 22 to 25 at fast_hot, and the loop deck's 19, 36 and 20. At slow_cold the tester reloads its solution as nodesets once in most samples of the cmrr bench. The dac bench's 128 operating points take 2,688 to 3,628 iterations a sample at tt and fast_hot and 4,902 to 6,631 at slow_cold. The tester keeps one ngspice process for each mismatch sample and reads the dac bench's 128 codes as operating points in that process (a DC sweep of the code stepped at 15 codes; design failures, "Benches"). The whole .ci/run on a clean clone of commit d0f32b6 took 12 min 29 s on 8 cores and 71.4 min of CPU (user 67.5 min, system 3.8 min); the run before it, on commit aaf87ce with the same circuits and benches, took 13 min 28 s and 76.6 min, and the first, on commit 9e291f8, 11 min 15 s and 62 min. The whole run on commit f75e1b1, with the model bench, the register's bench and flow, and the register in the start-up bench added, took 10 min 30 s on 8 cores and 65.6 min of CPU (user 63.8 min, system 1.8 min). Its start-up bench writes one stress file of 184 MB where the three separate transients wrote about 1 GB each, and its post no longer dominates the bench. With the bias block of this revision, the fourth start-up amplifier and the psrr bench, `make signoff` on commit 43c5213 took 21.6 min on 8 cores and 128.5 min of CPU, over both of CI's budgets. Two changes brought it back (design failures, "Benches"). The start-up transient now lets its step grow to 100 ns between events, where a 10 ns cap made 8,000 steps of four amplifiers. The DAC was redrawn with its switches in fingers of up to 8 um and without its dummy columns, 199 extracted devices where there were 507, and every bench of the amplifier costs about half as much an iteration. In the whole run the dac bench's 128 operating points took 2,688 to 3,136 iterations a sample at tt, 4,793 to 6,606 at slow_cold and 2,944 to 3,827 at fast_hot, and the whole run took 6 min 50 s on 8 cores and 45.2 min of CPU.
 
-The low-noise input op-amp costs CPU in every bench. Its extracted netlist holds each finger as a device, 246 MOS devices for each of A1 and A2, and the whole run took 13 min 53 s on 8 cores and 97.6 min of CPU, against 6 min 50 s and 45.2 min for the previous revision (commit bdd83c7). The dac bench's 30 runs and the start-up bench's three take most of it. The budget of 100 min of CPU is nearly spent, and the cheapest saving left is to draw the pair in wider fingers, which halves its devices (design failures, "Benches: the whole run over its CPU budget").
+The low-noise input op-amp costs CPU in every bench. Its extracted netlist holds each finger as a device, 246 MOS devices for each of A1 and A2, and the whole run took 14 min 21 s on 8 cores and 97.2 min of CPU, against 6 min 50 s and 45.2 min for the previous revision (commit bdd83c7); the same circuits took 97.6 and 101.4 min in two earlier whole runs (commits 947e675 and 3267890), before the settle and function decks' step ceilings were raised. The dac bench's 30 runs and the start-up bench's three take most of it. The budget of 100 min of CPU is nearly spent, and the cheapest saving left is to draw the pair in wider fingers, which halves its devices (design failures, "Benches: the whole run over its CPU budget").
 
 Runs outside CI
 ---------------

@@ -31,7 +31,7 @@ The tables are spec/table.md of the signoff runs named below them, with a View c
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | View |
 |---|---|---|---|---|---|---|---|---|
 | largest output error against 10*Vd + REF over Vd = -100 to +100 mV, typical corner | at most 10 | 0.96533 | mV | tt | 0.96533 | 0.96533 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
-| largest output error against 10*Vd + REF over Vd = -100 to +100 mV | at most 10 | 1.2344 | mV | fast_hot | 0.79529 | 1.2344 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| largest output error against 10*Vd + REF over Vd = -100 to +100 mV | at most 10 | 1.2344 | mV | fast_hot | 0.79528 | 1.2344 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | input-referred offset after the production trim, 27 C and 3.3 V | at least -250, at most 250 | -58.288 | uV | tt sample 1 | -58.288 | 53.746 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | spread of the input-referred offset before trim, reported beside the trimmed offset | no limit | 376.15 | uV | tt, sigma of 20 samples | 376.15 | 376.15 | measured on the schematic (stretch) | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | trim step, input-referred: span of the offset over all codes divided by 127 | at least 100, at most 300 | 114.75 | uV | fast_hot sample 4 | 114.75 | 157.52 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
@@ -40,7 +40,7 @@ The tables are spec/table.md of the signoff runs named below them, with a View c
 | largest negative correction from code 0, as a magnitude | at least 6 | 7.3485 | mV | fast_hot sample 4 | 7.3485 | 10.066 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | differential gain against 10 V/V | at least -0.5, at most 0.5 | -0.0621 | % | fast_hot | -0.0621 | -0.035336 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | DC common-mode rejection, input-referred | at least 66 | 77.706 | dB | slow_cold sample 4 | 77.706 | 89.067 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
-| 100 mV differential input step, output within 1 mV of its 1 V step into the 5 pF ADC load, worse edge | at most 3 | 2.375 | us | slow_cold | 1.8503 | 2.375 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
+| 100 mV differential input step, output within 1 mV of its 1 V step into the 5 pF ADC load, worse edge | at most 3 | 2.3743 | us | slow_cold | 1.8494 | 2.3743 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | phase margin of each op-amp in its own loop inside the amplifier, worst loop | at least 55 | 60.13 | deg | fast_hot | 60.13 | 66.37 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | power-up: from VDD at 90% to the output within 1 mV of its final value | at most 20 | 9.6049 | us | slow_cold | 9.2119 | 9.6049 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
 | supply current, idle, from a transient | at most 1000 | 194.54 | uA | tt | 194.54 | 194.54 | met on the schematic | extracted A1, A2 and DAC; bias, A3 and network from their netlists |
@@ -75,7 +75,7 @@ The drawn cells alone, each in its own configuration, on its extracted netlist:
 | smallest change of IOUTP - IOUTN between adjacent codes of the DAC alone over 10 samples at the two extreme corners, where the locked row samples at tt | at least 0 | 17.393 | nA | fast_hot sample 4 | 17.393 | 39.163 | met | extracted |
 <!-- end of results -->
 
-Run: `signoff run` of signoff/ina_opamp_in.toml, signoff/ina_trim_dac.toml and signoff/spottrim_ina.toml through `.ci/run` on a clean clone of commit 947e675 with an empty HOME, 2026-12-26: SIGNOFF PASS for all three (DRC and LVS passed for the drawn cells; the planted layout fault caught by LVS, the planted circuit faults by the phase margin and gain error rows, and the planted logic fault by the register's bench). Both stretch rows are met: drift 0.05 to 0.62 uV/C over its 5 samples and input noise 34.7 to 45.5 nV/rtHz over the three corners; signoff/pending is empty. The whole run took 13 min 53 s on 8 cores and 97.6 min of CPU (user 95.6 min, system 2.0 min). The tables above were written from that run's tables by `python3 -m spottrim.results --runs` on its build/signoff.
+Run: `signoff run` of signoff/ina_opamp_in.toml, signoff/ina_trim_dac.toml and signoff/spottrim_ina.toml through `.ci/run` on a clean clone of commit 232dc31 with an empty HOME, 2026-12-26: SIGNOFF PASS for all three (DRC and LVS passed for the drawn cells; the planted layout fault caught by LVS, the planted circuit faults by the phase margin and gain error rows, and the planted logic fault by the register's bench). Both stretch rows are met: drift 0.05 to 0.62 uV/C over its 5 samples and input noise 34.7 to 45.5 nV/rtHz over the three corners; signoff/pending is empty. The whole run took 14 min 21 s on 8 cores and 97.2 min of CPU (user 95.5 min, system 1.7 min). The tables above were written from that run's tables by `python3 -m spottrim.results --runs` on its build/signoff.
 
 ## Blocks
 
