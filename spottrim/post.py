@@ -88,6 +88,18 @@ def settle(folder):
     figure("settle_us", max(results) * 1e6)
 
 
+def still_value(times, values, end, still_s, still_v, label):
+    """The waveform's value at end, which must have moved by at most still_v over the still_s
+    before it."""
+    final = measure.sample(times, values, end)
+    earlier = measure.sample(times, values, end - still_s)
+    if abs(final - earlier) > still_v:
+        raise measure.MeasurementError(
+            f"{label} still moves {abs(final - earlier) * 1e3:.3f} mV over the last "
+            f"{still_s * 1e6:g} us before {end * 1e6:g} us")
+    return final
+
+
 def acquisition(times, out, vdd, close, end):
     """Time from the switch closing until OUT stays within the band of its settled value, and
     how far OUT goes past the swing (0.2 V from either rail) in that window, in volts.
@@ -95,12 +107,7 @@ def acquisition(times, out, vdd, close, end):
     The settled value is OUT at the end of the window, which must have stopped moving, and OUT
     must already sit within the band of it before the switch closes.
     """
-    final = measure.sample(times, out, end)
-    earlier = measure.sample(times, out, end - ACQUIRE_STILL_S)
-    if abs(final - earlier) > ACQUIRE_STILL_V:
-        raise measure.MeasurementError(
-            f"OUT still moves {abs(final - earlier) * 1e3:.3f} mV over the last "
-            f"{ACQUIRE_STILL_S * 1e6:g} us before {end * 1e6:g} us")
+    final = still_value(times, out, end, ACQUIRE_STILL_S, ACQUIRE_STILL_V, "OUT")
     before = measure.sample(times, out, close - ACQUIRE_BEFORE_S)
     if abs(before - final) > ACQUIRE_BAND_V:
         raise measure.MeasurementError(
@@ -118,8 +125,7 @@ def acquisition(times, out, vdd, close, end):
 
 def acquire(folder):
     data = read_table(folder / "acquire.txt")
-    if missing := [name for name in ("time", "v(out)", "v(vdd)") if name not in data]:
-        raise DataError(f"the acquisition table has no column {', '.join(missing)}")
+    require_columns(data, ("time", "v(out)", "v(vdd)"), "acquisition")
     times, out, vdd = data["time"], data["v(out)"], data["v(vdd)"]
     results = {}
     for name, (close, end) in ACQUIRE_CASES.items():
@@ -163,18 +169,13 @@ def opamp_in_loop(folder):
 def start_time(times, difference, start=0.9 * STARTUP_VDD_RISE_S):
     """Power-up time of one code: from VDD at 90 %, or another start, until OUT - REF stays
     within the band."""
-    final = difference[-1]
-    earlier = measure.sample(times, difference, times[-1] - STARTUP_STILL_S)
-    if abs(final - earlier) > STARTUP_STILL_V:
-        raise measure.MeasurementError(
-            f"OUT - REF still moves {abs(final - earlier) * 1e3:.3f} mV over the last "
-            f"{STARTUP_STILL_S * 1e6:g} us")
+    final = still_value(times, difference, times[-1], STARTUP_STILL_S, STARTUP_STILL_V, "OUT - REF")
     return measure.settle_time(times, difference, final, STARTUP_BAND_V, start)
 
 
-def require_columns(data, names):
+def require_columns(data, names, table="start-up"):
     if missing := [name for name in names if name not in data]:
-        raise DataError(f"the start-up table has no column {', '.join(missing)}")
+        raise DataError(f"the {table} table has no column {', '.join(missing)}")
 
 
 def ends_high(data, name, high_v, label):
