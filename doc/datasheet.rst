@@ -62,7 +62,7 @@ Operating conditions
    * - input common mode
      - VDD/2 +- 0.25 V, with up to +-100 mV differential
    * - load
-     - 5 pF (the ADC's sampling capacitor) in parallel with the 200 kohm network
+     - at most 5 pF in all (the ADC's sampling capacitor and wiring), in parallel with the 200 kohm network
 
 Results
 -------
@@ -591,7 +591,7 @@ A1 and A2 are now as quiet as the gain network. The network's share is set by RG
 Acquisition
 -----------
 
-The acquire bench models the ADC's sampling switch as 200 ohm in series with a switch that closes over about 1.6 ns, with 100 fF of wiring on OUT. About 5 us after each input step, once OUT has settled, it connects a 5 pF capacitor precharged to 0 V with OUT at REF + 1 V, and later one precharged to VDD with OUT at REF - 1 V, while the ADC's permanent 5 pF stays on OUT. It prints the time from the switch closing until OUT stays within 1 mV of its settled value and how far OUT goes past 0.2 V from either rail (negative when it stays inside). A3's class-AB output stage sinks and sources the kick, and its quiescent current, the drain current of its output NMOS at rest, is set by replica stacks.
+The acquire bench models the ADC's sampling switch as 200 ohm in series with a switch that closes over about 1.6 ns, with 100 fF of wiring on OUT. About 5 us after each input step, once OUT has settled, it connects a 5 pF capacitor precharged to 0 V with OUT at REF + 1 V, and later one precharged to VDD with OUT at REF - 1 V, while the bench's 5 pF load stays on OUT, so OUT carries twice the rated load while the switch is closed. The loop margins under Results hold for the rated 5 pF, not for this doubled load. It prints the time from the switch closing until OUT stays within 1 mV of its settled value and how far OUT goes past 0.2 V from either rail (negative when it stays inside). A3's class-AB output stage sinks and sources the kick, and its quiescent current, the drain current of its output NMOS at rest, is set by replica stacks.
 
 .. list-table::
    :header-rows: 1
